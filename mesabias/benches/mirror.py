@@ -1,0 +1,81 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+# the deck prints NAME_ratio, NAME_i_in and NAME_i_out for each mirror
+LINE = re.compile(r"^(\w+)_(ratio|i_in|i_out)\s*=\s*(\S+)\s*$")
+FIELDS = ("ratio", "i_in", "i_out")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def ratio_error_pct(i_in, i_out, ratio):
+    """Signed error of the drawn ratio, in percent of the ideal output current."""
+    if ratio <= 0 or i_in == 0:
+        raise BenchError(f"ratio {ratio} and input current {i_in} give no ratio error")
+    return (i_out / (ratio * i_in) - 1) * 100
+
+
+def parse(text):
+    mirrors = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not re.match(r"^\w+_(ratio|i_in|i_out)\b", line):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line: {line}")
+        name, field, number = match.groups()
+        try:
+            value = float(number)
+        except ValueError as error:
+            raise BenchError(f"unparsed number in: {line}") from error
+        if not math.isfinite(value):
+            raise BenchError(f"a value is not finite in: {line}")
+        values = mirrors.setdefault(name, {})
+        if field in values:
+            raise BenchError(f"{name}_{field} is printed twice")
+        values[field] = value
+    if not mirrors:
+        raise BenchError("the run printed no mirror currents")
+    for name, values in mirrors.items():
+        absent = [field for field in FIELDS if field not in values]
+        if absent:
+            raise BenchError(f"mirror {name} has no {', '.join(absent)}")
+    return {name: tuple(values[field] for field in FIELDS) for name, values in mirrors.items()}
+
+
+def figures(text, expected):
+    mirrors = parse(text)
+    missing = sorted(set(expected) - set(mirrors))
+    if missing:
+        raise BenchError(f"no currents for mirror {', '.join(missing)}")
+    errors = {name: ratio_error_pct(i_in, i_out, ratio) for name, (ratio, i_in, i_out) in mirrors.items()}
+    worst = max(errors, key=lambda name: abs(errors[name]))
+    return errors, worst
+
+
+def main():
+    parser = argparse.ArgumentParser(description="ratio error of the mirror bench, from its run log")
+    parser.add_argument("log", nargs="?", help="default: run.log in SIGNOFF_DIR")
+    parser.add_argument("--mirrors", default="n4,p2")
+    args = parser.parse_args()
+    path = Path(args.log) if args.log else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        errors, worst = figures(path.read_text(), args.mirrors.split(","))
+    except (OSError, BenchError) as error:
+        print(f"mirror bench: {error}", file=sys.stderr)
+        return 1
+    for name, error in sorted(errors.items()):
+        print(f"ratio_{name}_signed_pct = {error:.6g}")
+    print(f"ratio_error_pct = {abs(errors[worst]):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

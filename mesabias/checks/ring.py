@@ -1,0 +1,203 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from mesabias.pdk import LAYERS
+
+ACTIV, GATPOLY, METAL1, PSD, NWELL = ((name, LAYERS[name]) for name in ("Activ", "GatPoly", "Metal1", "pSD", "NWell"))
+
+RING_PREFIX = "guard_ring"
+
+
+class RingCheckError(Exception):
+    pass
+
+
+@dataclass
+class RingResult:
+    path: str
+    cell: str
+    ok: bool = False
+    kind: str | None = None
+    hole_area_um2: float = 0.0
+    devices: int = 0
+    errors: list[str] = field(default_factory=list)
+
+    def summary(self):
+        if self.ok:
+            noun = "device" if self.devices == 1 else "devices"
+            return (
+                f"ring {self.cell}: {self.kind} closed, "
+                f"hole {self.hole_area_um2:.3f} um2, {self.devices} {noun} inside"
+            )
+        return f"ring {self.cell}: FAIL " + "; ".join(self.errors)
+
+
+def _read_layout(gds_path):
+    if not os.path.isfile(gds_path):
+        raise RingCheckError(f"no such file: {gds_path}")
+
+    layout = db.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise RingCheckError(f"cannot read layout: {error}") from error
+    return layout
+
+
+def _top_cell(layout, name):
+    if name is not None:
+        cell = layout.cell(name)
+        if cell is None:
+            raise RingCheckError(f"no cell named {name}")
+        return cell
+
+    tops = layout.top_cells()
+    if not tops:
+        raise RingCheckError("no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise RingCheckError(f"{len(tops)} top cells ({names}), name one with --cell")
+    return tops[0]
+
+
+def _region(layout, top, layer, ring_cells, in_ring):
+    index = layout.find_layer(*layer[1])
+    if index is None:
+        return db.Region()
+
+    # unselect only the top cell, not all cells: unselect_all_cells also hides
+    # the cells a ring places inside itself. selection then follows the
+    # instance path, so a cell used both in and out of a ring counts on each side
+    shapes = layout.begin_shapes(top, index)
+    if in_ring:
+        shapes.unselect_cells([top.cell_index()])
+        shapes.select_cells(ring_cells)
+    else:
+        shapes.unselect_cells(ring_cells)
+    return db.Region(shapes)
+
+
+def _closed_ring(region, layer, errors):
+    # keep corner-only contacts apart, a point touch does not close a ring
+    polygons = list(region.merged(True, 0).each())
+    name = layer[0]
+
+    if not polygons:
+        errors.append(f"open ring on {name} (no shapes)")
+        return None
+    if len(polygons) > 1:
+        errors.append(f"open ring on {name} ({len(polygons)} polygons)")
+        return None
+
+    holes = polygons[0].holes()
+    if holes == 0:
+        errors.append(f"open ring on {name} (no hole)")
+        return None
+    if holes > 1:
+        errors.append(f"split ring on {name} ({holes} holes)")
+        return None
+    return polygons[0]
+
+
+def _box_um(polygon, dbu):
+    box = polygon.bbox().to_dtype(dbu)
+    return f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
+
+
+def check_ring(gds_path, cell=None):
+    layout = _read_layout(os.fspath(gds_path))
+    top = _top_cell(layout, cell)
+    dbu = layout.dbu
+
+    ring_cells = [
+        index for index in top.called_cells()
+        if layout.cell(index).name.startswith(RING_PREFIX)
+    ]
+    if not ring_cells:
+        raise RingCheckError(f"no {RING_PREFIX}* subcell under {top.name}")
+
+    result = RingResult(path=os.fspath(gds_path), cell=top.name)
+    errors = result.errors
+
+    # ring kind
+    has_psd = not _region(layout, top, PSD, ring_cells, True).is_empty()
+    has_nwell = not _region(layout, top, NWELL, ring_cells, True).is_empty()
+    layers = [ACTIV, METAL1]
+    if has_psd and not has_nwell:
+        result.kind = "ptap"
+        layers.append(PSD)
+    elif has_nwell and not has_psd:
+        result.kind = "ntap"
+        layers.append(NWELL)
+    elif has_psd and has_nwell:
+        errors.append("ring holds both pSD and NWell")
+        layers += [PSD, NWELL]
+    else:
+        errors.append("ring holds neither pSD nor NWell")
+
+    # ring closure per layer
+    activ_ring = None
+    for layer in layers:
+        polygon = _closed_ring(_region(layout, top, layer, ring_cells, True), layer, errors)
+        if layer is ACTIV:
+            activ_ring = polygon
+
+    hole = None
+    if activ_ring is not None:
+        hole = db.Polygon(list(activ_ring.each_point_hole(0)))
+        result.hole_area_um2 = hole.area() * dbu * dbu
+
+    # devices
+    gates = _region(layout, top, GATPOLY, ring_cells, False) & _region(
+        layout, top, ACTIV, ring_cells, False
+    )
+    devices = sorted(gates.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    result.devices = len(devices)
+    if not devices:
+        errors.append("no device inside the ring")
+
+    # devices inside the hole
+    if hole is not None:
+        hole_region = db.Region(hole)
+        for device in devices:
+            device_region = db.Region(device)
+            if (device_region - hole_region).is_empty():
+                continue
+            if (device_region & hole_region).is_empty():
+                errors.append(f"device {_box_um(device, dbu)} lies outside the ring")
+            else:
+                errors.append(f"device {_box_um(device, dbu)} crosses the ring's inner edge")
+
+    result.ok = not errors
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mesabias.checks.ring",
+        description="Check that each layout's guard ring is closed around its devices.",
+    )
+    parser.add_argument("files", nargs="+", metavar="FILE.gds")
+    parser.add_argument("--cell", help="cell to check, default the single top cell")
+    args = parser.parse_args(argv)
+
+    failed = False
+    for path in args.files:
+        try:
+            result = check_ring(path, args.cell)
+        except RingCheckError as error:
+            print(f"ring {path}: ERROR {error}")
+            failed = True
+            continue
+        print(result.summary())
+        if not result.ok:
+            failed = True
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,187 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from mesabias import pdk
+from mesabias.primitives.guard_ring import guard_ring, rectangle
+
+KINDS = {
+    "nmos": {"pcell": "nmosHV", "model": "sg13_hv_nmos", "rail": "vss", "ring": "ptap"},
+    "pmos": {"pcell": "pmosHV", "model": "sg13_hv_pmos", "rail": "vdd", "ring": "ntap"},
+}
+
+UNIT_GAP = 0.6
+PAD = 0.31
+VIA = 0.19
+RISER = 0.2
+BUS = 0.29
+BUS_SPACE = 0.35
+RAIL_TOP = -0.4
+RAIL_BOTTOM = -0.9
+RING_CLEARANCE = 1.0
+DUMMY = "D"
+
+
+@dataclass
+class Row:
+    cell: object
+    kind: str
+    w: float
+    l: float
+    pattern: str
+    nets: dict
+    dummies: int
+
+    def units(self, letter):
+        return self.pattern.count(letter)
+
+
+def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True):
+    """Units of one finger each, in the order of pattern, with dummies at both ends.
+
+    nets maps each letter of the pattern to its (drain, gate, source) nets.  Terminals on
+    the rail (vss for nmos, vdd for pmos) go down to the rail under the row, and every other
+    net rises in Metal2 to a Metal1 bus of its own above the row.
+    """
+    if kind not in KINDS:
+        raise ValueError(f"device kind must be nmos or pmos, not {kind}")
+    if DUMMY in nets:
+        raise ValueError(f"{DUMMY} is kept for the dummies")
+    missing = sorted(set(pattern) - set(nets))
+    if missing:
+        raise ValueError(f"pattern letters without nets: {''.join(missing)}")
+    if len(pattern) == 0:
+        raise ValueError("the pattern holds no unit")
+    settings = KINDS[kind]
+    rail = settings["rail"]
+
+    top = layout.create_cell(name)
+    unit = pdk.pcell(layout, settings["pcell"], w=f"{w}u", l=f"{l}u", ng=1)
+    shape = unit_shape(layout, unit)
+    pitch = pdk.snap(shape["activ"].width() * layout.dbu + UNIT_GAP)
+
+    order = DUMMY * dummies + pattern + DUMMY * dummies
+    terminals = []
+    for index, letter in enumerate(order):
+        x = pdk.snap(index * pitch)
+        top.insert(db.CellInstArray(unit.cell_index(), db.Trans(pdk.um(x), 0)))
+        drain, gate, source = (rail, rail, rail) if letter == DUMMY else nets[letter]
+        left, right = shape["columns"]
+        terminals.append((source, x + left, "column"))
+        terminals.append((drain, x + right, "column"))
+        terminals.append((gate, x + shape["gate"], "gate"))
+
+    # bus heights, in order of first use
+    buses = []
+    for net, _, _ in terminals:
+        if net != rail and net not in buses:
+            buses.append(net)
+    height = shape["activ"].height() * layout.dbu
+    first_bus = height + 0.37 + 0.5 + BUS / 2
+    bus_y = {net: pdk.snap(first_bus + index * (BUS + BUS_SPACE)) for index, net in enumerate(buses)}
+
+    # terminals
+    via_y = height - PAD / 2 - (0.3 if height >= 0.9 else 0)
+    if height < 0.9:
+        via_y = height / 2
+    for net, x, place in terminals:
+        if place == "column":
+            if net == rail:
+                rectangle(top, layout, "Metal1", x - 0.08, RAIL_TOP, x + 0.08, 0)
+            else:
+                riser(top, layout, x, via_y, bus_y[net])
+        elif net == rail:
+            gate_down(top, layout, x, shape["length"])
+        else:
+            gate_up(top, layout, x, height, shape["length"])
+            riser(top, layout, x, height + 0.22, bus_y[net])
+
+    # buses and rail
+    span_left = -PAD
+    span_right = (len(order) - 1) * pitch + shape["activ"].width() * layout.dbu + PAD
+    for net in buses:
+        xs = [x for terminal, x, _ in terminals if terminal == net]
+        left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
+        if right - left < 1.0:
+            left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
+        box = rectangle(top, layout, "Metal1", left, bus_y[net] - BUS / 2, right, bus_y[net] + BUS / 2)
+        label(top, layout, net, box)
+    rail_box = rectangle(top, layout, "Metal1", span_left, RAIL_BOTTOM, span_right, RAIL_TOP)
+    label(top, layout, rail, rail_box)
+
+    # one oxide and implant region for the whole row
+    devices = top.bbox()
+    grow_x = 0.27
+    tgo = rectangle(top, layout, "ThickGateOx", -grow_x, RAIL_BOTTOM + 0.13,
+                    span_right - PAD + grow_x, height + 0.52)
+    if kind == "pmos":
+        rectangle(top, layout, "pSD", -0.18, RAIL_BOTTOM + 0.13, span_right - PAD + 0.18, height + 0.4)
+
+    if ring:
+        box = devices + tgo
+        inner = (box.left * layout.dbu - RING_CLEARANCE, box.bottom * layout.dbu - RING_CLEARANCE,
+                 box.right * layout.dbu + RING_CLEARANCE, box.top * layout.dbu + RING_CLEARANCE)
+        ring_cell = guard_ring(layout, settings["ring"], inner, name=f"guard_ring_{name}")
+        top.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans()))
+
+        # rail to ring at both ends
+        for x in (span_left, span_right - 0.5):
+            rectangle(top, layout, "Metal1", x, inner[1] - 0.02, x + 0.5, RAIL_TOP)
+        if kind == "pmos":
+            outer = ring_cell.bbox()
+            top.shapes(pdk.layer(layout, "NWell")).insert(outer)
+
+    return Row(top, kind, w, l, pattern, dict(nets), dummies)
+
+
+def mirror(layout, name, kind, w, l, pattern, outputs=None, gate="gate", dummies=1, ring=True):
+    """A ratioed mirror: every device of the pattern shares the gate and the rail as source."""
+    rail = KINDS[kind]["rail"] if kind in KINDS else None
+    letters = sorted(set(pattern))
+    outputs = outputs or {letter: f"d_{letter.lower()}" for letter in letters}
+    nets = {letter: (outputs[letter], gate, rail) for letter in letters}
+    return device_row(layout, name, kind, w, l, pattern, nets, dummies=dummies, ring=ring)
+
+
+def unit_shape(layout, unit):
+    activ = unit.bbox_per_layer(pdk.layer(layout, "Activ"))
+    poly = unit.bbox_per_layer(pdk.layer(layout, "GatPoly"))
+    if activ.empty() or poly.empty():
+        raise pdk.KitError(f"the {unit.name} pcell drew no device")
+    columns = sorted({shape.bbox().center().x for shape in unit.each_shape(pdk.layer(layout, "Cont"))}
+                     | {it.shape().bbox().transformed(it.trans()).center().x
+                        for it in unit.begin_shapes_rec(pdk.layer(layout, "Cont"))})
+    if len(columns) != 2:
+        raise pdk.KitError(f"a one-finger {unit.name} should have two contact columns, found {len(columns)}")
+    return {
+        "activ": activ,
+        "columns": [value * layout.dbu for value in columns],
+        "gate": poly.center().x * layout.dbu,
+        "length": poly.width() * layout.dbu,
+    }
+
+
+def riser(cell, layout, x, y, bus):
+    """Via1 on Metal1 at (x, y), Metal2 up to the bus, and Via1 down onto the bus."""
+    for level in (y, bus):
+        rectangle(cell, layout, "Metal1", x - PAD / 2, level - PAD / 2, x + PAD / 2, level + PAD / 2)
+        rectangle(cell, layout, "Via1", x - VIA / 2, level - VIA / 2, x + VIA / 2, level + VIA / 2)
+    rectangle(cell, layout, "Metal2", x - RISER / 2, y - VIA / 2 - 0.05, x + RISER / 2, bus + VIA / 2 + 0.05)
+
+
+def gate_up(cell, layout, x, height, length):
+    half = max(length / 2, 0.15)
+    rectangle(cell, layout, "GatPoly", x - half, height, x + half, height + 0.37)
+    rectangle(cell, layout, "Cont", x - 0.08, height + 0.14, x + 0.08, height + 0.30)
+
+
+def gate_down(cell, layout, x, length):
+    """A dummy gate tied to the rail through a contact under the row."""
+    half = max(length / 2, 0.15)
+    rectangle(cell, layout, "GatPoly", x - half, -0.77, x + half, 0)
+    rectangle(cell, layout, "Cont", x - 0.08, -0.70, x + 0.08, -0.54)
+
+
+def label(cell, layout, net, box):
+    cell.shapes(pdk.layer(layout, "Metal1.pin")).insert(box)
+    cell.shapes(pdk.layer(layout, "Metal1.text")).insert(db.Text(net, db.Trans(box.center())))

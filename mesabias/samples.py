@@ -1,0 +1,48 @@
+import argparse
+from pathlib import Path
+
+from mesabias import pdk
+from mesabias.primitives.mirror import mirror
+
+UNIT_W = 2.0
+UNIT_L = 2.0
+
+
+def mirror_n4(layout):
+    return mirror(layout, "mirror_n4", "nmos", UNIT_W, UNIT_L, "BBABB",
+                  outputs={"A": "d_in", "B": "d_out"})
+
+
+def mirror_p2(layout):
+    return mirror(layout, "mirror_p2", "pmos", UNIT_W, UNIT_L, "BAB",
+                  outputs={"A": "d_in", "B": "d_out"})
+
+
+SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2}
+
+
+def write(name, folder):
+    layout = pdk.new_layout()
+    row = SAMPLES[name](layout)
+    layout.cell(row.cell.cell_index())
+    # keep only the sample and what it instantiates
+    for index in [cell.cell_index() for cell in layout.top_cells() if cell.cell_index() != row.cell.cell_index()]:
+        layout.delete_cell_rec(index)
+    path = Path(folder) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = None
+    layout.write(str(path))
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the GDS of the primitive sample cells")
+    parser.add_argument("folder")
+    parser.add_argument("cells", nargs="*", default=sorted(SAMPLES))
+    args = parser.parse_args()
+    for name in args.cells:
+        print(write(name, args.folder))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from mesabias.benches import mirror
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "mirror_run.log"
+
+
+def log(n4_out, p2_out):
+    return (f"n4_ratio = 4\nn4_i_in = 1e-07\nn4_i_out = {n4_out}\n"
+            f"p2_ratio = 2\np2_i_in = 1e-07\np2_i_out = {p2_out}\n")
+
+
+def test_error_by_hand():
+    # 402.04 nA out of 4 x 100 nA is 0.51 % high, 199 nA out of 2 x 100 nA is 0.5 % low
+    errors, worst = mirror.figures(CASE.read_text(), ["n4", "p2"])
+    assert errors["n4"] == pytest.approx(0.51)
+    assert errors["p2"] == pytest.approx(-0.5)
+    assert worst == "n4"
+
+
+def test_worst_in_both_orders():
+    errors, worst = mirror.figures(log(4.01e-7, 1.96e-7), ["n4", "p2"])
+    assert worst == "p2" and errors["p2"] == pytest.approx(-2.0)
+    errors, worst = mirror.figures(log(3.92e-7, 1.99e-7), ["n4", "p2"])
+    assert worst == "n4" and errors["n4"] == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no mirror"),
+    (log(4e-7, "abc"), "unparsed"),
+    (log(4e-7, "nan"), "not finite"),
+    (log(4e-7, 2e-7).replace("p2_i_in = 1e-07\n", ""), "no i_in"),
+    (log(4e-7, 2e-7) + "n4_i_out = 4e-7\n", "twice"),
+    (log(4e-7, 2e-7).replace("n4_", "n5_"), "n4"),
+    (log(4e-7, 2e-7).replace("p2_ratio = 2", "p2_ratio = 0"), "no ratio error"),
+])
+def test_bad_logs_fail(text, message):
+    with pytest.raises(mirror.BenchError, match=message):
+        mirror.figures(text, ["n4", "p2"])
+
+
+def test_command_prints_worst_and_fails_without_log(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "mesabias.benches.mirror", str(CASE)],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0
+    assert "ratio_error_pct = 0.51\n" in done.stdout
+    done = subprocess.run([sys.executable, "-m", "mesabias.benches.mirror", str(tmp_path / "run.log")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1 and "run.log" in done.stderr
+
+
+def test_bench_against_a_drawn_error(ngspice):
+    """Output units drawn 1 % wider must read as a 1 % high ratio, whatever the inversion level."""
+    cells = []
+    for name in ("mirror_n4", "mirror_p2"):
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        cells.append(re.sub(r"^(xout\d .*) w=2u", r"\1 w=2.02u", text, flags=re.M))
+    deck = (ROOT / "benches" / "primitives" / "mirror.sp").read_text().split("\n", 1)[1]
+    output = ngspice("\n".join(cells) + "\n" + deck)
+    errors, _ = mirror.figures(output, ["n4", "p2"])
+    assert errors["n4"] == pytest.approx(1.0, abs=0.1)
+    assert errors["p2"] == pytest.approx(1.0, abs=0.1)

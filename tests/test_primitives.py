@@ -1,0 +1,66 @@
+import klayout.db as db
+import pytest
+
+from mesabias import pdk, samples
+from mesabias.checks.ring import check_ring
+from mesabias.primitives.guard_ring import guard_ring
+from mesabias.primitives.mirror import device_row, mirror
+
+
+def gate_count(layout, cell):
+    gates = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "GatPoly")))
+    active = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Activ")))
+    return (gates & active).merged().count()
+
+
+def labels(layout, cell):
+    texts = cell.shapes(pdk.layer(layout, "Metal1.text"))
+    return sorted(shape.text.string for shape in texts.each() if shape.is_text())
+
+
+@pytest.mark.parametrize("name", sorted(samples.SAMPLES))
+def test_sample_rings_close_around_every_unit(tmp_path, name):
+    path = samples.write(name, tmp_path)
+    result = check_ring(path)
+    assert result.ok, result.errors
+    layout = db.Layout()
+    layout.read(str(path))
+    pattern = {"mirror_n4": "BBABB", "mirror_p2": "BAB"}[name]
+    assert result.devices == len(pattern) + 2
+
+
+def test_mirror_draws_pattern_with_dummies_and_pins():
+    layout = pdk.new_layout()
+    row = mirror(layout, "m", "nmos", 2.0, 2.0, "ABBA", outputs={"A": "d_in", "B": "d_out"})
+    assert gate_count(layout, row.cell) == 6
+    assert row.units("A") == 2 and row.units("B") == 2
+    assert labels(layout, row.cell) == ["d_in", "d_out", "gate", "vss"]
+
+
+def test_device_row_gives_each_gate_its_bus():
+    layout = pdk.new_layout()
+    nets = {"A": ("y", "x", "src"), "B": ("x", "x", "vdd")}
+    row = device_row(layout, "pair", "pmos", 4.0, 1.0, "AB", nets, ring=False)
+    assert labels(layout, row.cell) == ["src", "vdd", "x", "y"]
+    assert gate_count(layout, row.cell) == 4
+
+
+def test_row_rejects_bad_patterns():
+    layout = pdk.new_layout()
+    with pytest.raises(ValueError, match="C"):
+        device_row(layout, "bad", "nmos", 2.0, 2.0, "ABC", {"A": ("a", "g", "vss"), "B": ("b", "g", "vss")})
+    with pytest.raises(ValueError, match="dummies"):
+        device_row(layout, "bad2", "nmos", 2.0, 2.0, "AD", {"A": ("a", "g", "vss"), "D": ("d", "g", "vss")})
+    with pytest.raises(ValueError, match="nokind"):
+        device_row(layout, "bad3", "nokind", 2.0, 2.0, "A", {"A": ("a", "g", "vss")})
+
+
+def test_ntap_ring_keeps_nbl_width():
+    layout = pdk.new_layout()
+    with pytest.raises(ValueError, match="1.0 um"):
+        guard_ring(layout, "ntap", (0, 0, 10, 10), width=0.99)
+    ring = guard_ring(layout, "ntap", (0, 0, 10, 10), width=1.0)
+    active = db.Region(ring.begin_shapes_rec(pdk.layer(layout, "Activ"))).merged()
+    assert active.count() == 1
+    # outer 12 x 12 less the 10 x 10 hole
+    assert active.area() * layout.dbu ** 2 == pytest.approx(44.0)

@@ -1,0 +1,33 @@
+# mesabias
+
+mesabias is a Python library of layout generators for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and the substrate and well taps), with sample cells that are signed off on their own. The generators draw with klayout.db and the SG13_dev PCells of the kit, and every sample cell has a schematic in `cells/` that is written apart from its layout.
+
+## Required tools
+
+The kit ihp-sg13g2 must be installed under `PDK_ROOT`. The flow uses ngspice, Magic, Netgen and KLayout, and Python 3.11 or newer with the packages of `pyproject.toml`.
+
+The sign-off command `signoff` is required. A configuration is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and that is not a sign-off.
+
+## Use
+
+On a fresh machine, from the root of a clone:
+
+| command | does |
+|---|---|
+| `make` | builds every layout, netlist and view from source into `build/` |
+| `make test` | runs the tests, the ring check on every sample cell and `signoff run` on every configuration |
+
+The Python packages install into a virtual environment with `python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]"`.
+
+## Primitives
+
+| generator | draws |
+|---|---|
+| `mesabias/primitives/mirror.py` | a ratioed mirror of one-finger units with a dummy at each end, a chosen unit pattern and a shared gate, and a device row with a gate for each device |
+| `mesabias/primitives/guard_ring.py` | a closed ptap1 or ntap1 ring with Metal1 around a given box |
+
+The sample cells are listed in `signoff/primitives.toml`, and `doc/primitives.rst` gives their figures.
+
+## CI
+
+`.ci/run` installs the Python packages into `.venv`, runs `make` and `make test`, and prints `signoff/pending` at the end.

@@ -8,7 +8,7 @@ import pytest
 from mesabias.benches import mirror
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "mirror_run.log"
+CASE = ROOT / "tests" / "cases" / "mirror_run.txt"
 
 
 def log(n4_out, p2_out):

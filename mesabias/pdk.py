@@ -120,6 +120,11 @@ def rule(name, kit=KIT):
     return float(_rules[key])
 
 
+def on_grid(value, grid=0.005):
+    """Round a coordinate in um to the nearest point of the manufacturing grid."""
+    return round(round(value / grid) * grid, 3)
+
+
 def snap(value, grid=0.005):
     """Round a length in um up to the manufacturing grid."""
     steps = -(-round(value / grid, 6) // 1)

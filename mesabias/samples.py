@@ -2,7 +2,7 @@ import argparse
 from pathlib import Path
 
 from mesabias import pdk
-from mesabias.primitives.mirror import mirror
+from mesabias.primitives.mirror import device_row, mirror
 
 UNIT_W = 2.0
 UNIT_L = 2.0
@@ -18,19 +18,23 @@ def mirror_p2(layout):
                   outputs={"A": "d_in", "B": "d_out"})
 
 
-SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2}
+def row_p2(layout):
+    # a diode and a degenerated device, as the pair of the reference core
+    nets = {"A": ("x", "x", "vdd"), "B": ("y", "x", "src")}
+    return device_row(layout, "row_p2", "pmos", 4.0, 1.0, "AB", nets)
+
+
+SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2}
 
 
 def write(name, folder):
     layout = pdk.new_layout()
     row = SAMPLES[name](layout)
-    layout.cell(row.cell.cell_index())
     # keep only the sample and what it instantiates
     for index in [cell.cell_index() for cell in layout.top_cells() if cell.cell_index() != row.cell.cell_index()]:
         layout.delete_cell_rec(index)
     path = Path(folder) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
-    options = None
     layout.write(str(path))
     return path
 

@@ -66,3 +66,34 @@ def test_bench_against_a_drawn_error(ngspice):
     errors, _ = mirror.figures(output, ["n4", "p2"])
     assert errors["n4"] == pytest.approx(1.0, abs=0.1)
     assert errors["p2"] == pytest.approx(1.0, abs=0.1)
+
+
+def write_samples(folder, values):
+    for index, (n4, p2) in enumerate(values, 1):
+        run = folder / f"tt_sample_{index}"
+        run.mkdir()
+        run.joinpath("post.log").write_text(f"ratio_n4_signed_pct = {n4}\nratio_p2_signed_pct = {p2}\n"
+                                            f"ratio_error_pct = {max(abs(n4), abs(p2))}\n")
+
+
+def test_spread_by_hand(tmp_path):
+    # n4: 1, 3, 5 has mean 3 and sample sigma 2; p2: -2, -2, 1 has mean -1 and sigma sqrt(3)
+    write_samples(tmp_path, [(1, -2), (3, -2), (5, 1)])
+    result = mirror.spread(tmp_path)
+    assert result["n4"] == pytest.approx((3.0, 2.0, 3))
+    assert result["p2"] == pytest.approx((-1.0, 3 ** 0.5, 3))
+
+
+def test_spread_needs_good_runs(tmp_path):
+    with pytest.raises(mirror.BenchError, match="0 mismatch runs"):
+        mirror.spread(tmp_path)
+    write_samples(tmp_path, [(1, 2), (2, 3)])
+    (tmp_path / "tt_sample_2" / "post.log").write_text("ratio_n4_signed_pct = x1\n")
+    with pytest.raises(mirror.BenchError, match="unparsed"):
+        mirror.spread(tmp_path)
+    (tmp_path / "tt_sample_2" / "post.log").write_text("ratio_n4_signed_pct = 1\n")
+    with pytest.raises(mirror.BenchError, match="every mirror"):
+        mirror.spread(tmp_path)
+    (tmp_path / "tt_sample_2" / "post.log").write_text("nothing\n")
+    with pytest.raises(mirror.BenchError, match="no signed"):
+        mirror.spread(tmp_path)

@@ -35,3 +35,9 @@ def test_snap_rounds_up_to_grid():
     assert pdk.snap(0.1234) == pytest.approx(0.125)
     assert pdk.snap(0.125) == pytest.approx(0.125)
     assert pdk.snap(-0.1234) == pytest.approx(-0.12)
+
+
+def test_on_grid_rounds_to_nearest():
+    assert pdk.on_grid(0.1224) == pytest.approx(0.12)
+    assert pdk.on_grid(0.1226) == pytest.approx(0.125)
+    assert pdk.on_grid(-0.1226) == pytest.approx(-0.125)

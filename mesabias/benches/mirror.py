@@ -60,11 +60,54 @@ def figures(text, expected):
     return errors, worst
 
 
+SIGNED = re.compile(r"^ratio_(\w+)_signed_pct = (\S+)$")
+
+
+def spread(folder):
+    """Mean and sample standard deviation of each mirror's signed error over the mismatch runs."""
+    samples = sorted(Path(folder).glob("*_sample_*/post.log"))
+    if len(samples) < 2:
+        raise BenchError(f"{folder} holds {len(samples)} mismatch runs, a spread needs two or more")
+    values = {}
+    for path in samples:
+        found = {}
+        for line in path.read_text().splitlines():
+            match = SIGNED.match(line.strip())
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError as error:
+                    raise BenchError(f"unparsed number in {path}: {line.strip()}") from error
+        if not found:
+            raise BenchError(f"{path} holds no signed ratio error")
+        for name, value in found.items():
+            values.setdefault(name, []).append(value)
+    counts = {len(series) for series in values.values()}
+    if counts != {len(samples)}:
+        raise BenchError(f"not every run of {folder} gives every mirror")
+    result = {}
+    for name, series in values.items():
+        mean = sum(series) / len(series)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in series) / (len(series) - 1))
+        result[name] = (mean, sigma, len(series))
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description="ratio error of the mirror bench, from its run log")
     parser.add_argument("log", nargs="?", help="default: run.log in SIGNOFF_DIR")
     parser.add_argument("--mirrors", default="n4,p2")
+    parser.add_argument("--spread", metavar="FOLDER", help="signed spread over the mismatch runs in FOLDER")
     args = parser.parse_args()
+    if args.spread:
+        try:
+            result = spread(args.spread)
+        except (OSError, BenchError) as error:
+            print(f"mirror bench: {error}", file=sys.stderr)
+            return 1
+        for name, (mean, sigma, count) in sorted(result.items()):
+            print(f"{name}: mean {mean:.3f} %, sigma {sigma:.3f} % over {count} runs")
+        return 0
     path = Path(args.log) if args.log else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
         errors, worst = figures(path.read_text(), args.mirrors.split(","))

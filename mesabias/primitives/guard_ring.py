@@ -18,7 +18,7 @@ def guard_ring(layout, kind, box, width=None, name=None):
     if width < minimum:
         raise ValueError(f"a {kind} ring must be at least {minimum} um wide, not {width}")
 
-    x0, y0, x1, y1 = (pdk.snap(value) for value in box)
+    x0, y0, x1, y1 = (pdk.on_grid(value) for value in box)
     width = pdk.snap(width)
     cell = layout.create_cell(name or f"guard_ring_{kind}")
 

@@ -63,7 +63,7 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True):
     order = DUMMY * dummies + pattern + DUMMY * dummies
     terminals = []
     for index, letter in enumerate(order):
-        x = pdk.snap(index * pitch)
+        x = pdk.on_grid(index * pitch)
         top.insert(db.CellInstArray(unit.cell_index(), db.Trans(pdk.um(x), 0)))
         drain, gate, source = (rail, rail, rail) if letter == DUMMY else nets[letter]
         left, right = shape["columns"]
@@ -81,9 +81,8 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True):
     bus_y = {net: pdk.snap(first_bus + index * (BUS + BUS_SPACE)) for index, net in enumerate(buses)}
 
     # terminals
-    via_y = height - PAD / 2 - (0.3 if height >= 0.9 else 0)
-    if height < 0.9:
-        via_y = height / 2
+    # drain and source vias sit low enough to clear the gate pads of short devices
+    via_y = height - PAD / 2 - 0.3 if height >= 0.9 else height / 2
     for net, x, place in terminals:
         if place == "column":
             if net == rail:
@@ -148,9 +147,8 @@ def unit_shape(layout, unit):
     poly = unit.bbox_per_layer(pdk.layer(layout, "GatPoly"))
     if activ.empty() or poly.empty():
         raise pdk.KitError(f"the {unit.name} pcell drew no device")
-    columns = sorted({shape.bbox().center().x for shape in unit.each_shape(pdk.layer(layout, "Cont"))}
-                     | {it.shape().bbox().transformed(it.trans()).center().x
-                        for it in unit.begin_shapes_rec(pdk.layer(layout, "Cont"))})
+    contacts = unit.begin_shapes_rec(pdk.layer(layout, "Cont"))
+    columns = sorted({item.shape().bbox().transformed(item.trans()).center().x for item in contacts})
     if len(columns) != 2:
         raise pdk.KitError(f"a one-finger {unit.name} should have two contact columns, found {len(columns)}")
     return {

@@ -43,9 +43,10 @@ def spiceinit():
     return "\n".join(lines + [f"setcs sourcepath = ( $sourcepath {kit}/models )", ""])
 
 
-def deck(mos, res, vos, points, temps):
+def deck(mos, res, vos, points, temps, start=None):
+    core = CORE if start is None else CORE.replace(".nodeset v(x)=2.6 v(y)=0.6", start)
     lines = ["* mesabias core", f".lib cornerMOShv.lib mos_{mos}", f".lib cornerRES.lib {res}",
-             f".param k=1 lr=165 vos={vos:g}", CORE, ".control", "set num_threads=1"]
+             f".param k=1 lr=165 vos={vos:g}", core, ".control", "set num_threads=1"]
     for n, (k, length) in enumerate(points):
         lines += [f"alterparam k = {k:g}", f"alterparam lr = {length:.5f}", "reset",
                   "foreach tv " + " ".join(map(str, temps)), "option temp = $tv", "op",
@@ -53,7 +54,7 @@ def deck(mos, res, vos, points, temps):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def simulate(name, text, points, temps):
+def simulate(name, text, points, temps, live=True):
     folder = RUNS / name
     folder.mkdir()
     (folder / ".spiceinit").write_text(spiceinit())
@@ -75,7 +76,7 @@ def simulate(name, text, points, temps):
 
     # the core also has a zero-current state, so reject any point far below the target
     low = [key for key, current in rows.items() if not 10e-9 < current < 1e-6]
-    if low:
+    if low and live:
         raise RuntimeError(f"{name}: current out of range at {low}")
     return rows
 
@@ -143,12 +144,26 @@ def worst_in_window(curve, centre, width=0.1):
     return max((a[1] - b[1]) / (a[1] + b[1]) for a, b in pairs), pairs[0][0][0], pairs[-1][1][0]
 
 
+# case 3, zero state of the bare core
+STARTS = {"no nodeset": "", "nodeset at the zero state, v(x) = vdd and v(y) = 0": ".nodeset v(x)=3.3 v(y)=0"}
+
+
+def zero_case():
+    length = trim("zero", "tt", "res_typ", 0.0, [0.96])[0.96]
+    found = {}
+    for n, (name, start) in enumerate(STARTS.items()):
+        text = deck("tt", "res_typ", 0.0, [(0.96, length)], [27, 125], start=start)
+        rows = simulate(f"zero{n}", text, 1, [27, 125], live=False)
+        found[name] = {temp: rows[0, temp] for temp in (27, 125)}
+    return found
+
+
 # report
 def percent(x):
     return f"{100 * x:.2f} %"
 
 
-def report(offsets, corners, seconds):
+def report(offsets, corners, zero_state, seconds):
     stamp = subprocess.run(["date"], capture_output=True, text=True, check=True).stdout.strip()
     zero = offsets[0.0][1]
     k_zero = min(GRID, key=zero.get)
@@ -249,6 +264,20 @@ def report(offsets, corners, seconds):
               f"which is {'above' if worst5 > 0.02 else 'within'} the 2 % search limit, while six bits keep it at {percent(worst6)}.",
               f"At tt the five-bit half step is {percent((tt_high - tt_low) / (tt_high + tt_low))}.",
               f"The case {verdict}.", ""]
+
+    lines += ["## Case 3, zero state of the DC solution", "",
+              "The start-up circuit, OTA and output of the reference are not drawn yet, so the case cannot be run on them.",
+              "The bare core at tt with rhigh typ, k = 0.96 and R1 trimmed to 100 nA is solved by an operating point "
+              "without a nodeset and with a nodeset at the zero state.", "",
+              "| start | current at 27 °C (nA) | current at 125 °C (nA) |", "|---|---|---|"]
+    for name, currents in zero_state.items():
+        lines.append(f"| {name} | {currents[27] * 1e9:.2f} | {currents[125] * 1e9:.2f} |")
+    live = all(current > 10e-9 for currents in zero_state.values() for current in currents.values())
+    lines += ["", "### Verdict", "",
+              "ngspice finds the live point of the bare core from every start." if live else
+              "ngspice finds the zero state of the bare core from at least one start.",
+              "The bare core cannot show whether the full loop with its OTA and start-up settles in the zero state, "
+              "so the case stays open until the start-up bench is built.", ""]
     return lines
 
 
@@ -258,14 +287,16 @@ def main():
 
     RUNS = Path(tempfile.mkdtemp(prefix="second_review_"))
     try:
-        with concurrent.futures.ThreadPoolExecutor(len(OFFSETS) + len(CORNERS)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(len(OFFSETS) + len(CORNERS) + 1) as pool:
             offset_jobs = {mv: pool.submit(offset_case, mv) for mv in OFFSETS}
             corner_jobs = {corner: pool.submit(corner_case, *corner) for corner in CORNERS}
+            zero_job = pool.submit(zero_case)
             offsets = {mv: job.result() for mv, job in offset_jobs.items()}
             corners = {corner: job.result() for corner, job in corner_jobs.items()}
+            zero = zero_job.result()
     finally:
         shutil.rmtree(RUNS)
-    lines = report(offsets, corners, time.monotonic() - start)
+    lines = report(offsets, corners, zero, time.monotonic() - start)
     (HERE / "README.md").write_text("\n".join(lines))
     print("\n".join(lines))
 

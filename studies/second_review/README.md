@@ -1,4 +1,4 @@
-Written by second_review.py on Thu Dec 24 03:45:43 UTC 2026.
+Written by second_review.py on Thu Dec 24 03:48:36 UTC 2026.
 
 # Second review study
 
@@ -12,7 +12,7 @@ The supply is 3.3 V and the current I is the current of R1.
 Every run uses ngspice 45 in batch mode with one thread, and at most four runs go at once.
 R1 is trimmed to 100 nA at 27 °C within 0.1 % by repeated runs with l_new = l_old * I / 100 nA.
 The temperature coefficient is the box value of Section II of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology", TC = (Imax - Imin) / (I(27 °C) * 165 K), taken over -40, -20, 0, 27, 50, 75, 100 and 125 °C.
-The whole study took 3 s of wall time.
+The whole study took 4 s of wall time.
 
 ## Case 1, M2 offset after trim
 
@@ -108,3 +108,18 @@ The neighbouring five-bit codes differ by 5.75 % in current there, and the neare
 Over required R1 values within 10 % of that point the nearest five-bit code can be 2.96 % off, which is above the 2 % search limit, while six bits keep it at 1.48 %.
 At tt the five-bit half step is 2.02 %.
 The case holds.
+
+## Case 3, zero state of the DC solution
+
+The start-up circuit, OTA and output of the reference are not drawn yet, so the case cannot be run on them.
+The bare core at tt with rhigh typ, k = 0.96 and R1 trimmed to 100 nA is solved by an operating point without a nodeset and with a nodeset at the zero state.
+
+| start | current at 27 °C (nA) | current at 125 °C (nA) |
+|---|---|---|
+| no nodeset | 100.05 | 99.31 |
+| nodeset at the zero state, v(x) = vdd and v(y) = 0 | 100.05 | 99.38 |
+
+### Verdict
+
+ngspice finds the live point of the bare core from every start.
+The bare core cannot show whether the full loop with its OTA and start-up settles in the zero state, so the case stays open until the start-up bench is built.

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml
-SAMPLES = mirror_n4 mirror_p2 row_p2
+SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3
 GDS = $(SAMPLES:%=build/gds/%.gds)
 SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py)
 

@@ -24,7 +24,13 @@ def row_p2(layout):
     return device_row(layout, "row_p2", "pmos", 4.0, 1.0, "AB", nets)
 
 
-SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2}
+def row_n3(layout):
+    # three short switches at the smallest length of the thick oxide
+    nets = {"A": ("d0", "g0", "vss"), "B": ("d1", "g1", "s1"), "C": ("d2", "g2", "vss")}
+    return device_row(layout, "row_n3", "nmos", 0.6, 0.45, "ABC", nets)
+
+
+SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2, "row_n3": row_n3}
 
 
 def write(name, folder):

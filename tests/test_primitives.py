@@ -23,7 +23,7 @@ def test_sample_rings_close_around_every_unit(tmp_path, name):
     path = samples.write(name, tmp_path)
     result = check_ring(path)
     assert result.ok, result.errors
-    pattern = {"mirror_n4": "BBABB", "mirror_p2": "BAB", "row_p2": "AB"}[name]
+    pattern = {"mirror_n4": "BBABB", "mirror_p2": "BAB", "row_p2": "AB", "row_n3": "ABC"}[name]
     assert result.devices == len(pattern) + 2
 
 

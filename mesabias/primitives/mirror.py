@@ -76,13 +76,15 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True):
     for net, _, _ in terminals:
         if net != rail and net not in buses:
             buses.append(net)
+    # drain and source vias sit low enough to clear the gate pads, which
+    # narrow devices push further up
     height = shape["activ"].height() * layout.dbu
-    first_bus = height + 0.37 + 0.5 + BUS / 2
+    via_y = height - PAD / 2 - 0.3 if height >= 0.9 else height / 2
+    gate_y = pdk.snap(max(height + 0.22, via_y + PAD + pdk.rule("M1.b")))
+    first_bus = gate_y + PAD / 2 + 0.5 + BUS / 2
     bus_y = {net: pdk.snap(first_bus + index * (BUS + BUS_SPACE)) for index, net in enumerate(buses)}
 
     # terminals
-    # drain and source vias sit low enough to clear the gate pads of short devices
-    via_y = height - PAD / 2 - 0.3 if height >= 0.9 else height / 2
     for net, x, place in terminals:
         if place == "column":
             if net == rail:
@@ -92,8 +94,8 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True):
         elif net == rail:
             gate_down(top, layout, x, shape["length"])
         else:
-            gate_up(top, layout, x, height, shape["length"])
-            riser(top, layout, x, height + 0.22, bus_y[net])
+            gate_up(top, layout, x, height, gate_y, shape["length"])
+            riser(top, layout, x, gate_y, bus_y[net])
 
     # buses and rail
     span_left = -PAD
@@ -167,10 +169,10 @@ def riser(cell, layout, x, y, bus):
     rectangle(cell, layout, "Metal2", x - RISER / 2, y - VIA / 2 - 0.05, x + RISER / 2, bus + VIA / 2 + 0.05)
 
 
-def gate_up(cell, layout, x, height, length):
+def gate_up(cell, layout, x, height, contact, length):
     half = max(length / 2, 0.15)
-    rectangle(cell, layout, "GatPoly", x - half, height, x + half, height + 0.37)
-    rectangle(cell, layout, "Cont", x - 0.08, height + 0.14, x + 0.08, height + 0.30)
+    rectangle(cell, layout, "GatPoly", x - half, height, x + half, contact + 0.15)
+    rectangle(cell, layout, "Cont", x - 0.08, contact - 0.08, x + 0.08, contact + 0.08)
 
 
 def gate_down(cell, layout, x, length):

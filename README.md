@@ -26,7 +26,7 @@ The Python packages install into a virtual environment with `python3 -m venv .ve
 | `mesabias/primitives/mirror.py` | a ratioed mirror of one-finger units with a dummy at each end, a chosen unit pattern and a shared gate, and a device row with a gate for each device |
 | `mesabias/primitives/guard_ring.py` | a closed ptap1 or ntap1 ring with Metal1 around a given box |
 
-The sample cells are listed in `signoff/primitives.toml`, and `doc/primitives.rst` gives their figures.
+The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, and an NMOS row of short switches in a ptap ring) are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their bench. `doc/design_review.rst` holds the cases of the second review of the plan.
 
 ## CI
 

@@ -33,6 +33,6 @@ The runs are those of ``studies/second_review/second_review.py``, whose report i
      - holds on reading, not simulated
      - The DC value of the start-up bench is solved from a live start (a nodeset on vg) and the row fails unless it lies in the current range of that code and corner. A fault with the start-up gate tied to vdd must fail the row. Not built yet, row ``mesabias:review:startup_live_dc``.
 
-The mirror bench of the primitives adds to case 1. A 1:4 ratio of 2 um by 2 um sg13_hv_nmos units at 100 nA has a signed spread of 9.90 % over 40 mismatch samples on its extracted netlist (``doc/primitives.rst``), which is 8.9 % for one unit. M3 and M4 drawn from 15 and 16 such units would give k a spread of about 3 %, or 0.03, which the table of case 1 turns into drift of the same order as the M2 offset. This estimate was not simulated on the core.
+The mirror bench of the primitives adds to case 1. A 1:4 ratio of 2 um by 2 um sg13_hv_nmos units at 100 nA has a signed spread of 9.90 % over 40 mismatch samples on its extracted netlist (``doc/primitives.rst``), which is 8.9 % for one unit. M3 and M4 drawn from 15 and 16 such units would give k a spread of about 3 %, or 0.03, which the table of case 1 turns into drift of the same order as the M2 offset. The study ``studies/mirror_matching`` gives 0.92 % for the same ratio with units of 10 um by 20 um at a gate voltage of 0.58 V, which would bring the spread of k to about 0.3 %. These estimates of k were not simulated on the core.
 
 The zero-state runs of case 3 also show that the operating point at 125 °C moves by 0.07 % with the starting point under the default tolerances of ngspice, which is about 4 ppm/K of box coefficient.

@@ -139,4 +139,35 @@ The figures below come from ``.ci/run`` at commit 5d1e830 on 2026-12-24, on the 
 
 The systematic error holds only the effects that the extracted netlist carries, which are the drawn device sizes and the wire resistance. The kit's models take no stress or well-proximity parameters from the extraction.
 
-The stretch row mirror_sigma is missed. Its figure is the spread of a magnitude, the larger of two errors in each sample, and reads lower than the spread of either mirror's signed error. Over the same 40 samples (``python3 -m mesabias.benches.mirror --spread build/signoff/primitives/spec/mirror``) the signed error of the 1:4 NMOS mirror has a mean of 1.18 % and a standard deviation of 9.90 %, and that of the 1:2 PMOS mirror a mean of 1.25 % and a standard deviation of 4.18 %. Units of 2 um by 2 um at 100 nA are too small for a 1 % ratio. With the spread falling as one over the square root of the gate area, the 1:4 NMOS mirror would need about a hundred times the unit area for 1 %, which was not simulated.
+The stretch row mirror_sigma is missed. Its figure is the spread of a magnitude, the larger of two errors in each sample, and reads lower than the spread of either mirror's signed error. Over the same 40 samples (``python3 -m mesabias.benches.mirror --spread build/signoff/primitives/spec/mirror``) the signed error of the 1:4 NMOS mirror has a mean of 1.18 % and a standard deviation of 9.90 %, and that of the 1:2 PMOS mirror a mean of 1.25 % and a standard deviation of 4.18 %. Units of 2 um by 2 um at 100 nA are too small for a 1 % ratio. ``studies/mirror_matching/mirror_matching.py`` runs the same mirrors from their schematic with larger units, 40 seeds each, and its report ``studies/mirror_matching/README.md`` gives the table below. The 1:4 NMOS mirror reaches 1 % with units of 10 um by 20 um, at a gate voltage of 0.58 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit W / L (um)
+     - NMOS 1:4 spread
+     - NMOS VGS (V)
+     - PMOS 1:2 spread
+     - PMOS VSG (V)
+   * - 2 / 2
+     - 8.01 %
+     - 0.576
+     - 4.41 %
+     - 0.687
+   * - 4 / 8
+     - 2.30 %
+     - 0.589
+     - 1.24 %
+     - 0.747
+   * - 10 / 20
+     - 0.92 %
+     - 0.582
+     - 0.49 %
+     - 0.749
+   * - 10 / 40
+     - 0.53 %
+     - 0.624
+     - 0.27 %
+     - 0.812
+
+The schematic spread of the 2 um units (8.01 %) differs from the extracted one (9.90 %) with the same seeds, because the extracted netlist orders its devices differently and so draws other random values for them. With 40 samples the spread itself is uncertain by about 11 %.

@@ -31,7 +31,7 @@ Kit set-up
 Ratioed mirror and device row
 -----------------------------
 
-``mesabias/primitives/mirror.py`` draws a row of unit devices, each one finger of sg13_hv_nmos or sg13_hv_pmos, in the order of a pattern string with one letter for each device. A dummy with every terminal on the rail is placed at each end. The units sit on a pitch of their active width plus 0.6 um, under one ThickGateOx region, and for PMOS under one pSD region and one NWell that also covers the ring.
+``mesabias/primitives/mirror.py`` draws a row of unit devices, each one finger of sg13_hv_nmos or sg13_hv_pmos, in the order of a pattern string with one letter for each device. A dummy with every terminal on the rail is placed at each end. The units stand on a common bottom edge, 0.6 um apart in active, under one ThickGateOx region, and for PMOS under one pSD region and one NWell that also covers the ring.
 
 Terminals on the rail (vss for NMOS, vdd for PMOS) run down in Metal1 to a rail under the row. Every other net rises in Metal2 from a Via1 on its contact column or gate pad to a horizontal Metal1 bus of its own above the row, one bus for each net in the order of first use. A gate and a drain on the same net make a diode. Dummy gates are contacted under the row and tied to the rail.
 
@@ -48,6 +48,8 @@ Terminals on the rail (vss for NMOS, vdd for PMOS) run down in Metal1 to a rail 
      - unit order, such as ``BBABB`` for a centred 1:4 mirror; ``D`` is kept for the dummies
    * - ``nets``
      - ``device_row`` only: the drain, gate and source net of each letter
+   * - ``sizes``
+     - ``device_row`` only: a unit ``(w, l)`` of its own for some letters, each dummy taking the size of its neighbour
    * - ``outputs``, ``gate``
      - ``mirror`` only: the drain net of each letter and the shared gate net, with every source on the rail
    * - ``dummies``
@@ -92,11 +94,11 @@ Sample cells
      - ntap
      - 211.65
    * - ``row_p2``
-     - PMOS diode and degenerated device, as the core pair
-     - 4 / 1
-     - ``AB``
+     - PMOS diode and degenerated device of equal W/L, as the core pair
+     - 5 / 1 (A), 4.5 / 0.45 (B)
+     - ``ABA``
      - ntap
-     - 168.53
+     - 204.97
    * - ``row_n3``
      - three NMOS switches with a gate each
      - 0.6 / 0.45

@@ -19,9 +19,10 @@ def mirror_p2(layout):
 
 
 def row_p2(layout):
-    # a diode and a degenerated device, as the pair of the reference core
+    # the core pair at W/L = 10: a long diode in two units around one short degenerated device
     nets = {"A": ("x", "x", "vdd"), "B": ("y", "x", "src")}
-    return device_row(layout, "row_p2", "pmos", 4.0, 1.0, "AB", nets)
+    sizes = {"A": (5.0, 1.0), "B": (4.5, 0.45)}
+    return device_row(layout, "row_p2", "pmos", 5.0, 1.0, "ABA", nets, sizes=sizes)
 
 
 def row_n3(layout):

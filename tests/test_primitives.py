@@ -23,7 +23,7 @@ def test_sample_rings_close_around_every_unit(tmp_path, name):
     path = samples.write(name, tmp_path)
     result = check_ring(path)
     assert result.ok, result.errors
-    pattern = {"mirror_n4": "BBABB", "mirror_p2": "BAB", "row_p2": "AB", "row_n3": "ABC"}[name]
+    pattern = {"mirror_n4": "BBABB", "mirror_p2": "BAB", "row_p2": "ABA", "row_n3": "ABC"}[name]
     assert result.devices == len(pattern) + 2
 
 
@@ -62,3 +62,14 @@ def test_ntap_ring_keeps_nbl_width():
     assert active.count() == 1
     # outer 12 x 12 less the 10 x 10 hole
     assert active.area() * layout.dbu ** 2 == pytest.approx(44.0)
+
+
+def test_device_row_with_a_size_for_each_device():
+    layout = pdk.new_layout()
+    nets = {"A": ("x", "x", "vdd"), "B": ("y", "x", "src")}
+    row = device_row(layout, "pair2", "pmos", 5.0, 1.0, "ABA", nets, sizes={"B": (4.5, 0.45)}, ring=False)
+    gates = (db.Region(row.cell.begin_shapes_rec(pdk.layer(layout, "GatPoly")))
+             & db.Region(row.cell.begin_shapes_rec(pdk.layer(layout, "Activ")))).merged()
+    widths = sorted(round(polygon.bbox().width() * layout.dbu, 3) for polygon in gates.each())
+    # two dummies and two units of l = 1 um, one unit of l = 0.45 um
+    assert widths == [0.45, 1.0, 1.0, 1.0, 1.0]

@@ -26,8 +26,7 @@ DUMMY = "D"
 class Row:
     cell: object
     kind: str
-    w: float
-    l: float
+    sizes: dict
     pattern: str
     nets: dict
     dummies: int
@@ -36,12 +35,13 @@ class Row:
         return self.pattern.count(letter)
 
 
-def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True):
+def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, sizes=None):
     """Units of one finger each, in the order of pattern, with dummies at both ends.
 
-    nets maps each letter of the pattern to its (drain, gate, source) nets.  Terminals on
-    the rail (vss for nmos, vdd for pmos) go down to the rail under the row, and every other
-    net rises in Metal2 to a Metal1 bus of its own above the row.
+    nets maps each letter of the pattern to its (drain, gate, source) nets, and sizes may give
+    a letter its own unit (w, l).  Terminals on the rail (vss for nmos, vdd for pmos) go down
+    to the rail under the row, and every other net rises in Metal2 to a Metal1 bus of its own
+    above the row.  Each dummy takes the size of its neighbour.
     """
     if kind not in KINDS:
         raise ValueError(f"device kind must be nmos or pmos, not {kind}")
@@ -54,54 +54,67 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True):
         raise ValueError("the pattern holds no unit")
     settings = KINDS[kind]
     rail = settings["rail"]
+    sizes = {letter: (w, l) for letter in nets} | dict(sizes or {})
 
     top = layout.create_cell(name)
-    unit = pdk.pcell(layout, settings["pcell"], w=f"{w}u", l=f"{l}u", ng=1)
-    shape = unit_shape(layout, unit)
-    pitch = pdk.snap(shape["activ"].width() * layout.dbu + UNIT_GAP)
+    shapes = {}
+    for letter, (unit_w, unit_l) in sizes.items():
+        unit = pdk.pcell(layout, settings["pcell"], w=f"{unit_w}u", l=f"{unit_l}u", ng=1)
+        shapes[letter] = (unit, unit_shape(layout, unit))
 
-    order = DUMMY * dummies + pattern + DUMMY * dummies
-    terminals = []
-    for index, letter in enumerate(order):
-        x = pdk.on_grid(index * pitch)
+    # dummies copy the unit beside them
+    order = [(DUMMY, pattern[0])] * dummies + [(letter, letter) for letter in pattern] \
+        + [(DUMMY, pattern[-1])] * dummies
+    units = []
+    x = 0.0
+    for letter, size in order:
+        unit, shape = shapes[size]
+        width = shape["activ"].width() * layout.dbu
+        units.append((letter, x, shape))
         top.insert(db.CellInstArray(unit.cell_index(), db.Trans(pdk.um(x), 0)))
+        x = pdk.on_grid(x + pdk.snap(width + UNIT_GAP))
+    row_right = units[-1][1] + units[-1][2]["activ"].width() * layout.dbu
+
+    # drain and source vias sit low enough to clear the gate pads, which
+    # narrow devices push further up
+    terminals = []
+    for letter, x, shape in units:
         drain, gate, source = (rail, rail, rail) if letter == DUMMY else nets[letter]
+        height = shape["activ"].height() * layout.dbu
+        via_y = height - PAD / 2 - 0.3 if height >= 0.9 else height / 2
+        gate_y = pdk.snap(max(height + 0.22, via_y + PAD + pdk.rule("M1.b")))
         left, right = shape["columns"]
-        terminals.append((source, x + left, "column"))
-        terminals.append((drain, x + right, "column"))
-        terminals.append((gate, x + shape["gate"], "gate"))
+        terminals.append((source, x + left, via_y, None))
+        terminals.append((drain, x + right, via_y, None))
+        terminals.append((gate, x + shape["gate"], gate_y, shape))
+    tallest = max(shape["activ"].height() for _, _, shape in units) * layout.dbu
 
     # bus heights, in order of first use
     buses = []
-    for net, _, _ in terminals:
+    for net, _, _, _ in terminals:
         if net != rail and net not in buses:
             buses.append(net)
-    # drain and source vias sit low enough to clear the gate pads, which
-    # narrow devices push further up
-    height = shape["activ"].height() * layout.dbu
-    via_y = height - PAD / 2 - 0.3 if height >= 0.9 else height / 2
-    gate_y = pdk.snap(max(height + 0.22, via_y + PAD + pdk.rule("M1.b")))
-    first_bus = gate_y + PAD / 2 + 0.5 + BUS / 2
+    first_bus = max(y for _, _, y, _ in terminals) + PAD / 2 + 0.5 + BUS / 2
     bus_y = {net: pdk.snap(first_bus + index * (BUS + BUS_SPACE)) for index, net in enumerate(buses)}
 
     # terminals
-    for net, x, place in terminals:
-        if place == "column":
+    for net, x, y, gate in terminals:
+        if gate is None:
             if net == rail:
                 rectangle(top, layout, "Metal1", x - 0.08, RAIL_TOP, x + 0.08, 0)
             else:
-                riser(top, layout, x, via_y, bus_y[net])
+                riser(top, layout, x, y, bus_y[net])
         elif net == rail:
-            gate_down(top, layout, x, shape["length"])
+            gate_down(top, layout, x, gate["length"])
         else:
-            gate_up(top, layout, x, height, gate_y, shape["length"])
-            riser(top, layout, x, gate_y, bus_y[net])
+            gate_up(top, layout, x, gate["activ"].height() * layout.dbu, y, gate["length"])
+            riser(top, layout, x, y, bus_y[net])
 
     # buses and rail
     span_left = -PAD
-    span_right = (len(order) - 1) * pitch + shape["activ"].width() * layout.dbu + PAD
+    span_right = row_right + PAD
     for net in buses:
-        xs = [x for terminal, x, _ in terminals if terminal == net]
+        xs = [x for terminal, x, _, _ in terminals if terminal == net]
         left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
         if right - left < 1.0:
             left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
@@ -112,11 +125,9 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True):
 
     # one oxide and implant region for the whole row
     devices = top.bbox()
-    grow_x = 0.27
-    tgo = rectangle(top, layout, "ThickGateOx", -grow_x, RAIL_BOTTOM + 0.13,
-                    span_right - PAD + grow_x, height + 0.52)
+    tgo = rectangle(top, layout, "ThickGateOx", -0.27, RAIL_BOTTOM + 0.13, row_right + 0.27, tallest + 0.52)
     if kind == "pmos":
-        rectangle(top, layout, "pSD", -0.18, RAIL_BOTTOM + 0.13, span_right - PAD + 0.18, height + 0.4)
+        rectangle(top, layout, "pSD", -0.18, RAIL_BOTTOM + 0.13, row_right + 0.18, tallest + 0.4)
 
     if ring:
         box = devices + tgo
@@ -132,7 +143,7 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True):
             outer = ring_cell.bbox()
             top.shapes(pdk.layer(layout, "NWell")).insert(outer)
 
-    return Row(top, kind, w, l, pattern, dict(nets), dummies)
+    return Row(top, kind, sizes, pattern, dict(nets), dummies)
 
 
 def mirror(layout, name, kind, w, l, pattern, outputs=None, gate="gate", dummies=1, ring=True):

@@ -106,14 +106,14 @@ Sample cells
      - ptap
      - 134.62
 
-The schematics in ``cells/`` are written apart from the layout. Every sample cell passes drc, lvs and pex in ``signoff run signoff/primitives.toml``, and its extracted netlist carries wire resistance (``parasitics = "rc"``).
+The schematics in ``cells/`` are written apart from the layout. Every sample cell passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, which also gave the areas above, and its extracted netlist carries wire resistance (``parasitics = "rc"``).
 
 Mirror bench
 ------------
 
 ``benches/primitives/mirror.sp`` feeds 100 nA into the input unit of each mirror, ties the gate to the input drain and holds the output at the input's drain voltage with a controlled source. ``mesabias/benches/mirror.py`` reads the currents from the run log and prints ``ratio_error_pct``, the magnitude of the larger of the two mirrors' errors of the drawn ratio, and the signed error of each mirror. A bench with the output units drawn 1 % wider reads 0.97 % for the NMOS mirror and 0.93 % for the PMOS mirror in ``tests/test_mirror_bench.py``, which is the second simulation that the figure is compared with.
 
-The figures below come from ``.ci/run`` at commit 5d1e830 on 2026-12-24, on the extracted netlists.
+The figures below come from ``.ci/run`` at commit b7150b9 on 2026-12-24, on the extracted netlists.
 
 .. list-table::
    :header-rows: 1

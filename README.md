@@ -32,4 +32,4 @@ The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS
 
 `.ci/run` installs the Python packages into `.venv`, runs `make` and `make test`, and prints `signoff/pending` at the end. It fails when a tool or the kit is missing, when a test fails and when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
-On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 0.6 minutes (35 s) at commit b011616 on 2026-12-24, the Python packages being installed from PyPI in that time.
+On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 0.6 minutes (35 s) at commit b7150b9 on 2026-12-24, the Python packages being installed from PyPI in that time.

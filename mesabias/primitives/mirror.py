@@ -6,8 +6,8 @@ from mesabias import pdk
 from mesabias.primitives.guard_ring import guard_ring, rectangle
 
 KINDS = {
-    "nmos": {"pcell": "nmosHV", "model": "sg13_hv_nmos", "rail": "vss", "ring": "ptap"},
-    "pmos": {"pcell": "pmosHV", "model": "sg13_hv_pmos", "rail": "vdd", "ring": "ntap"},
+    "nmos": {"pcell": "nmosHV", "rail": "vss", "ring": "ptap"},
+    "pmos": {"pcell": "pmosHV", "rail": "vdd", "ring": "ntap"},
 }
 
 UNIT_GAP = 0.6

@@ -2,8 +2,8 @@ import klayout.db as db
 
 from mesabias import pdk
 
-# the tap pcells leave their contacts this far from the corners, which keeps
-# contacts of two sides apart by more than Cnt.b
+# vertical taps stop this far from the corners, which keeps their contacts
+# apart from those of the horizontal taps by more than Cnt.b
 CORNER_GAP = 0.2
 
 

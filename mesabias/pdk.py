@@ -141,3 +141,10 @@ def tech_value(name, kit=KIT):
     if isinstance(value, str) and value.endswith("u"):
         value = value[:-1]
     return float(value)
+
+
+def spiceinit(kit=KIT):
+    """The .spiceinit lines that load the kit's compiled models and find its model files."""
+    ngspice = kit_root(kit) / "libs.tech" / "ngspice"
+    lines = [f"osdi '{ngspice / 'osdi' / name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    return "\n".join(lines + [f"setcs sourcepath = ( $sourcepath {ngspice / 'models'} )", ""])

@@ -7,15 +7,12 @@ import klayout.db as db
 import pytest
 
 from mesabias.checks.ring import RingCheckError, check_ring
+from mesabias.pdk import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 DBU = 0.001
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+ACTIV, GATPOLY, METAL1, PSD, NWELL = (LAYERS[name] for name in ("Activ", "GatPoly", "Metal1", "pSD", "NWell"))
 
 INSIDE = ((5, 5), (12, 7))
 

@@ -12,6 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
+from mesabias import pdk  # noqa: E402
 from mesabias.benches.mirror import figures  # noqa: E402
 
 SIZES = [(2, 2), (4, 4), (4, 8), (8, 8), (10, 20), (10, 40)]
@@ -30,20 +31,17 @@ def cells(w, l):
 
 
 def deck(w, l, seed):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     bench = (ROOT / "benches" / "primitives" / "mirror.sp").read_text().split("\n", 1)[1]
     bench = bench.replace("print n4_ratio", "let n4_vgs = v(n_in)\nlet p2_vsg = v(vdd) - v(p_in)\n"
                                             "print n4_vgs p2_vsg\nprint n4_ratio")
-    return (f"* mirror matching\n.lib {kit / 'cornerMOShv.lib'} mos_tt_mismatch\n.option seed={seed}\n"
+    return (f"* mirror matching\n.lib cornerMOShv.lib mos_tt_mismatch\n.option seed={seed}\n"
             f".temp 27\n.param vdd=3.3\n{cells(w, l)}\n{bench}")
 
 
 def run(folder, w, l, seed):
     work = folder / f"w{w}_l{l}_s{seed}"
     work.mkdir()
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (work / ".spiceinit").write_text("".join(f"osdi '{osdi / name}.osdi'\n"
-                                             for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    (work / ".spiceinit").write_text(pdk.spiceinit())
     (work / "run.sp").write_text(deck(w, l, seed))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=300)

@@ -3,13 +3,18 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import threading
 import time
 from pathlib import Path
 
-# study settings
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+
+from mesabias import pdk  # noqa: E402
+
+# study settings
 RUNS = None
 TARGET = 100e-9
 TEMPS = [-40, -20, 0, 27, 50, 75, 100, 125]
@@ -37,12 +42,6 @@ XM3 x y 0 0 sg13_hv_nmos w={k*16u} l=2u ng=8
 
 
 # decks and runs
-def spiceinit():
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    lines = [f"osdi '{kit}/osdi/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    return "\n".join(lines + [f"setcs sourcepath = ( $sourcepath {kit}/models )", ""])
-
-
 def deck(mos, res, vos, points, temps, start=None):
     core = CORE if start is None else CORE.replace(".nodeset v(x)=2.6 v(y)=0.6", start)
     lines = ["* mesabias core", f".lib cornerMOShv.lib mos_{mos}", f".lib cornerRES.lib {res}",
@@ -57,7 +56,7 @@ def deck(mos, res, vos, points, temps, start=None):
 def simulate(name, text, points, temps, live=True):
     folder = RUNS / name
     folder.mkdir()
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(pdk.spiceinit())
     (folder / "deck.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with SLOTS:

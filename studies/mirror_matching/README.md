@@ -1,4 +1,4 @@
-Written by mirror_matching.py on Thu Dec 24 03:53:31 UTC 2026.
+Written by mirror_matching.py on Thu Dec 24 04:00:12 UTC 2026.
 
 # Mirror matching against unit size
 

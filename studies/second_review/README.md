@@ -1,4 +1,4 @@
-Written by second_review.py on Thu Dec 24 03:48:36 UTC 2026.
+Written by second_review.py on Thu Dec 24 04:00:22 UTC 2026.
 
 # Second review study
 

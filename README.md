@@ -17,7 +17,7 @@ On a fresh machine, from the root of a clone:
 | `make` | builds every layout, netlist and view from source into `build/` |
 | `make test` | runs the tests, the ring check on every sample cell and `signoff run` on every configuration |
 
-The Python packages install into a virtual environment with `python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]"`.
+`make` creates the virtual environment `.venv` when it is missing, installs the package with its test extras into it, and runs every Python step of the flow through it. No other set-up is needed.
 
 ## Primitives
 
@@ -30,6 +30,6 @@ The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS
 
 ## CI
 
-`.ci/run` installs the Python packages into `.venv`, runs `make` and `make test`, and prints `signoff/pending` at the end. It fails when a tool or the kit is missing, when a test fails and when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
+`.ci/run` checks the tools and the kit, requires a clone without `.venv`, runs `make` and `make test`, and prints `signoff/pending` at the end. It fails when a tool or the kit is missing, when a test fails and when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
 On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 0.6 minutes (35 s) at commit b7150b9 on 2026-12-24, the Python packages being installed from PyPI in that time.

@@ -1,38 +1,158 @@
 Design review
 =============
 
-The plan of the reference was reviewed once before any design work, and its eleven findings are kept with the plan. The project's table of those findings, with the test or run that covers each, starts with the sizing study. This page holds the cases of the second review of the plan, the shortest run made for each, and the rule that the design must meet. A case that holds stays on ``signoff/pending`` under its own row until the part it concerns is built and meets the rule.
+The plan of the reference was reviewed three times. The first review read the whole plan before any design work and gave findings 1 to 11. A second reading gave findings 12 to 14, which the project's own study ran on the bare core. The third review followed the change to an eleven-bit trim and mismatch-sized devices and gave findings 15 to 19. The failing cases, severities and fixes are those of the design review of the plan, and every fix is now part of the plan. The tables below add the test or run that must show each fix. A test that is not written yet is marked as planned, with the step of the order of work in the plan that builds it.
+
+Later findings changed the trim, so the fixes are given as the plan now holds them. The trim word has six R1 bits (``trim[5:0]``) and five k bits (``trim[10:6]``), k spans about 1.0 to 1.25 in steps near 0.008, and there are 2048 codes. The failing cases keep the figures of the review that found them. Parts of the plan on which the hand calculations of a review held gave no finding and have no row here. Equation numbers are those of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology".
+
+The plan's review
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 26 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Four R1 bits cannot hold 2 % at every corner. At one code ss with rhigh wcs and ff with rhigh bcs differ by 2.1 to 1, and 16 levels leave at best an error of 2.6 % against the 98 to 102 nA of the search row.
+     - blocks the search row
+     - Six R1 bits and five k bits (findings 13 and 15). The search keeps only a code within 2 % of 100 nA and fails the row when there is none.
+     - Coverage table over the corners, the crossings and three sigma of offset in the sizing study (planned, step 3). Bench ``trim``, row search, at the five corners (planned, step 5) and at the crossings (planned, step 10).
+   * - 2
+     - Two k bits on an M4 of eight units cannot reach the best k. With M2 at 0.5 um, ss needs k of 1.15 to 1.18 and ff 0.90 to 0.93, while the grid offers 0.875, 1.0, 1.125 and 1.25, which leaves 210 to 280 ppm/K.
+     - blocks the tc row
+     - M2 at 0.8 um, which narrows the spread of the best k over the corners. Five k devices built from fingers of one width (findings 15 and 19).
+     - Delta-VGS tables over L and the predicted (S3/S4)opt against a fine k sweep of the held core at each corner in the sizing study ``python -m mesabias.sizing`` (step 2). Coverage table with a box coefficient of at most 170 ppm/K at every corner and crossing (planned, step 3). Bench ``trim``, row tc (planned, step 5).
+   * - 3
+     - C1 on vg does not make a dominant pole. Node y is a second high-impedance node (20 to 300 MΩ, 30 to 50 fF), so 1 to 2 pF on vg leaves a phase margin of 0 to 25 degrees, and the DC benches cannot see an oscillation.
+     - risks every row
+     - Miller capacitor Cc from vg to y, with an rhigh nulling resistor if needed, and Cx from x to vdd (finding 17). The stability row requires 45 degrees.
+     - Bench ``loop``, row stability, at every corner, both temperature ends, both supply ends and codes 0 and 2047, compared once with the hand calculation of the poles (planned, step 4), and on the extracted netlist (planned, step 7). Cc, Cx and C1 cut to 0.1 pF must fail the row (fault planned, step 4).
+   * - 4
+     - The starting size of R1 cannot reach 100 nA. The study core gave 51 nA with 565 squares at tt, so 500 squares give at most 59 nA with every segment shorted.
+     - blocks the iref_typical row
+     - The R1 span is set by the coverage table from the held core with three sigma of offset (about 144 squares at tt).
+     - The second review study trimmed the bare core at k = 1 to 100 nA with 117.8 squares at ss with rhigh wcs, 167.2 at tt and 250.3 at ff with rhigh bcs. Coverage table (planned, step 3). The sizing study compares the current of equation 7, with the body effect of M2, with the 100 nA of the held core at its best k at the five corners, and ``tests/test_sizing.py`` requires them within 10 % (step 2, figures in ``doc/sizing.rst``).
+   * - 5
+     - CI does not close in 60 minutes. The runs counted per row, combination, sample and fault come to 84 to 93 minutes on one core.
+     - risks the CI limit
+     - A count table in the plan, binary trim searches and one thread for each ngspice run. Finding 18 adds the fault entries to the count.
+     - ``.ci/run`` on two cores took 35 s after step 1, at commit b7150b9 (``README.md``). The ngspice runner (``mesabias/spice.py`` with ``tests/test_spice.py``, step 2) sets one thread for every run. CI timed on two cores after the reference layout (planned, step 7).
+   * - 6
+     - The trim polarity and the monotonic check were wrong. The plan had each R1 bit lowering the current, while the paper's bit shorts a segment and raises it, and a check bit by bit passes two shorted bits that resolve high.
+     - risks the monotonic row and its fault
+     - Polarity in the pin table of the plan, where a 1 shorts its segment or adds its k device and raises I_REF. Monotonic means strict order over the 64 R1 codes at k codes 0 and 31 and over the 32 k codes at R1 codes 0 and 63.
+     - Bench ``codes``, row monotonic, prints 1 on the design and 0 with the fault ``shorted_trim_bit`` (planned, step 8). Code map test over all 2048 codes on the schematic at tt (planned, step 5).
+   * - 7
+     - The shorted trim-bit fault would stop ngspice. Two ideal bridge outputs joined on one net make a singular matrix, and a crash is not a catch.
+     - risks the fault list
+     - Each trim pin is driven through 10 kΩ in the bench.
+     - The fault ``shorted_trim_bit`` must give monotonic = 0 with no ngspice error (planned, step 8).
+   * - 8
+     - The start-up figure can pass for the wrong reason. One sample at 2 ms passes a 4 % limit cycle at a third of its phases, and a start-up device that stays on scores 0 % against its own settled value.
+     - risks the startup row
+     - The error is the largest deviation over 2.0 to 2.2 ms from the DC value at the same code. The start-up gate voltage is printed, and the start-up device must be off.
+     - Bench ``startup``, row startup (planned, step 4). Cc, Cx and C1 cut to 0.1 pF, and the start-up gate tied to vss, must each fail the row (faults planned, step 4).
+   * - 9
+     - 3.6 V exceeds the 3.3 V rating of the model card. The R1 switches, the inverters and gates tied to vdd see 3.6 V, and signoff does not check device voltages.
+     - risks reliability, no row
+     - The datasheet lists the largest gate-source, drain-source and gate-bulk voltage of every device at 3.6 V and states the rating.
+     - Operating point of the extracted netlist at 3.6 V at every corner, written to the datasheet (planned, step 9).
+   * - 10
+     - The trim search aimed at the current of R1. The copy from M4 to iout has a sigma of about 5 % of its own at tt.
+     - risks the mismatch row
+     - The search aims at the current in iout.
+     - Trim search ``mesabias/trim.py`` and bench ``trim``, row mismatch, on 40 samples (planned, step 5).
+   * - 11
+     - A study deck drew M1 as one finger of 50 um, while the model card covers 0.3 to 10 um per finger.
+     - minor
+     - The deck of the shared studies was corrected to five fingers and rerun, and its figures moved by at most 30 ppm/K. The project's own decks keep fingers of at most 10 um.
+     - The second review study draws M1 of 100 um in ten fingers (``studies/second_review/README.md``). The mirror generator draws one-finger units, and rows of units up to 10 um wide passed the kit's DRC deck (``doc/primitives.rst``). Decks of the sizing study (step 2).
 
 Second review
 -------------
 
-The runs are those of ``studies/second_review/second_review.py``, whose report is ``studies/second_review/README.md``. They use the bare four-transistor core of the plan (M1 100 um by 10 um, M2 8 um by 0.8 um, M4 16 um by 2 um, M3 scaled by k, R1 in rhigh 1 um wide, 3.3 V), because the OTA, start-up and trim network are not drawn yet.
+The runs are those of ``studies/second_review/second_review.py``, whose report is ``studies/second_review/README.md`` and which calls findings 12 to 14 cases 1 to 3. They use the bare four-transistor core of the plan (M1 100 um by 10 um, M2 8 um by 0.8 um, M4 16 um by 2 um, M3 scaled by k, R1 in rhigh 1 um wide, 3.3 V), because the OTA, start-up and trim network are not drawn yet. M4 is diode connected in that core and x and y are not held equal, so its values of k lie below those of the held core (finding 15). The runs have not been repeated on the held core.
+
+Each of these findings keeps a row of its own on ``signoff/pending`` until the part it concerns is built and meets the rule.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 20 35 10 30
+   :widths: 6 13 8 27 8 21 17
 
-   * - case
-     - concern
+   * - finding
+     - failing case
+     - severity
      - run and result
      - verdict
-     - rule and status
-   * - 1
-     - Trim cannot correct the temperature drift that mismatch causes, and no row measures it.
+     - fix, rule and status
+     - test or run
+   * - 12 (case 1)
+     - Trim cannot correct the temperature drift that mismatch causes, and no row measures it. The tc row had no mismatch, and the mismatch row ran only at 27 °C.
+     - blocks the tc row on real dies
      - An offset source in series with the gate of M2 at tt with rhigh typ, R1 trimmed to 100 nA at every k. With the two k values 0.935 and 0.975, an offset that raises the threshold of M2 by 5.4 mV keeps at least 244 ppm/K, and the opposite offset 134 ppm/K. The best k moves by +0.05 and -0.04, less than the 0.07 of the case.
      - holds partly
-     - The k trim and the areas of M2, M3 and M4 are sized from the box coefficient of mismatch samples after trim, and the coverage table and an own row hold 200 ppm/°C on those samples. Not built yet, row ``mesabias:review:tc_after_trim_mismatch``.
-   * - 2
+     - Five k bits over about 1.0 to 1.25 (finding 15). M2, M3 and M4 are sized from the mismatch budget (finding 16), and the k trim and the areas are set from the box coefficient of mismatch samples after trim. The locked row tc_mismatch, the coverage table and an own row hold 200 ppm/°C on those samples. Not built yet, row ``mesabias:review:tc_after_trim_mismatch``.
+     - Coverage table at plus and minus three sigma (planned, step 3). Bench ``trim``, rows mismatch and tc_mismatch, on 40 samples (planned, step 5).
+   * - 13 (case 2)
      - Five R1 bits are too coarse for the R1 span of 90 to 290 squares.
+     - blocks the search row on real dies
      - R1 trimmed to 100 nA at k = 1 needs 117.8 squares at ss with rhigh wcs. There two five-bit codes differ by 5.75 % in current, and for a die whose R1 lies within 10 % of that value the nearest code can be 2.96 % off. Six bits keep it at 1.48 %.
      - holds
-     - For any die whose R1 lies within 10 % of a corner's value, the nearest code is within 2 % of 100 nA, which six binary R1 bits over the same span give. Not built yet, row ``mesabias:review:r1_code_step``.
-   * - 3
+     - Six R1 bits over a span of about 2.6 to 1, which gives a step of 2.5 % at the low end and a worst error of 1.3 %. For any die whose R1 lies within 10 % of a corner's value, the nearest code must be within 2 % of 100 nA. Not built yet, row ``mesabias:review:r1_code_step``.
+     - Quantisation check of the eleven-bit trim over the whole R1 range and the coverage table (planned, step 3). Bench ``trim``, rows search and mismatch (planned, step 5).
+   * - 14 (case 3)
      - The start-up row can pass when the reference never starts, because its DC value can be the zero state.
+     - risks the startup row
      - The bare core has no start-up circuit and no OTA, and ngspice finds its live point at 27 and 125 °C both without a nodeset and with a nodeset at the zero state. The case cannot be run before the start-up circuit is drawn. It holds on reading, because the error of the plan compares iout with a DC value that nothing requires to be the live one.
      - holds on reading, not simulated
      - The DC value of the start-up bench is solved from a live start (a nodeset on vg) and the row fails unless it lies in the current range of that code and corner. A fault with the start-up gate tied to vdd must fail the row. Not built yet, row ``mesabias:review:startup_live_dc``.
+     - Bench ``startup``, row startup, and the fault ``startup_gate_vdd`` (planned, step 4).
 
-The mirror bench of the primitives adds to case 1. A 1:4 ratio of 2 um by 2 um sg13_hv_nmos units at 100 nA has a signed spread of 9.90 % over 40 mismatch samples on its extracted netlist (``doc/primitives.rst``), which is 8.9 % for one unit. M3 and M4 drawn from 15 and 16 such units would give k a spread of about 3 %, or 0.03, which the table of case 1 turns into drift of the same order as the M2 offset. The study ``studies/mirror_matching`` gives 0.92 % for the same ratio with units of 10 um by 20 um at a gate voltage of 0.58 V, which would bring the spread of k to about 0.3 %. These estimates of k were not simulated on the core.
+The mirror bench of the primitives adds to finding 12. A 1:4 ratio of 2 um by 2 um sg13_hv_nmos units at 100 nA has a signed spread of 9.90 % over 40 mismatch samples on its extracted netlist (``doc/primitives.rst``), which is 8.9 % for one unit. M3 and M4 drawn from 15 and 16 such units would give k a spread of about 3 %, or 0.03, which the table of finding 12 turns into drift of the same order as the M2 offset. The study ``studies/mirror_matching`` gives 0.92 % for the same ratio with units of 10 um by 20 um at a gate voltage of 0.58 V, which would bring the spread of k to about 0.3 %. These estimates of k were not simulated on the core.
 
-The zero-state runs of case 3 also show that the operating point at 125 °C moves by 0.07 % with the starting point under the default tolerances of ngspice, which is about 4 ppm/K of box coefficient.
+The zero-state runs of finding 14 also show that the operating point at 125 °C moves by 0.07 % with the starting point under the default tolerances of ngspice, which is about 4 ppm/K of box coefficient.
+
+Review of the trim change
+-------------------------
+
+The third review ran short ngspice decks of the core with x and y held equal by an ideal transconductor (0.357 uS, 400 MΩ, one pole at 1 MHz) in place of the OTA. Its figures come from those decks, and none of them has been run in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 15
+     - The k trim range came from a core without the OTA. With M4 diode connected, y sits near 0.5 V and x near vdd - 0.65 V. With x and y held equal (M1 400/10 um, M2 32/0.8 um, M3 and M4 20 um long) the best k is 1.125 at tt, 1.175 at ss with rhigh wcs and 1.075 at ff with rhigh bcs, while the top k code gave 1.04, where the coefficient at tt is 665 to 917 ppm/K.
+     - blocks the tc and tc_mismatch rows at every corner
+     - Every core study holds x and y equal, k spans about 1.0 to 1.25, and thresholds are extracted at the drain voltages of the loop.
+     - The reviewer's deck was run again before the plan was changed, and the held-core study reported with the review gives a best k of 1.10 to 1.175 at every corner and crossing with M2 at 0.8 um. The (S3/S4)opt test in ``tests/test_sizing.py`` requires the predicted k within a factor of 1.5 of the best k of a 0.01-step sweep of the held core at tt (step 2). VTH(L) at the loop's drain voltage and the fine k sweep at each corner in the sizing study, which finds the best k of the project's own held core inside 1.05 to 1.20 at every corner with its baseline lengths (step 2, ``doc/sizing.rst``). Coverage table (planned, step 3). Bench ``trim`` at every corner (planned, step 5).
+   * - 16
+     - The mismatch budget was set against 27 mV. In the held core I·R1 is about 21 mV at tt. M2 at 32/0.8 um gives 1.0 mV and the mirror about 0.4 mV, so three sigma is about 15 % of I·R1 rather than 12 %, and at a W/L of 20 the total of 1.27 mV exceeds the plan's 1.1 mV.
+     - risks the coverage table and the mismatch and tc_mismatch rows
+     - A budget of 0.85 mV sigma against I·R1 of the held core. M2 at about twice that area (W/L of 40 or more). The mirror in strong inversion, with units near 10 um long (finding 17).
+     - A_VT against a two-device Monte Carlo in ``tests/test_sizing.py``, and A_VT in the sizing study (step 2). The budget compared with a 40-sample Monte Carlo of the held core, and the coverage table at plus and minus three sigma (planned, step 3). Bench ``trim``, rows mismatch and tc_mismatch (planned, step 5). The spread of mirror units so far is that of the mirror bench and ``studies/mirror_matching`` (second review).
+   * - 17
+     - Mismatch-sized devices cost the loop 15 to 20 degrees. With the ideal OTA at tt the margin falls from 61 degrees (earlier sizes, Cc 0.3 pF) to 37 to 46 degrees with M1 200 to 400 um wide and mirror units of 10 by 20 um, to 34 to 40 at ss, 2.5 V and -40 °C, and to 18 degrees in one sizing. More Cc or C1 does not restore it.
+     - risks the stability row
+     - The loop has a positive-feedback path through x, into the inverting input of the OTA and through the gate of M2 into y. A cap_cmim Cx of about 5 pF from x to vdd filters it, which gave 61 to 62 degrees at tt, ss cold and ff hot in the held-core loop study against 17 to 48 without it. Mirror units stay near 10 um long, and the areas and Cx are chosen with the stability row in view.
+     - Loop probe of the held core in the sizing study at tt and at ss cold at 2.5 V (planned, step 3). Bench ``loop``, row stability, at every corner on the schematic (planned, step 4) and on the extracted netlist (planned, step 7). Cc, Cx and C1 cut to 0.1 pF must fail the row (fault planned, step 4).
+   * - 18
+     - The CI count left out the plan's own fault entries. ``signoff`` simulates a row again for each ``[[fault]]`` entry, and the capacitor cut (stability and startup) and the start-up gate at vss and at vdd add about 23 minutes, for about 110 minutes on one core.
+     - risks the CI limit
+     - A count table with every entry. Each run must beat its estimate by about a factor of two, and a trim search must take at most 15 s on one core.
+     - CI timed on two cores after the reference schematic (planned, step 4) and after the layout (planned, step 7). Time of the trim search in ``mesabias/trim.py`` (planned, step 5).
+   * - 19
+     - The smallest k devices are not binary. With M4 of 40 um the least significant k device of 0.48 um carries only 56 % of its drawn share at 27 °C (41 % at -40 °C, 74 % at 125 °C) because of narrow-channel effects, and a 10 um M4 would need a 0.12 um device, below the kit's minimum of 0.3 um.
+     - minor
+     - The k devices are built from fingers of one width, with the smaller bits as series stacks. The k of every code is taken from simulation.
+     - The k of every code in the sizing study (planned, step 3). Code map test over all 2048 codes (planned, step 5).

@@ -1,0 +1,120 @@
+from dataclasses import dataclass
+
+from mesabias.measure import box_tc_ppm
+from mesabias.sizing.devices import ASPECT, TEMPS, fingers, header
+from mesabias.spice import SpiceError, rows
+
+TARGET = 100e-9
+SETTLE = 1e-3
+SETTLE_RUNS = 6
+START_SQUARES = 144.0
+
+# study stand-in for the ota: a bounded transconductor from y (non-inverting) and x to vg
+STAND_IN = """Bota 0 vg I = 2e-6*tanh((v(y)-v(x))/0.02)
+Rota vg 0 1e9
+Dhigh vg vdd clamp
+Dlow 0 vg clamp
+.model clamp d"""
+
+
+@dataclass(frozen=True)
+class Core:
+    """The core with x and y held equal: M1 and M2 at one W/L, M3 scaled by k from M4."""
+
+    l1: float
+    l2: float
+    mirror_width: float = 30.0
+    mirror_length: float = 10.0
+    mirror_fingers: int = 5
+
+    @property
+    def tag(self):
+        return f"{self.l1:g}_{self.l2:g}".replace(".", "p")
+
+
+def deck(corner, core, points, temps):
+    """points are (k, R1 length in um); each prints its current and the drain voltage of M2 at every temperature."""
+    w1 = ASPECT * core.l1
+    w2 = ASPECT * core.l2
+    w4 = core.mirror_width
+    # default tolerances leave about 0.1 % on the current, several ppm/K of box coefficient
+    lines = ["* core with x and y held equal", *header(corner), ".option reltol=1e-6 abstol=1e-15 vntol=1e-9",
+             ".param k=1 rlen=144",
+             f"Vdd vdd 0 {corner.vdd:g}",
+             f"XM1 x x vdd vdd sg13_hv_pmos w={w1:g}u l={core.l1:g}u ng={fingers(w1)}",
+             f"XM2 y x src vdd sg13_hv_pmos w={w2:g}u l={core.l2:g}u ng={fingers(w2)}",
+             "Vsense vdd top 0",
+             "XR1 top src 0 rhigh w=1u l={rlen*1u} b=0",
+             f"XM4 y vg 0 0 sg13_hv_nmos w={w4:g}u l={core.mirror_length:g}u ng={core.mirror_fingers}",
+             f"XM3 x vg 0 0 sg13_hv_nmos w={{k*{w4:g}u}} l={core.mirror_length:g}u ng={core.mirror_fingers}",
+             STAND_IN,
+             f".nodeset v(vg)=0.6 v(x)={corner.vdd - 0.6:g} v(y)={corner.vdd - 0.6:g}",
+             ".control"]
+    for index, (k, length) in enumerate(points):
+        lines += [f"alterparam k = {k:.6g}", f"alterparam rlen = {length:.6f}", "reset"]
+        for temp in temps:
+            lines += [f"option temp = {temp}", "op", "let iref = i(vsense)", "let vsd = v(src) - v(y)",
+                      f'echo "core {index} {temp} $&iref $&vsd"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def simulate(runner, name, corner, core, points, temps):
+    log = runner.run(name, deck(corner, core, points, temps))
+    table = rows(log, "core", 4, len(points) * len(temps), runner.folder(name))
+    result = {}
+    for index, temp, iref, vsd in table:
+        # the core also rests at zero current, which is never a figure
+        if not 10e-9 < iref < 1e-6:
+            raise SpiceError(f"{runner.folder(name)}: {iref:g} A at k = {points[int(index)][0]:g}, "
+                             f"{temp:g} C is not the live operating point")
+        result[int(index), int(temp)] = (iref, vsd)
+    return result
+
+
+def settle(runner, corner, core, ks, prefix):
+    """R1 length for each k that gives 100 nA at 27 C within 0.1 %, by at most SETTLE_RUNS runs."""
+    lengths = dict.fromkeys(ks, START_SQUARES)
+    for attempt in range(SETTLE_RUNS):
+        points = [(k, lengths[k]) for k in ks]
+        table = simulate(runner, f"{prefix}_r{attempt}", corner, core, points, [27])
+        currents = {k: table[index, 27][0] for index, k in enumerate(ks)}
+        if all(abs(currents[k] / TARGET - 1) < SETTLE for k in ks):
+            return lengths
+        lengths = {k: lengths[k] * currents[k] / TARGET for k in ks}
+    raise SpiceError(f"{runner.folder(prefix)}: R1 did not reach 100 nA within {SETTLE:.1%} "
+                     f"in {SETTLE_RUNS} runs")
+
+
+@dataclass(frozen=True)
+class Point:
+    k: float
+    tc: float
+    current: float
+    squares: float
+    vsd2: float
+
+
+def k_sweep(runner, corner, core, ks, temps=TEMPS):
+    """Box coefficient of the core at each k, with R1 set for 100 nA at 27 C for that k."""
+    prefix = f"core_{corner.name}_{core.tag}"
+    lengths = settle(runner, corner, core, ks, prefix)
+    points = [(k, lengths[k]) for k in ks]
+    table = simulate(runner, f"{prefix}_temp", corner, core, points, temps)
+    sweep = []
+    for index, k in enumerate(ks):
+        currents = [(temp, table[index, temp][0]) for temp in temps]
+        sweep.append(Point(k, box_tc_ppm(currents), table[index, 27][0], lengths[k], table[index, 27][1]))
+    return sweep
+
+
+def best(sweep):
+    """The point of smallest box coefficient, or None when it lies at an end of the sweep and may be no minimum."""
+    point = min(sweep, key=lambda item: item.tc)
+    if point is sweep[0] or point is sweep[-1]:
+        return None
+    return point
+
+
+def fine_ks(low, high, step=0.01):
+    count = round((high - low) / step)
+    return [round(low + step * index, 4) for index in range(count + 1)]

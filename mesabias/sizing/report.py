@@ -1,0 +1,236 @@
+from mesabias.sizing import study
+from mesabias.sizing.study import KOPT_FACTOR, K_WINDOW, LONG, SHORTS, TC_TIE, key
+
+CARD = {"tc1": -2300e-6, "tc2": 2.1e-6}
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def lengths_of(figures, kind):
+    found = set()
+    for name in next(iter(figures["thresholds"].values())):
+        device, length, _ = name.split("_")
+        if device == kind:
+            found.add(float(length))
+    return sorted(found)
+
+
+def threshold_table(figures, kind, vds):
+    lengths = lengths_of(figures, kind)
+    rows = []
+    for corner, values in figures["thresholds"].items():
+        cells = [f"{values[key(kind, length, vds)]['vth'] * 1e3:.1f} / {values[key(kind, length, vds)]['kt'] * 1e6:.0f}"
+                 for length in lengths]
+        rows.append([corner, *cells])
+    return table(["corner", *[f"L = {length:g} um" for length in lengths]], rows)
+
+
+def slope_table(figures, vds):
+    rows = []
+    typical = figures["thresholds"]["tt"]
+    for kind in ("nmos", "pmos"):
+        rows.append([kind, *[f"{typical[key(kind, length, vds)]['n']:.3f}" for length in lengths_of(figures, kind)]])
+    return table(["device", *[f"L = {length:g} um" for length in lengths_of(figures, "pmos")]], rows)
+
+
+def drain_table(figures, vds_loop, vds_saturated):
+    rows = []
+    typical = figures["thresholds"]["tt"]
+    for kind in ("nmos", "pmos"):
+        cells = []
+        for length in [length for length in lengths_of(figures, kind) if length <= 1.2]:
+            loop = typical[key(kind, length, vds_loop)]["vth"]
+            saturated = typical[key(kind, length, vds_saturated)]["vth"]
+            cells.append(f"{(loop - saturated) * 1e3:.2f}")
+        rows.append([kind, *cells])
+    shorts = [length for length in lengths_of(figures, "pmos") if length <= 1.2]
+    return table(["device", *[f"L = {length:g} um" for length in shorts]], rows)
+
+
+def pair_table(figures):
+    rows = []
+    shorts = [length for length in SHORTS if length in lengths_of(figures, "pmos")]
+    for corner in figures["thresholds"]:
+        for kind in ("pmos", "nmos"):
+            cells = []
+            for short in shorts:
+                delta, relative = study.delta_v(figures["thresholds"], corner, kind, short)
+                cells.append(f"{delta * 1e3:.1f} / {relative:+.0f}")
+            rows.append([corner, kind, *cells])
+    return table(["corner", "pair", *[f"L = {short:g} um" for short in shorts]], rows)
+
+
+def resistor_table(figures):
+    rows = []
+    for res, values in sorted(figures["resistors"].items()):
+        rows.append([res, f"{values['tc1'] * 1e6:.1f}", f"{values['tc2'] * 1e6:.3f}", f"{values['ohm_per_square']:.1f}"])
+    rows.append(["model card", f"{CARD['tc1'] * 1e6:.1f}", f"{CARD['tc2'] * 1e6:.3f}", ""])
+    return table(["rhigh corner", "tc1 (ppm/K)", "tc2 (ppm/K²)", "ohm per um of length, 1 um wide"], rows)
+
+
+def mismatch_table(figures):
+    rows = []
+    for kind, values in sorted(figures["mismatch"].items()):
+        sigmas = [f"{values['sigma'][name] * 1e3:.3f}" for name in sorted(values["sigma"], key=area_of)]
+        width, length = figures["settings"]["pair_size"]
+        predicted = 2 ** 0.5 * values["avt"] / (width * length) ** 0.5
+        rows.append([kind, *sigmas, f"{values['avt'] * 1e3:.2f}", f"{values['pair_sigma'] * 1e3:.3f}",
+                     f"{predicted * 1e3:.3f}"])
+    names = sorted(next(iter(figures["mismatch"].values()))["sigma"], key=area_of)
+    header = ["device", *[f"sigma at {name.replace('_', '/')} um (mV)" for name in names], "A_VT (mV um)",
+              "pair sigma, Monte Carlo (mV)", "pair sigma from A_VT (mV)"]
+    return table(header, rows)
+
+
+def area_of(name):
+    width, length = (float(part) for part in name.split("_"))
+    return width * length
+
+
+def core_table(figures):
+    names = sorted(next(iter(figures["core"].values())), key=lambda name: tuple(float(p) for p in name.split("_")))
+    rows = []
+    for corner, values in figures["core"].items():
+        cells = []
+        for name in names:
+            point = values[name]
+            cells.append("outside the sweep" if point is None else f"{point['k']:.2f}, {point['tc']:.0f}")
+        rows.append([corner, *cells])
+    header = ["corner", *[f"M1 {name.split('_')[0]} um, M2 {name.split('_')[1]} um" for name in names]]
+    return table(header, rows)
+
+
+def drop_table(figures):
+    names = sorted(next(iter(figures["core"].values())), key=lambda name: tuple(float(p) for p in name.split("_")))
+    typical = figures["core"]["tt"]
+    rows = [[f"M1 {name.split('_')[0]} um, M2 {name.split('_')[1]} um",
+             "" if typical[name] is None else f"{typical[name]['squares']:.1f}",
+             "" if typical[name] is None else f"{typical[name]['drop'] * 1e3:.1f}"] for name in names]
+    return table(["lengths", "R1 at tt (um of 1 um rhigh)", "I R1 at tt (mV)"], rows)
+
+
+def prediction_table(figures):
+    rows = []
+    for corner, row in figures["predictions"].items():
+        simulated = "outside the sweep" if row["k_sim"] is None else f"{row['k_sim']:.2f}"
+        ratio = "" if row["k_sim"] is None else f"{study.kopt_ratio(row):.3f}"
+        current = "" if row["current_eq7"] is None else f"{row['current_eq7'] * 1e9:.1f}"
+        vsd = "" if row["vsd2"] is None else f"{row['vsd2']:.3f}"
+        tc_sim = "" if row["tc_sim"] is None else f"{row['tc_sim']:.0f}"
+        rows.append([corner, f"{row['dvth'] * 1e3:.2f}", f"{row['dkt21'] * 1e6:.1f}", f"{row['n']:.3f}",
+                     f"{row['kopt']:.3f}", f"{row['kopt_saturated']:.3f}", simulated, ratio,
+                     f"{row['k_eq7_best']:.3f}", f"{row['tc_eq7_best']:.0f}", tc_sim, current, vsd])
+    header = ["corner", "dVTH (mV)", "dK_T21 (uV/K)", "n", "(S3/S4)opt, eq. 12", "eq. 12, saturated VTH",
+              "best k, simulated", "factor", "best k of eq. 7", "box TC of eq. 7 (ppm/K)",
+              "box TC, simulated (ppm/K)", "I of eq. 7 (nA)", "VSD of M2 (V)"]
+    return table(header, rows)
+
+
+def render(figures):
+    settings = figures["settings"]
+    run = figures["provenance"]
+    baseline = figures["baseline"]
+    l1, l2 = baseline.split("_")
+    typical = figures["predictions"]["tt"]
+    factor = study.kopt_ratio(typical)
+    verdict = "passes" if factor <= KOPT_FACTOR else "fails"
+    vds_loop = settings["vds_loop"]
+    vds_saturated = settings["vds_saturated"]
+    temps = ", ".join(str(temp) for temp in settings["temps"])
+    pmos = figures["mismatch"]["pmos"]["avt"] * 1e3
+    nmos = figures["mismatch"]["nmos"]["avt"] * 1e3
+    worst = max(point["tc"] for point in (figures["core"][corner][baseline] for corner in figures["core"]))
+    ks = [figures["core"][corner][baseline]["k"] for corner in figures["core"]]
+    low, high = K_WINDOW
+    short_delta = [study.delta_v(figures["thresholds"], corner, "pmos", float(l2))[1]
+                   for corner in figures["thresholds"]]
+    rows = [row for row in figures["predictions"].values() if row["k_sim"] is not None]
+    vsd = [row["vsd2"] for row in rows]
+    below = all(row["kopt"] < row["k_sim"] for row in rows)
+    closer = all(abs(row["kopt"] - row["k_sim"]) < abs(row["kopt_saturated"] - row["k_sim"]) for row in rows)
+    gap = ("Equation 12 predicts a k below the simulated best at every corner." if below else
+           "Equation 12 predicts a k below the simulated best at some corners and above it at others.")
+    if closer:
+        gap += " The thresholds taken at the loop's drain voltage bring it closer than the saturated ones at every corner."
+    nmos_delta = [study.delta_v(figures["thresholds"], corner, "nmos", 0.6)[1] for corner in figures["thresholds"]]
+    nmos_k, nmos_drop = study.nmos_pair_k(figures)
+
+    parts = [f"""Sizing study
+============
+
+The current reference is a delta-VGS loop of two sg13_hv_pmos devices of equal W/L over an rhigh resistor. The long device M1 is diode connected from vdd to node x, and the short device M2 carries the current I from src, the foot of R1, into node y. The NMOS mirror M3 and M4 sinks k·I from x and I from y, and the OTA holds x and y equal. Equation 7 of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology" (Section II.B) gives the current, equation 9 its box temperature coefficient and equation 12 the mirror ratio (S3/S4)opt of smallest coefficient.
+
+This page is generated by ``python -m mesabias.sizing`` (``mesabias/sizing/``) from the figures that the same run writes to ``doc/sizing.json``. It was made on {run['date']} at commit {run['commit']} with {run['simulator']} and the models of the kit. ``tests/test_sizing.py`` repeats a short form of the study in CI (the typical corner, a few lengths) and compares it with those figures.
+
+Device extraction
+-----------------
+
+Both thick-oxide devices are swept at a W/L of {settings['aspect']:g}, in fingers of at most 10 um, from L = 0.45 um to 10 um, at the five corners of the specification and at {temps} °C. The threshold is taken by the constant-current method at {settings['square_current'] * 1e9:g} nA per square, which is 100 nA at the W/L of the pair, so that the difference of two thresholds is the drop that the loop sees. K_T is the negative slope of a straight line fitted to the threshold over temperature, so it is positive when the threshold magnitude falls. The slope factor n is the change of VGS over one decade of current centred on the same current, divided by VT ln 10, at 27 °C.
+
+Each device is held at a drain-source voltage of {vds_loop:g} V, which is what M2 sees in the loop (VSD of M2 in the table of predictions below, {min(vsd):.2f} to {max(vsd):.2f} V) and close to the VSD of the diode M1, and at a saturated {vds_saturated:g} V. The PMOS figures are magnitudes.
+
+Each cell gives VTH in mV and K_T in uV/K at {vds_loop:g} V.
+
+sg13_hv_nmos:
+
+{threshold_table(figures, "nmos", vds_loop)}
+sg13_hv_pmos:
+
+{threshold_table(figures, "pmos", vds_loop)}
+Slope factor at tt and {vds_loop:g} V:
+
+{slope_table(figures, vds_loop)}
+The drain voltage moves the threshold of short devices. The table gives VTH at {vds_loop:g} V less VTH at {vds_saturated:g} V, in mV, at tt. A core whose M4 is diode connected puts M2 near the saturated value, which is one reason why every core study here holds x and y equal.
+
+{drain_table(figures, vds_loop, vds_saturated)}
+Choice of the pair
+------------------
+
+Each cell gives delta V in mV and its relative slope in ppm/K for a pair whose long device is {LONG:g} um and whose short device has the length given. Delta V is the long threshold less the short one for the PMOS pair, and the reverse for the NMOS pair, as each must be wired to give a positive drop across R1.
+
+{pair_table(figures)}
+rhigh falls by 2300 ppm/K, so the drop must fall at about that rate. The PMOS difference with M2 at {l2} um falls by {-max(short_delta):.0f} to {-min(short_delta):.0f} ppm/K over the corners, close enough for the PTAT term n VT ln k to trim. The NMOS difference with its short device at 0.6 um rises by {min(nmos_delta):.0f} to {max(nmos_delta):.0f} ppm/K, and only a k far below 1 would bring its slope down. At tt equation 12 gives k = {nmos_k:.3f} for that pair, where n VT ln k leaves {nmos_drop * 1e3:.1f} mV of its delta V across R1, far below any threshold offset. The pair is therefore PMOS.
+
+rhigh
+-----
+
+A 1 um by 100 um rhigh resistor at 100 nA is simulated at {temps} °C, and R(T)/R(27 °C) is fitted with 1 + tc1 ΔT + tc2 ΔT². The kit's model card gives the coefficients in its last row.
+
+{resistor_table(figures)}
+Threshold mismatch
+------------------
+
+A_VT is given for one device, as the standard deviation of VGS at {settings['square_current'] * 1e9:g} nA per square and {vds_loop:g} V times the root of the gate area, so a pair of equal devices has √2 times the figure. It is a least-squares line through the origin over three gate areas, each of {settings['samples']} instances in one run of the kit's mismatch library at tt (seed 1). The check in the last two columns is a separate Monte Carlo of two {'/'.join(f'{size:g}' for size in settings['pair_size'])} um devices over {settings['pair_seeds']} runs of seeds 1 to {settings['pair_seeds']}, whose spread of the VGS difference is read directly.
+
+{mismatch_table(figures)}
+The extracted A_VT is {pmos:.2f} mV·um for sg13_hv_pmos and {nmos:.2f} mV·um for sg13_hv_nmos. The line through the origin is weighted towards the smallest area, where the figure is highest, so the two-device check at 40 um² reads lower than the line predicts.
+
+Core with x and y held equal
+----------------------------
+
+The core is the loop of the reference without its trim network, start-up or output. M1 and M2 are at a W/L of {settings['aspect']:g}, and M4 is 30 um by 10 um in five fingers with M3 at k times its width and the same length. The OTA is not drawn yet, so a stand-in holds x and y equal in this study only: an ideal bounded transconductor (2 uA full scale, 1 GΩ to ground, clamped to the rails) from y and x to vg. k is swept from 0.95 to 1.50 in steps of 0.01. For each k, R1 (rhigh, 1 um wide) is scaled until the core carries 100 nA at 27 °C within 0.1 %, and the box coefficient is taken over the eight temperatures. Each cell gives the k of smallest box coefficient and that coefficient in ppm/K at the corner's supply.
+
+{core_table(figures)}
+{drop_table(figures)}
+The baseline lengths are M1 at {l1} um and M2 at {l2} um. A candidate must keep its best k between {low:.2f} and {high:.2f} at every corner, because the k trim spans about 1.0 to 1.25 and three standard deviations of offset move the best k by up to 0.05 each way. Of the candidates within {TC_TIE:g} ppm/K of the lowest worst-case coefficient, the one with the largest drop I R1 at tt is taken, because the gate area that the mismatch budget needs falls with the square of that drop. With these lengths the best k runs from {min(ks):.2f} to {max(ks):.2f} and the best coefficient is at most {worst:.0f} ppm/K. The mismatch areas, the loop and the final lengths are set in the next step of the sizing.
+
+Predictions of equations 7 and 12
+---------------------------------
+
+For the baseline pair, dVTH is the threshold magnitude of M1 less that of M2 at {vds_loop:g} V and 27 °C and dK_T21 is K_T2 - K_T1. Equation 12 is evaluated with tc1 of the corner's rhigh as β_R and T0 = 300.15 K, once with the thresholds at {vds_loop:g} V and once at {vds_saturated:g} V. The factor is the larger of the predicted and simulated k divided by the smaller. The current of equation 7 uses the simulated best k and R1 of that point. M2 has its n-well on vdd, so the drop I R1 raises its threshold by about (n - 1) I R1, and the current of equation 7 is divided by n (``mesabias/sizing/equations.py``). The best k of equation 7 is the k of smallest box coefficient of equation 7 itself with tc2 included, which balances the bow of R1 over the range, while equation 12 sets the slope to zero at 27 °C.
+
+{prediction_table(figures)}
+The test that the specification names requires the predicted (S3/S4)opt to lie within a factor of {KOPT_FACTOR:g} of the k that simulation finds at the typical corner. The factor at tt is {factor:.3f}, so the test {verdict}.
+
+{gap} The remaining gap comes from what the linear model leaves out: the temperature dependence of n and of the body effect of M2, and the curvature of VTH(T).
+"""]
+    return "\n".join(parts)

@@ -1,0 +1,111 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+# lines by which ngspice reports a run it did not complete
+FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|simulation interrupted|singular matrix|timestep too small"
+                     r"|iteration limit reached|could not be found|no simulations run|\bfailed!", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+NAME = re.compile(r"^[\w.-]+$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise SpiceError(f"{where}: unparsed number {text!r}") from error
+    if not math.isfinite(value):
+        raise SpiceError(f"{where}: {text} is not a finite number")
+    return value
+
+
+def values(log, names, where):
+    """The numbers that a run printed as NAME = VALUE, each of the given names exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match and match.group(1) in names:
+            name = match.group(1)
+            if name in found:
+                raise SpiceError(f"{where}: {name} is printed twice")
+            found[name] = number(match.group(2), where)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{where}: the run printed no {', '.join(missing)}")
+    return found
+
+
+def rows(log, tag, width, count, where):
+    """The fields after TAG on every line that starts with it, as numbers; exactly count lines of width fields."""
+    table = []
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != width + 1:
+            raise SpiceError(f"{where}: unparsed line {line.strip()!r}")
+        table.append([number(field, where) for field in fields[1:]])
+    if len(table) != count:
+        raise SpiceError(f"{where}: {len(table)} lines of {tag}, expected {count}")
+    return table
+
+
+class Runner:
+    """Runs ngspice decks in batch mode, each in a folder of its own under root, on jobs workers at once."""
+
+    def __init__(self, root, init, jobs=None, seed=1):
+        self.root = Path(root)
+        self.init = init
+        self.jobs = jobs or len(os.sched_getaffinity(0))
+        self.seed = seed
+        if shutil.which("ngspice") is None:
+            raise SpiceError("ngspice is not on PATH")
+
+    def folder(self, name):
+        if not NAME.match(name):
+            raise SpiceError(f"run name {name!r} is not a plain file name")
+        return self.root / name
+
+    def run(self, name, deck, seed=None):
+        """Run one deck and return its log, or raise SpiceError naming the run folder."""
+        folder = self.folder(name)
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+
+        # one thread, and a fixed seed for every random draw of the deck
+        (folder / ".spiceinit").write_text(self.init + "set num_threads=1\n")
+        title, _, body = deck.partition("\n")
+        seeded = f"{title}\n.option seed={self.seed if seed is None else seed}\n{body}"
+        (folder / "deck.sp").write_text(seeded)
+        env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "run.log").write_text(log)
+        if done.returncode != 0:
+            raise SpiceError(f"{folder}: ngspice exited with {done.returncode}\n{tail(log)}")
+        failure = FAILURE.search(log)
+        if failure:
+            raise SpiceError(f"{folder}: ngspice reported {failure.group(0).strip()!r}\n{tail(log)}")
+        return log
+
+    def map(self, jobs):
+        """Run (name, deck) pairs on the workers and return their logs in the same order."""
+        jobs = list(jobs)
+        names = [name for name, _ in jobs]
+        if len(set(names)) != len(names):
+            raise SpiceError("two runs share a folder name")
+        with ThreadPoolExecutor(self.jobs) as pool:
+            return list(pool.map(lambda job: self.run(*job), jobs))
+
+
+def tail(log, lines=20):
+    return "\n".join(log.splitlines()[-lines:])

@@ -19,8 +19,8 @@ def provenance():
     if output("git", "status", "--porcelain", "--untracked-files=no"):
         commit += " with uncommitted changes"
     version = output("ngspice", "-v").splitlines()
-    engine = next((line.strip("* ").strip() for line in version if "ngspice-" in line), "ngspice")
-    return {"command": "python -m mesabias.sizing", "date": date.today().isoformat(), "commit": commit,
+    engine = next((word for line in version for word in line.split() if word.startswith("ngspice-")), "ngspice")
+    return {"generator": "python -m mesabias.sizing, which writes this file and doc/sizing.rst", "date": date.today().isoformat(), "commit": commit,
             "simulator": engine}
 
 
@@ -40,7 +40,7 @@ def main():
         except (SpiceError, pdk.KitError, ValueError) as error:
             print(f"sizing: {error}", file=sys.stderr)
             return 1
-        figures["provenance"] = provenance()
+        figures = {"provenance": provenance(), **figures}
         figures_path.write_text(json.dumps(figures, indent=1) + "\n")
     figures = json.loads(figures_path.read_text())
     (ROOT / args.report).write_text(report.render(figures))

@@ -231,6 +231,6 @@ For the baseline pair, dVTH is the threshold magnitude of M1 less that of M2 at 
 {prediction_table(figures)}
 The test that the specification names requires the predicted (S3/S4)opt to lie within a factor of {KOPT_FACTOR:g} of the k that simulation finds at the typical corner. The factor at tt is {factor:.3f}, so the test {verdict}.
 
-{gap} The remaining gap comes from what the linear model leaves out: the temperature dependence of n and of the body effect of M2, and the curvature of VTH(T).
+{gap} The linear model of equations 7 and 12 leaves out the temperature dependence of n and of the body effect of M2 and the curvature of VTH(T). Which of these makes the remaining gap was not studied.
 """]
     return "\n".join(parts)

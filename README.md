@@ -28,6 +28,16 @@ On a fresh machine, from the root of a clone:
 
 The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, and an NMOS row of short switches in a ptap ring) are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their bench. `doc/design_review.rst` holds the cases of the second review of the plan.
 
+## Simulation and sizing
+
+| module | does |
+|---|---|
+| `mesabias/spice.py` | runs ngspice decks in batch mode, each in a run folder of its own, with one thread and a fixed seed, and raises an error naming the folder when a run fails or its output is missing or unparsed |
+| `mesabias/measure.py` | box temperature coefficient (equation 9) and line sensitivity (equation 15) of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology" |
+| `mesabias/sizing/` | threshold, K_T, slope factor and A_VT of both thick-oxide devices, the coefficients of rhigh, equations 7, 9 and 12 for the PMOS pair over rhigh, and a k sweep of the core with x and y held equal |
+
+`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study in about 45 s on eight cores and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures.
+
 ## CI
 
 `.ci/run` checks the tools and the kit, requires a clone without `.venv`, runs `make` and `make test`, and prints `signoff/pending` at the end. It fails when a tool or the kit is missing, when a test fails and when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.

@@ -1,25 +1,16 @@
-import os
-import subprocess
-
 import pytest
 
 from mesabias import pdk
+from mesabias.spice import Runner
 
 
 @pytest.fixture
 def ngspice(tmp_path):
     """Run a deck body at the typical corner in its own folder and return the log."""
-    (tmp_path / ".spiceinit").write_text(pdk.spiceinit())
+    runner = Runner(tmp_path, pdk.spiceinit(), jobs=1)
 
     def run(body, vdd=3.3, temp=27):
-        deck = tmp_path / "run.sp"
-        deck.write_text(f"* test run\n.lib cornerMOShv.lib mos_tt\n.temp {temp}\n"
-                        f".param vdd={vdd}\n{body}")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=600)
-        log = result.stdout + result.stderr
-        if result.returncode != 0 or "error" in log.lower():
-            raise RuntimeError(f"ngspice failed:\n{log}")
-        return log
+        deck = f"* test run\n.lib cornerMOShv.lib mos_tt\n.temp {temp}\n.param vdd={vdd}\n{body}"
+        return runner.run("run", deck)
 
     return run

@@ -18,6 +18,9 @@ VDS_LOOP = 0.5
 VDS_SATURATED = 2.5
 SWEEP = (0.05, 1.4, 0.001)
 
+# VGS is read at one decade of current centred on the square current, for the slope factor
+CURRENTS = (1 / math.sqrt(10), 1.0, math.sqrt(10))
+
 # mismatch: three gate areas (w, l in um) and the instances of each in one run
 AREAS = ((8.0, 0.8), (32.0, 0.8), (40.0, 10.0))
 SAMPLES = 60
@@ -92,6 +95,15 @@ def quadratic_fit(xs, ys):
     return tuple(matrix[row][3] / matrix[row][row] for row in range(3))
 
 
+# pmos source and bulk sit at 0 with gate and drain below it, so one sweep of vg serves both types
+GATES = ["Vg g 0 0.5", "Egp gp 0 g 0 -1"]
+
+
+def bias(kind, vds):
+    """Gate node and drain voltage of a device whose source and bulk are at 0."""
+    return ("g", vds) if kind == "nmos" else ("gp", -vds)
+
+
 def header(corner, mismatch=False):
     suffix = "_mismatch" if mismatch else ""
     return [f".lib cornerMOShv.lib mos_{corner.process}{suffix}", f".lib cornerRES.lib res_{corner.res}"]
@@ -108,21 +120,13 @@ class Device:
     def width(self):
         return ASPECT * self.length
 
-    @property
-    def tag(self):
-        return f"{self.kind}_{self.length:g}_{self.vds:g}".replace(".", "p")
 
-
-def sweep_deck(corner, devices, temps=TEMPS, currents=(1.0,)):
+def sweep_deck(corner, devices, temps=TEMPS):
     """Gate sweeps of devices at fixed drain voltage; VGS at each multiple of the square current."""
-    lines = ["* vgs at constant current per square", *header(corner),
-             "Vg g 0 0.5", "Egp gp 0 g 0 -1"]
-
-    # pmos source and bulk at 0, with gate and drain below it
+    lines = ["* vgs at constant current per square", *header(corner), *GATES]
     for index, device in enumerate(devices):
-        sign = 1 if device.kind == "nmos" else -1
-        gate = "g" if sign > 0 else "gp"
-        lines.append(f"Vd{index} d{index} 0 {sign * device.vds:g}")
+        gate, drain = bias(device.kind, device.vds)
+        lines.append(f"Vd{index} d{index} 0 {drain:g}")
         lines.append(instance(f"M{index}", MODELS[device.kind], f"d{index}", gate, device.width, device.length))
 
     lines += [".control"]
@@ -132,18 +136,18 @@ def sweep_deck(corner, devices, temps=TEMPS, currents=(1.0,)):
             target = SQUARE_CURRENT * device.width / device.length
             lines.append(f"let id = abs(i(vd{index}))")
             names = []
-            for number, factor in enumerate(currents):
+            for number, factor in enumerate(CURRENTS):
                 lines.append(f"meas dc v{number} find v(g) when id={target * factor:.6e}")
                 names.append(f"$&v{number}")
             lines.append(f'echo "vgs {index} {temp} {" ".join(names)}"')
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def sweep(runner, corner, devices, temps=TEMPS, currents=(1.0,), name=None):
+def sweep(runner, corner, devices, temps=TEMPS):
     """{(device, temp): [vgs at each current multiple]} from one run."""
-    name = name or f"vgs_{corner.name}"
-    log = runner.run(name, sweep_deck(corner, devices, temps, currents))
-    table = rows(log, "vgs", 2 + len(currents), len(devices) * len(temps), runner.folder(name))
+    name = f"vgs_{corner.name}"
+    log = runner.run(name, sweep_deck(corner, devices, temps))
+    table = rows(log, "vgs", 2 + len(CURRENTS), len(devices) * len(temps), runner.folder(name))
     result = {}
     for index, temp, *vgs in table:
         result[devices[int(index)], int(temp)] = vgs
@@ -171,17 +175,14 @@ def extract(table, device, temps=TEMPS):
 def thresholds(runner, corner, kinds=("nmos", "pmos"), lengths=LENGTHS, vds=(VDS_LOOP, VDS_SATURATED)):
     """Threshold, K_T and slope factor of each device type, length and drain voltage at a corner."""
     devices = [Device(kind, length, drain) for kind in kinds for length in lengths for drain in vds]
-    table = sweep(runner, corner, devices, currents=(1 / math.sqrt(10), 1.0, math.sqrt(10)))
+    table = sweep(runner, corner, devices)
     return {device: extract(table, device) for device in devices}
 
 
 # threshold mismatch
 def mismatch_deck(corner, kind, areas=AREAS, samples=SAMPLES):
-    lines = ["* threshold mismatch, many instances", *header(corner, mismatch=True),
-             "Vg g 0 0.5", "Egp gp 0 g 0 -1"]
-    sign = 1 if kind == "nmos" else -1
-    gate = "g" if sign > 0 else "gp"
-    lines.append(f"Vd d 0 {sign * VDS_LOOP:g}")
+    gate, drain = bias(kind, VDS_LOOP)
+    lines = ["* threshold mismatch, many instances", *header(corner, mismatch=True), *GATES, f"Vd d 0 {drain:g}"]
     for area, (width, length) in enumerate(areas):
         for sample in range(samples):
             lines.append(f"Va{area}s{sample} d d{area}s{sample} 0")
@@ -217,11 +218,9 @@ def mismatch(runner, corner, kind, areas=AREAS, samples=SAMPLES, seed=1):
 
 def pair_deck(corner, kind, size=PAIR):
     width, length = size
-    sign = 1 if kind == "nmos" else -1
-    gate = "g" if sign > 0 else "gp"
+    gate, drain = bias(kind, VDS_LOOP)
     target = SQUARE_CURRENT * width / length
-    lines = ["* two-device mismatch sample", *header(corner, mismatch=True),
-             "Vg g 0 0.5", "Egp gp 0 g 0 -1", f"Vd d 0 {sign * VDS_LOOP:g}",
+    lines = ["* two-device mismatch sample", *header(corner, mismatch=True), *GATES, f"Vd d 0 {drain:g}",
              "Va d da 0", instance("MA", MODELS[kind], "da", gate, width, length),
              "Vb d db 0", instance("MB", MODELS[kind], "db", gate, width, length),
              ".control", f"dc vg {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",

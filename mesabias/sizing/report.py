@@ -4,11 +4,8 @@ from mesabias.sizing.study import KOPT_FACTOR, K_WINDOW, LONG, SHORTS, TC_TIE, k
 CARD = {"tc1": -2300e-6, "tc2": 2.1e-6}
 
 
-def table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(str(width) for width in widths))
-    lines.append("")
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]

@@ -52,11 +52,14 @@ def mismatch_figures(runner, corner):
     return result
 
 
+def pair_of(high, low, resistor):
+    """Equation 7's view of a pair whose M1 has the higher threshold (high) and M2 the lower (low)."""
+    return equations.Pair(dvth=high["vth"] - low["vth"], dkt21=low["kt"] - high["kt"],
+                          slope_factor=(high["n"] + low["n"]) / 2, tc1=resistor["tc1"], tc2=resistor["tc2"])
+
+
 def pair_model(thresholds, corner, resistor, l1, l2, vds=VDS_LOOP):
-    long = thresholds[corner][key("pmos", l1, vds)]
-    short = thresholds[corner][key("pmos", l2, vds)]
-    return equations.Pair(dvth=long["vth"] - short["vth"], dkt21=short["kt"] - long["kt"],
-                          slope_factor=(long["n"] + short["n"]) / 2, tc1=resistor["tc1"], tc2=resistor["tc2"])
+    return pair_of(thresholds[corner][key("pmos", l1, vds)], thresholds[corner][key("pmos", l2, vds)], resistor)
 
 
 def core_figures(runner, corners, resistors, candidates, ks=KS):
@@ -110,7 +113,7 @@ def prediction_figures(thresholds, resistors, core_table, corners, baseline):
         saturated = pair_model(thresholds, corner.name, resistor, l1, l2, VDS_SATURATED)
         kopt = equations.kopt(pair)
         row = {"dvth": pair.dvth, "dkt21": pair.dkt21, "n": pair.slope_factor, "kopt": kopt,
-               "kopt_saturated": equations.kopt(saturated), "tc_eq7": equations.box_tc(pair, kopt, devices.TEMPS),
+               "kopt_saturated": equations.kopt(saturated),
                **model_best(pair),
                "k_sim": None, "tc_sim": None, "current_eq7": None, "vsd2": None}
         if point is not None:
@@ -130,11 +133,8 @@ def model_best(pair, ks=core.fine_ks(0.8, 1.6, 0.001)):
 def nmos_pair_k(figures, short=0.6, corner="tt"):
     """Equation 12 for an NMOS pair over rhigh at tt, and the drop that its k leaves across R1."""
     thresholds = figures["thresholds"][corner]
-    high = thresholds[key("nmos", short, VDS_LOOP)]
-    low = thresholds[key("nmos", LONG, VDS_LOOP)]
-    resistor = figures["resistors"]["typ"]
-    pair = equations.Pair(dvth=high["vth"] - low["vth"], dkt21=low["kt"] - high["kt"],
-                          slope_factor=(high["n"] + low["n"]) / 2, tc1=resistor["tc1"], tc2=resistor["tc2"])
+    pair = pair_of(thresholds[key("nmos", short, VDS_LOOP)], thresholds[key("nmos", LONG, VDS_LOOP)],
+                   figures["resistors"]["typ"])
     k = equations.kopt(pair)
     return k, pair.dvth + pair.slope_factor * devices.thermal_voltage(equations.T0) * math.log(k)
 
@@ -147,13 +147,13 @@ def kopt_ratio(row):
     return max(ratio, 1 / ratio)
 
 
-def run(runner, corners, lengths=devices.LENGTHS, candidates=CANDIDATES, baseline=None, ks=KS):
+def run(runner, corners, lengths=devices.LENGTHS, candidates=CANDIDATES, ks=KS):
     """Every figure of the sizing report, as plain data."""
     thresholds = threshold_figures(runner, corners, lengths=lengths)
     resistors = resistor_figures(runner, corners)
     mismatch = mismatch_figures(runner, corners[0])
     core_table = core_figures(runner, corners, resistors, candidates, ks)
-    chosen = baseline or choose_baseline(core_table)
+    chosen = choose_baseline(core_table)
     predictions = prediction_figures(thresholds, resistors, core_table, corners, chosen)
     return {"thresholds": thresholds, "resistors": resistors, "mismatch": mismatch, "core": core_table,
             "baseline": chosen, "predictions": predictions,

@@ -106,7 +106,7 @@ def bias(kind, vds):
 
 def header(corner, mismatch=False):
     suffix = "_mismatch" if mismatch else ""
-    return [f".lib cornerMOShv.lib mos_{corner.process}{suffix}", f".lib cornerRES.lib res_{corner.res}"]
+    return [f".lib cornerMOShv.lib mos_{corner.process}{suffix}", f".lib cornerRES.lib res_{corner.res}{suffix}"]
 
 
 # threshold sweeps

@@ -1,4 +1,4 @@
-from mesabias.sizing import study
+from mesabias.sizing import core, study
 from mesabias.sizing.study import KOPT_FACTOR, K_WINDOW, LONG, SHORTS, TC_TIE, key
 
 CARD = {"tc1": -2300e-6, "tc2": 2.1e-6}
@@ -160,6 +160,7 @@ def render(figures):
         gap += " The thresholds taken at the loop's drain voltage bring it closer than the saturated ones at every corner."
     nmos_delta = [study.delta_v(figures["thresholds"], corner, "nmos", 0.6)[1] for corner in figures["thresholds"]]
     nmos_k, nmos_drop = study.nmos_pair_k(figures)
+    mirror = core.Core(float(l1), float(l2))
 
     parts = [f"""Sizing study
 ============
@@ -214,11 +215,11 @@ The extracted A_VT is {pmos:.2f} mV·um for sg13_hv_pmos and {nmos:.2f} mV·um f
 Core with x and y held equal
 ----------------------------
 
-The core is the loop of the reference without its trim network, start-up or output. M1 and M2 are at a W/L of {settings['aspect']:g}, and M4 is 30 um by 10 um in five fingers with M3 at k times its width and the same length. The OTA is not drawn yet, so a stand-in holds x and y equal in this study only: an ideal bounded transconductor (2 uA full scale, 1 GΩ to ground, clamped to the rails) from y and x to vg. k is swept from 0.95 to 1.50 in steps of 0.01. For each k, R1 (rhigh, 1 um wide) is scaled until the core carries 100 nA at 27 °C within 0.1 %, and the box coefficient is taken over the eight temperatures. Each cell gives the k of smallest box coefficient and that coefficient in ppm/K at the corner's supply.
+The core is the loop of the reference without its trim network, start-up or output. M1 and M2 are at a W/L of {settings['aspect']:g}, and M4 is {mirror.mirror_width:g} um by {mirror.mirror_length:g} um in {mirror.mirror_fingers} fingers (two of the mirror units of the budget below) with M3 at k times its width and the same length. The OTA is not drawn yet, so a stand-in holds x and y equal in this study only: an ideal bounded transconductor (2 uA full scale, 1 GΩ to ground, clamped to the rails) from y and x to vg. k is swept from 0.95 to 1.50 in steps of 0.01. For each k, R1 (rhigh, 1 um wide) is scaled until the core carries 100 nA at 27 °C within 0.1 %, and the box coefficient is taken over the eight temperatures. Each cell gives the k of smallest box coefficient and that coefficient in ppm/K at the corner's supply.
 
 {core_table(figures)}
 {drop_table(figures)}
-The baseline lengths are M1 at {l1} um and M2 at {l2} um. A candidate must keep its best k between {low:.2f} and {high:.2f} at every corner, because the k trim spans about 1.0 to 1.25 and three standard deviations of offset move the best k by up to 0.05 each way. Of the candidates within {TC_TIE:g} ppm/K of the lowest worst-case coefficient, the one with the largest drop I R1 at tt is taken, because the gate area that the mismatch budget needs falls with the square of that drop. With these lengths the best k runs from {min(ks):.2f} to {max(ks):.2f} and the best coefficient is at most {worst:.0f} ppm/K. The mismatch areas, the loop and the final lengths are set in the next step of the sizing.
+The baseline lengths are M1 at {l1} um and M2 at {l2} um. A candidate must keep its best k between {low:.2f} and {high:.2f} at every corner, because the k trim spans about 1.0 to 1.25 and three standard deviations of offset move the best k by up to 0.05 each way. Of the candidates within {TC_TIE:g} ppm/K of the lowest worst-case coefficient, the one with the largest drop I R1 at tt is taken, because the gate area that the mismatch budget needs falls with the square of that drop. With these lengths the best k runs from {min(ks):.2f} to {max(ks):.2f} and the best coefficient is at most {worst:.0f} ppm/K. The W/L, the length of M1 and the mirror are then set by the mismatch budget and the loop below, with M2 at the baseline's length.
 
 Predictions of equations 7 and 12
 ---------------------------------
@@ -230,4 +231,165 @@ The test that the specification names requires the predicted (S3/S4)opt to lie w
 
 {gap} The linear model of equations 7 and 12 leaves out the temperature dependence of n and of the body effect of M2 and the curvature of VTH(T). Which of these makes the remaining gap was not studied.
 """]
+    if "candidates" in figures:
+        parts.append(trim_sections(figures))
     return "\n".join(parts)
+
+
+# step 3: mismatch budget, loop, trim plan, coverage and trimmed Monte Carlo
+def case_label(name):
+    corner, temp = name.rsplit("_", 1)
+    return f"{corner} {temp} °C"
+
+
+def budget_table(figures):
+    rows = []
+    chosen = figures["chosen"]["key"]
+    for name, row in sorted(figures["candidates"].items(), key=lambda item: (item[1]["aspect"], item[1]["l1"],
+                                                                             item[1]["units"])):
+        share = 3 * row["sigma"] / row["drop"]
+        margins = [f"{row['margins'][case]:.1f}" for case in sorted(row["margins"])]
+        rows.append([f"{row['aspect']:g}, {row['l1']:g} um, {row['units']}" + (" (chosen)" if name == chosen else ""),
+                     f"{row['sigma_pair'] * 1e3:.3f}", f"{row['sigma_mirror'] * 1e3:.3f}",
+                     f"{row['sigma'] * 1e3:.3f}", f"{share:.1%}", f"{row['areas']['pair']:.0f}",
+                     f"{row['areas']['mirror']:.0f}", *margins])
+    cases = sorted(next(iter(figures["candidates"].values()))["margins"])
+    header = ["W/L, M1 length, mirror units", "sigma of pair (mV)", "sigma of mirror (mV)", "sigma (mV)",
+              "3 sigma of I R1", "pair area (um²)", "mirror area (um²)",
+              *[f"PM {case_label(case)} (°)" for case in cases]]
+    return table(header, rows)
+
+
+def cx_table(figures):
+    rows = []
+    for cx, cases in sorted(figures["loop"]["cx"].items(), key=lambda item: float(item[0])):
+        rows.append([cx, *[f"{cases[case]['phase_margin']:.1f} at {cases[case]['crossover'] / 1e3:.1f} kHz"
+                           for case in sorted(cases)]])
+    cases = sorted(next(iter(figures["loop"]["cx"].values())))
+    return table(["Cx (pF)", *[f"{case_label(case)}" for case in cases]], rows)
+
+
+def quantisation_table(plans):
+    rows = []
+    for res, row in sorted(plans["quantisation"].items()):
+        rows.append([res, f"{row['low']:.1f} to {row['high']:.1f}", f"{row['switch_ohm']:.0f}",
+                     f"{row['error']:.3%}", f"{row['at_ohm'] / 1e3:.1f}"])
+    return table(["rhigh corner", "R1 needed (um of one instance)", "switch on-resistance (Ω)",
+                  "worst current error", "at R1 (kΩ)"], rows)
+
+
+def k_ratio_table(figures, case="tt", die="nominal"):
+    ratios = figures["coverage"][case][die]["k_ratios"]
+    plans = figures["plans"]
+    rows = []
+    for code in sorted(ratios, key=int):
+        planned = 1 + sum(stack[0] / (stack[1] * plans["k"]["fingers"])
+                          for bit, stack in enumerate(plans["k"]["stacks"]) if int(code) >> bit & 1)
+        rows.append([code, f"{planned:.4f}", *[f"{ratios[code][temp]:.4f}" for temp in ("-40", "27", "125")]])
+    return table(["k code", "k of the plan", "simulated at -40 °C", "at 27 °C", "at 125 °C"], rows)
+
+
+def coverage_table(figures):
+    rows = []
+    offsets = figures["chosen"]["offsets"]
+    for case, dies in figures["coverage"].items():
+        for die in ("minus", "nominal", "plus"):
+            row = dies[die]
+            rows.append([case, f"{die} ({offsets[die] * 1e3:+.2f} mV)", str(row["k_code"]), str(row["r1_code"]),
+                         str(row["word"]), f"{row['current'] * 1e9:.2f}", f"{row['error']:+.2%}", f"{row['tc']:.1f}",
+                         "met" if row["met"] else "miss"])
+    return table(["case", "die (offset at M2)", "k code", "R1 code", "word", "current (nA)", "error",
+                  "box TC (ppm/K)", "result"], rows)
+
+
+def monte_carlo_table(samples):
+    rows = [[seed, str(row["k_code"]), str(row["r1_code"]), f"{row['current'] * 1e9:.2f}", f"{row['tc']:.1f}",
+             "met" if row["met"] else "miss"] for seed, row in sorted(samples.items(), key=lambda item: int(item[0]))]
+    return table(["seed", "k code", "R1 code", "current (nA)", "box TC (ppm/K)", "result"], rows)
+
+
+def misses(figures):
+    return [(case, die, row) for case, dies in figures["coverage"].items() for die, row in dies.items()
+            if not row["met"]]
+
+
+def trim_sections(figures):
+    from mesabias.sizing import coverage, loop, trimplan
+    chosen = figures["chosen"]
+    plans = figures["plans"]
+    hand = figures["loop"]["hand"]
+    row = figures["candidates"][chosen["key"]]
+    w1, w2 = chosen["aspect"] * chosen["l1"], chosen["aspect"] * chosen["l2"]
+    mirror = chosen["units"] * 20
+    margins = figures["loop"]["chosen"]
+    r1 = plans["r1"]
+    kplan = plans["k"]
+    stacks = ", ".join(f"bit {bit}: {parallel} in parallel of {series} in series"
+                       for bit, (parallel, series) in enumerate(kplan["stacks"]))
+    cover = [row_ for dies in figures["coverage"].values() for row_ in dies.values()]
+    worst_error = max(cover, key=lambda item: abs(item["error"]))
+    worst_tc = max(cover, key=lambda item: item["tc"])
+    samples = list(figures["trimmed_mc"].values())
+    tcs = sorted(sample["tc"] for sample in samples)
+    errors = [abs(sample["error"]) for sample in samples]
+    failing = [sample for sample in samples if not sample["met"]]
+    missed = misses(figures)
+    quantisation_verdict = ("is within" if plans["worst_quantisation"] <= trimplan.LIMIT else "is past")
+    ota = loop.Ota()
+    listed = "\n".join(f"- {case} {die}: box TC {row_['tc']:.1f} ppm/K, current error {row_['error']:+.2%}"
+                       for case, die, row_ in missed) or "- none"
+    return f"""
+Mismatch budget
+---------------
+
+I R1 is (delta VTH)/n + VT ln k. A threshold offset of the pair moves it by the offset over n, and a current error e of M3 against M4 moves it by VT e, with e = (gm/ID) A_VT times the root of the sum of the inverse gate areas of M3 and M4 (``mesabias/sizing/budget.py``). A_VT is that of the extraction above, taken at constant current, so it holds the spread of the current factor too. The mirror is built of units of 20 um by 10 um in eight fingers, and gm/ID of M4 comes from an operating point of each candidate at tt and 27 °C at the baseline's k and R1. A candidate meets the budget when three sigma stay within {coverage.budget.SHARE:.0%} of its I R1, the mirror adds at most {coverage.MIRROR_LIMIT * 1e3:g} mV of sigma and the loop probe below gives at least {coverage.MARGIN_TARGET:g}° in the three loop cases with Cx of 5 pF. Of those, the one of least gate area is taken. The areas count M3 at its largest k.
+
+{budget_table(figures)}
+The chosen sizing has W/L {chosen['aspect']:g}: M1 {w1:g} um by {chosen['l1']:g} um, M2 {w2:g} um by {chosen['l2']:g} um, and M4 {mirror} um by 10 um in {chosen['units'] * 8} fingers of 2.5 um, with M3 equal to M4 plus the k devices. Its pair area is {row['areas']['pair']:.0f} um² and its mirror area {row['areas']['mirror']:.0f} um². The predicted sigma of I R1 is {chosen['sigma'] * 1e3:.3f} mV, and a Monte Carlo of the held core at tt with the kit's mismatch libraries (40 runs, seeds 1 to 40, one die each) gives {chosen['sigma_simulated'] * 1e3:.3f} mV, a factor of {chosen['agreement']:.3f} between them.
+
+Loop of the sized core
+----------------------
+
+The OTA is not drawn yet, so the loop runs with a stand-in of the planned figures (``mesabias/sizing/loop.py``): a transconductance of {ota.gm * 1e6:.3g} uS from y less x into vg, {ota.rout / 1e6:g} MΩ at vg and one internal pole at {ota.pole / 1e6:g} MHz. Miller compensation of 1 pF runs from vg to y and Cx from x to vdd. The loop is broken at vg by Middlebrook's double injection (a voltage and a current probe), R1 is scaled until the core carries 100 nA within 1 %, and the phase margin is read where the loop gain first falls through 1. The three loop cases are tt at 3.3 V and 27 °C, ss with rhigh wcs at 2.5 V and -40 °C, and ff with rhigh bcs at 3.6 V and 125 °C. Each cell gives the phase margin in degrees and the crossover, for the chosen sizing:
+
+{cx_table(figures)}
+The smallest Cx that gives {coverage.MARGIN_TARGET:g}° in every case is {chosen['cx'] * 1e12:g} pF. With it the margin is {margins['tt_27']['phase_margin']:.1f}° at tt and {margins['ss_-40']['phase_margin']:.1f}° at ss cold. The locked stability row asks for 45° at every corner, which the next step shows on the schematic with the drawn OTA.
+
+The probe at tt is compared with a hand calculation (``loop.hand_margin``): a nodal model of the nodes x, y, src and vg with the gm, gmb, gds and gate capacitance of each device at the probe's operating point, R1, the capacitors and the stand-in. It gives {hand['hand']['phase_margin']:.1f}° at {hand['hand']['crossover'] / 1e3:.1f} kHz against the probe's {hand['probe']['phase_margin']:.1f}° at {hand['probe']['crossover'] / 1e3:.1f} kHz.
+
+Trim plan
+---------
+
+R1 is {r1['fixed']} fixed units and six binary segments of 1, 2, 4, 8, 16 and 32 units, every unit one rhigh instance 1 um wide and {r1['unit']:g} um long, so that code 0 holds {plans['r1_span_units'][1]} units and code 63 holds {plans['r1_span_units'][0]}. The segments lie at the vdd end of R1, and each is shorted by an sg13_hv_pmos switch of 40 um by 0.45 um in four fingers, whose gate is low for a bit at 1. The R1 range is the set of best R1 of the continuous k sweeps of every case and die of the coverage table below, with each instance's two heads ({coverage.HEAD_OHM:g} Ω) counted as length of the typical rhigh and 2 % added at each end. The drawn unit is that length less the heads.
+
+The quantisation error is the largest relative distance in current from any R1 of the range to the nearest code, counting the switch on-resistance of the worst corner of that rhigh corner at 27 °C for each closed switch (``trimplan.r1_quantisation``):
+
+{quantisation_table(plans)}
+The worst error is {plans['worst_quantisation']:.3%}, which {quantisation_verdict} the 1.5 % of the current row.
+
+M3 is M4 plus five k devices, each built from fingers of 2.5 um by 10 um, the smaller bits as series stacks ({stacks}). The step is {plans['k_step']:.5f}, and code 31 gives k = {plans['k_high']:.4f} against the {plans['k_high_needed']:.3f} that the coverage cases need. Half a step away from the best k of the tt sweep, the box coefficient rises by {plans['step_rise']:.1f} ppm/K. The sigma of the k difference between the largest k device and the sum of the smaller ones, from the current mismatch of their fingers, is {plans['order_sigma']:.5f}, against the step of {plans['k_step']:.5f}. In the study the k devices' gates follow vg through an ideal multiplier that stands in for their gate switches.
+
+The k of every code, as the ratio of the current in M1 to that in R1, of the tt nominal die at its R1 code:
+
+{k_ratio_table(figures)}
+Coverage
+--------
+
+Each case is trimmed the way the reference will be: the R1 code nearest 100 nA at the middle k code and 27 °C, the k code of smallest box coefficient at that R1 code, the R1 code nearest 100 nA at that k code, and the box coefficient of the final word over the eight temperatures (``mesabias/sizing/trimmed.py``). The cases are the five locked corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and for dies whose M2 gate is offset by plus and minus three sigma of I R1 times n. The OTA is the stand-in of the held core. The targets are a current within {coverage.LIMIT_CURRENT:.1%} of 100 nA and a box coefficient of at most {coverage.LIMIT_TC:g} ppm/K.
+
+{coverage_table(figures)}
+The largest current error is {worst_error['error']:+.2%} and the largest box coefficient {worst_tc['tc']:.1f} ppm/K. Cases that miss:
+
+{listed}
+
+Trimmed Monte Carlo
+-------------------
+
+Forty dies of the kit's mismatch libraries at tt (seeds 1 to 40, each trimmed as above with the same plans) give the following. The box coefficient runs from {tcs[0]:.1f} to {tcs[-1]:.1f} ppm/K with a median of {tcs[len(tcs) // 2]:.1f} ppm/K, and the largest current error is {max(errors):.2%}. {len(failing)} of 40 samples miss a target. This is the first measure of the second review's case 1 and is not the locked row tc_mismatch, which the reference's trim bench holds.
+
+{monte_carlo_table(figures["trimmed_mc"])}
+What was not studied
+--------------------
+
+The OTA is a stand-in of the planned transconductance and output resistance, not the drawn OTA. The k devices' gates follow vg through an ideal multiplier and the R1 switches' gates are driven from ideal sources, in place of the gate switches and inverters of the schematic. The start-up, the output copy and the layout's parasitics are not in these figures. Mismatch is studied at tt only, and the dies at three sigma are offsets of M2 alone.
+"""

@@ -2,7 +2,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 
-from mesabias.sizing import core, devices, equations
+from mesabias.sizing import core, coverage, devices, equations
 from mesabias.sizing.devices import VDS_LOOP, VDS_SATURATED
 
 LONG = 10.0
@@ -155,8 +155,9 @@ def run(runner, corners, lengths=devices.LENGTHS, candidates=CANDIDATES, ks=KS):
     core_table = core_figures(runner, corners, resistors, candidates, ks)
     chosen = choose_baseline(core_table)
     predictions = prediction_figures(thresholds, resistors, core_table, corners, chosen)
-    return {"thresholds": thresholds, "resistors": resistors, "mismatch": mismatch, "core": core_table,
-            "baseline": chosen, "predictions": predictions,
+    figures = {"thresholds": thresholds, "resistors": resistors, "mismatch": mismatch, "core": core_table,
+               "baseline": chosen, "predictions": predictions}
+    return {**figures, **coverage.run(runner, corners, figures, resistors),
             "settings": {"aspect": devices.ASPECT, "square_current": devices.SQUARE_CURRENT,
                          "vds_loop": VDS_LOOP, "vds_saturated": VDS_SATURATED, "temps": list(devices.TEMPS),
                          "samples": devices.SAMPLES, "pair_seeds": devices.PAIR_SEEDS,

@@ -63,7 +63,7 @@ def test_nearest_and_flattest_in_either_order():
 
 def test_trim_table_fails_on_garbled_dead_or_short_output():
     points = [(16, 1, 27)]
-    good = "c 16 32 27 1.0e-07 1.12 1e-6\nc 16 1 27 1.01e-07 1.12 -2e-6\n"
+    good = "c 16 32 27 1.0e-07 1.12 1e-6 1e-20\nc 16 1 27 1.01e-07 1.12 -2e-6 -3e-20\n"
     fingerprint, table = trimmed.table_of(good, points, "log")
     assert fingerprint == pytest.approx(1e-7) and table[16, 1, 27][0] == pytest.approx(1.01e-7)
     with pytest.raises(SpiceError):
@@ -74,6 +74,12 @@ def test_trim_table_fails_on_garbled_dead_or_short_output():
         trimmed.table_of(good.replace("-2e-6", "-1.1e-3"), points, "log")
     with pytest.raises(SpiceError, match="held"):
         trimmed.table_of(good.replace(" 1e-6", " 1.1e-3"), points, "log")
+    # the start-up stand-in just past its limit, in either sense, on the fingerprint and on a code
+    with pytest.raises(SpiceError, match="start-up"):
+        trimmed.table_of(good.replace("-3e-20", "-1.01e-12"), points, "log")
+    with pytest.raises(SpiceError, match="start-up"):
+        trimmed.table_of(good.replace(" 1e-20", " 1.01e-12"), points, "log")
+    assert trimmed.table_of(good.replace(" 1e-20", " 0.99e-12"), points, "log")[0] == pytest.approx(1e-7)
     with pytest.raises(SpiceError):
         trimmed.table_of(good.splitlines()[0], points, "log")
 

@@ -9,8 +9,11 @@ SETTLE = 1e-3
 SETTLE_RUNS = 6
 START_SQUARES = 144.0
 
-# study stand-in for the ota: a bounded transconductor from y (non-inverting) and x to vg
+# study stand-in for the ota: a bounded transconductor from y (non-inverting) and x to vg, with a
+# start-up stand-in that sinks 1 uA from x while vg is below about 0.1 V, so that the zero state
+# (vg at the lower clamp, every device off) is not a solution of the study's decks
 STAND_IN = """Bota 0 vg I = 2e-6*tanh((v(y)-v(x))/0.02)
+Bstart x 0 I = 1e-6/(1+exp((v(vg)-0.1)/0.01))
 Rota vg 0 1e9
 Dhigh vg vdd clamp
 Dlow 0 vg clamp

@@ -14,6 +14,8 @@ START_R1 = 32
 FINGERPRINT = (START_K, START_R1)
 # x and y within 1 mV, or the OTA stand-in has railed
 HELD = 1e-3
+# the start-up stand-in must be off: at most 1e-5 of the target current
+START_OFF = 1e-12
 
 
 def netlist(corner, sizing, r1, kplan, offset=0.0, mismatch=False):
@@ -69,8 +71,8 @@ def netlist(corner, sizing, r1, kplan, offset=0.0, mismatch=False):
 
 
 def code_lines(r1, kplan, points):
-    """One op for each (k code, R1 code, temp), printed as "c k_code r1_code temp iref k held", where held is
-    v(x) - v(y)."""
+    """One op for each (k code, R1 code, temp), printed as "c k_code r1_code temp iref k held start", where held
+    is v(x) - v(y) and start the current of the start-up stand-in."""
     lines = []
     state = {}
     for k_code, r1_code, temp in points:
@@ -81,7 +83,8 @@ def code_lines(r1, kplan, points):
                 lines.append(f"alter {source} = {value}")
         state = wanted
         lines += [f"option temp = {temp}", "op", "let iref = i(vsense)", "let ratio = i(vsx)/i(vsense)",
-                  "let held = v(x) - v(y)", f'echo "c {k_code} {r1_code} {temp} $&iref $&ratio $&held"']
+                  "let held = v(x) - v(y)", "let start = @bstart[i]",
+                  f'echo "c {k_code} {r1_code} {temp} $&iref $&ratio $&held $&start"']
     return lines
 
 
@@ -93,14 +96,17 @@ def deck(corner, sizing, r1, kplan, points, offset=0.0, mismatch=False):
 
 
 def table_of(log, points, where):
-    found = rows(log, "c", 6, len(points) + 1, where)
+    found = rows(log, "c", 7, len(points) + 1, where)
     fingerprint = found[0][3]
     table = {}
-    for k_code, r1_code, temp, iref, ratio, held in found:
+    for k_code, r1_code, temp, iref, ratio, held, start in found:
         if not 10e-9 < iref < 1e-6 or abs(held) > HELD:
             raise SpiceError(f"{where}: {iref:g} A with x - y at {held:g} V at k code {k_code:g}, R1 code "
                              f"{r1_code:g}, {temp:g} C is not the live operating point held by the loop")
-    for k_code, r1_code, temp, iref, ratio, held in found[1:]:
+        if abs(start) > START_OFF:
+            raise SpiceError(f"{where}: the start-up stand-in carries {start:g} A at k code {k_code:g}, R1 code "
+                             f"{r1_code:g}, {temp:g} C")
+    for k_code, r1_code, temp, iref, ratio, held, start in found[1:]:
         table[int(k_code), int(r1_code), int(temp)] = (iref, ratio)
     return fingerprint, table
 

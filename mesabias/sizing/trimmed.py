@@ -30,10 +30,11 @@ def netlist(corner, sizing, r1, kplan, offset=0.0, mismatch=False):
     unit = r1.unit
     lines = ["* trimmed core with x and y held equal", *header(corner, mismatch),
              # the shunt of 1e14 ohm at every node (at most 33 fA each) keeps the floating nodes inside the off k
-             # stacks solvable. With a shunt of 1e16 ohm and the default gmin Newton failed at -40 C on mismatch
-             # dies, and the last-resort transient op settled with the OTA stand-in railed; gmin of 1e-15 lets
-             # the op converge directly, and it moved the currents of the ss minus die by at most 1.2e-6
-             ".option reltol=1e-6 abstol=1e-15 vntol=1e-9 rshunt=1e14 gmin=1e-15",
+             # stacks solvable, and gmin of 1e-15 keeps the devices' own shunts as small. With abstol 1e-15 and
+             # vntol 1e-9 Newton failed to converge on some mismatch dies even at 27 C, and ngspice's last-resort
+             # transient op then settled on a state that is not a solution (a negative current). abstol 1e-12 is
+             # 1e-5 of the current and vntol 1e-6 is 5e-5 of I R1; reltol 1e-6 stays
+             ".option reltol=1e-6 abstol=1e-12 vntol=1e-6 rshunt=1e14 gmin=1e-15",
              f"Vdd vdd 0 {corner.vdd:g}",
              "Vsx vdd sx 0",
              f"XM1 x x sx vdd sg13_hv_pmos w={w1:g}u l={sizing.l1:g}u ng={fingers(w1)}",
@@ -71,20 +72,51 @@ def netlist(corner, sizing, r1, kplan, offset=0.0, mismatch=False):
 
 
 def code_lines(r1, kplan, points):
-    """One op for each (k code, R1 code, temp), printed as "c k_code r1_code temp iref k held start", where held
-    is v(x) - v(y) and start the current of the start-up stand-in."""
-    lines = []
+    """The points (k code, R1 code, temp), printed as "c k_code r1_code temp iref k held start", where held
+    is v(x) - v(y) and start the current of the start-up stand-in.
+
+    A code at 27 C alone is one op. A code at several temperatures is two DC sweeps of the temperature
+    in steps of 1 K, from 27 C down to the coldest and up to the hottest, so that each point starts from
+    the last: a fresh op at -40 C failed on some mismatch dies even with gmin stepping, and its
+    transient op could settle at the zero state.
+    """
+    lines = ["save all @bstart[i]"]
     state = {}
+    groups = []
     for k_code, r1_code, temp in points:
+        if groups and groups[-1][0] == (k_code, r1_code):
+            groups[-1][1].append(temp)
+        else:
+            groups.append(((k_code, r1_code), [temp]))
+    for (k_code, r1_code), temps in groups:
+        if any(temp != int(temp) for temp in temps):
+            raise ValueError(f"temperatures must be whole degrees for the 1 K sweeps: {temps}")
         wanted = {f"vr{bit}": r1_code >> bit & 1 for bit in range(r1.bits)}
         wanted.update({f"vk{bit}": k_code >> bit & 1 for bit in range(kplan.bits)})
         for source, value in wanted.items():
             if state.get(source, 0) != value:
                 lines.append(f"alter {source} = {value}")
         state = wanted
-        lines += [f"option temp = {temp}", "op", "let iref = i(vsense)", "let ratio = i(vsx)/i(vsense)",
-                  "let held = v(x) - v(y)", "let start = @bstart[i]",
-                  f'echo "c {k_code} {r1_code} {temp} $&iref $&ratio $&held $&start"']
+        if temps == [FIXED_TEMP]:
+            sweeps = [("op", [(FIXED_TEMP, None)])]
+            lines.append(f"option temp = {FIXED_TEMP}")
+        else:
+            cold = [temp for temp in temps if temp <= FIXED_TEMP]
+            hot = [temp for temp in temps if temp > FIXED_TEMP]
+            sweeps = []
+            if cold:
+                sweeps.append((f"dc temp {FIXED_TEMP} {min(cold)} -1",
+                               [(temp, FIXED_TEMP - temp) for temp in cold]))
+            if hot:
+                sweeps.append((f"dc temp {FIXED_TEMP} {max(hot)} 1", [(temp, temp - FIXED_TEMP) for temp in hot]))
+        for analysis, picks in sweeps:
+            lines += [analysis, "let iref = i(vsense)", "let ratio = i(vsx)/i(vsense)", "let held = v(x) - v(y)",
+                      "let start = @bstart[i]"]
+            for temp, index in picks:
+                # an op gives scalars, a sweep vectors indexed by the step from 27 C
+                at = "" if index is None else f"[{index}]"
+                lines += [f"let pi0 = iref{at}", f"let pr0 = ratio{at}", f"let ph0 = held{at}", f"let ps0 = start{at}",
+                          f'echo "c {k_code} {r1_code} {temp} $&pi0 $&pr0 $&ph0 $&ps0"']
     return lines
 
 

@@ -16,6 +16,8 @@ LIMIT_TC = 170.0
 SIGMAS = 3
 HEAD_OHM = 160.0
 SWEEP_KS = core.fine_ks(0.95, 1.35)
+# temperatures at which the k of every code is kept
+RATIO_TEMPS = (-40, 27, 125)
 MC_SEEDS = range(1, budget.SAMPLES + 1)
 
 # loop cases: typical, ss cold at the low supply, ff hot at the high supply
@@ -218,7 +220,7 @@ def trim_row(result):
             "error": result.error, "tc": result.tc,
             "met": abs(result.error) <= LIMIT_CURRENT and result.tc <= LIMIT_TC,
             "k_search": {str(code): tc for code, tc in result.k_search.items()},
-            "k_ratios": {str(code): {f"{temp:g}": ratio for temp, ratio in temps.items()}
+            "k_ratios": {str(code): {f"{temp:g}": ratio for temp, ratio in temps.items() if temp in RATIO_TEMPS}
                          for code, temps in result.k_ratios.items()}}
 
 

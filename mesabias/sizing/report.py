@@ -274,7 +274,7 @@ def quantisation_table(plans):
     for res, row in sorted(plans["quantisation"].items()):
         rows.append([res, f"{row['low']:.1f} to {row['high']:.1f}", f"{row['switch_ohm']:.0f}",
                      f"{row['error']:.3%}", f"{row['at_ohm'] / 1e3:.1f}"])
-    return table(["rhigh corner", "R1 needed (um of one instance)", "switch on-resistance (Ω)",
+    return table(["rhigh corner", "R1 needed (squares of 1 um rhigh)", "switch on-resistance (Ω)",
                   "worst current error", "at R1 (kΩ)"], rows)
 
 
@@ -334,6 +334,12 @@ def trim_sections(figures):
     errors = [abs(sample["error"]) for sample in samples]
     failing = [sample for sample in samples if not sample["met"]]
     missed = misses(figures)
+    r1_codes = [row_["r1_code"] for row_ in cover]
+    k_codes = [row_["k_code"] for row_ in cover]
+    at_end = [f"{case} {die}" for case, dies in figures["coverage"].items() for die, row_ in dies.items()
+              if row_["r1_code"] in (0, 63) or row_["k_code"] in (0, 31)]
+    ends = (f" The {'case' if len(at_end) == 1 else 'cases'} {', '.join(at_end)} {'uses' if len(at_end) == 1 else 'use'} an end code of R1 or k, so a die further "
+            "off in the same direction at that corner has no code beyond it." if at_end else "")
     quantisation_verdict = ("is within" if plans["worst_quantisation"] <= trimplan.LIMIT else "is past")
     ota = loop.Ota()
     listed = "\n".join(f"- {case} {die}: box TC {row_['tc']:.1f} ppm/K, current error {row_['error']:+.2%}"
@@ -378,7 +384,7 @@ Coverage
 Each case is trimmed the way the reference will be: the R1 code nearest 100 nA at the middle k code and 27 °C, the k code of smallest box coefficient at that R1 code, the R1 code nearest 100 nA at that k code, and the box coefficient of the final word over the eight temperatures (``mesabias/sizing/trimmed.py``). The cases are the five locked corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and for dies whose M2 gate is offset by plus and minus three sigma of I R1 times n. The OTA is the stand-in of the held core. The targets are a current within {coverage.LIMIT_CURRENT:.1%} of 100 nA and a box coefficient of at most {coverage.LIMIT_TC:g} ppm/K.
 
 {coverage_table(figures)}
-The largest current error is {worst_error['error']:+.2%} and the largest box coefficient {worst_tc['tc']:.1f} ppm/K. Cases that miss:
+The largest current error is {worst_error['error']:+.2%} and the largest box coefficient {worst_tc['tc']:.1f} ppm/K. The cases use R1 codes {min(r1_codes)} to {max(r1_codes)} and k codes {min(k_codes)} to {max(k_codes)}.{ends} Cases that miss:
 
 {listed}
 

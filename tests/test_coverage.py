@@ -132,6 +132,22 @@ def test_committed_plan_spans_every_case():
     assert kplan.high >= plans["k_high_needed"]
 
 
+def test_committed_k_of_every_code_against_the_plan():
+    """The simulated k of each code against the plan's k by hand: a bit at twice or half its share would
+    be off by at least one step, and the order must hold at each temperature."""
+    plans = FIGURES["plans"]
+    _, kplan = trimplan.load(plans)
+    for case, dies in FIGURES["coverage"].items():
+        for die, row in dies.items():
+            ratios = row["k_ratios"]
+            assert sorted(ratios, key=int) == [str(code) for code in range(2 ** kplan.bits)], (case, die)
+            for code, temps in ratios.items():
+                assert temps["27"] == pytest.approx(kplan.k(int(code)), abs=kplan.step / 4), (case, die, code)
+            for temp in ("-40", "27", "125"):
+                ks = [ratios[str(code)][temp] for code in range(2 ** kplan.bits)]
+                assert all(low < high for low, high in zip(ks, ks[1:])), (case, die, temp)
+
+
 # short form at the typical corner
 @pytest.fixture(scope="module")
 def runner(tmp_path_factory):

@@ -34,9 +34,9 @@ The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS
 |---|---|
 | `mesabias/spice.py` | runs ngspice decks in batch mode, each in a run folder of its own, with one thread and a fixed seed, and raises an error naming the folder when a run fails or its output is missing or unparsed |
 | `mesabias/measure.py` | box temperature coefficient (equation 9) and line sensitivity (equation 15) of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology" |
-| `mesabias/sizing/` | threshold, K_T, slope factor and A_VT of both thick-oxide devices, the coefficients of rhigh, equations 7, 9 and 12 for the PMOS pair over rhigh, and a k sweep of the core with x and y held equal |
+| `mesabias/sizing/` | threshold, K_T, slope factor and A_VT of both thick-oxide devices, the coefficients of rhigh, equations 7, 9 and 12 for the PMOS pair over rhigh, and a k sweep of the core with x and y held equal; the mismatch budget of the pair and the mirror, the loop probe of the held core with a stand-in OTA and its hand calculation, the trim plan of six R1 bits and five k bits with its quantisation check, the coverage table over corners, crossings and three sigma of offset, and a trimmed Monte Carlo of 40 dies |
 
-`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures. The study took 43 s on eight cores for the committed figures, at commit e696ffd.
+`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures, and `tests/test_coverage.py`, `tests/test_trimplan.py` and `tests/test_loop.py` repeat the budget's Monte Carlo, the trim of the typical die and of one mismatch die, the quantisation check and the loop probe at tt against them. The study took 43 s on eight cores for the committed figures, at commit e696ffd.
 
 ## CI
 

@@ -36,10 +36,10 @@ The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS
 | `mesabias/measure.py` | box temperature coefficient (equation 9) and line sensitivity (equation 15) of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology" |
 | `mesabias/sizing/` | threshold, K_T, slope factor and A_VT of both thick-oxide devices, the coefficients of rhigh, equations 7, 9 and 12 for the PMOS pair over rhigh, and a k sweep of the core with x and y held equal; the mismatch budget of the pair and the mirror, the loop probe of the held core with a stand-in OTA and its hand calculation, the trim plan of six R1 bits and five k bits with its quantisation check, the coverage table over corners, crossings and three sigma of offset, and a trimmed Monte Carlo of 40 dies |
 
-`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures, and `tests/test_coverage.py`, `tests/test_trimplan.py` and `tests/test_loop.py` repeat the budget's Monte Carlo, the trim of the typical die and of one mismatch die, the quantisation check and the loop probe at tt against them. The study took 43 s on eight cores for the committed figures, at commit e696ffd.
+`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures, and `tests/test_coverage.py`, `tests/test_trimplan.py` and `tests/test_loop.py` repeat the budget's Monte Carlo, the trim of the typical die and of one mismatch die, the quantisation check and the loop probe at tt against them. The study took 187 s on eight cores at commit 79f878a, and gave the committed figures again unchanged (they were made at commit 06f34a9).
 
 ## CI
 
 `.ci/run` checks the tools and the kit, requires a clone without `.venv`, runs `make` and `make test`, and prints `signoff/pending` at the end. It fails when a tool or the kit is missing, when a test fails and when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
-On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 1.2 minutes (73 s) at commit 5aded38 on 2026-12-24, with `make` setting up `.venv` from PyPI and 99 tests, 40 s of them, in that time.
+On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 1.7 minutes (102 s) at commit 79f878a on 2026-12-24, with `make` setting up `.venv` from PyPI and 127 tests, 72 s of them, in that time.

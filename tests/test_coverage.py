@@ -133,7 +133,7 @@ def test_committed_plan_spans_every_case():
 
 
 def test_committed_k_of_every_code_against_the_plan():
-    """The simulated k of each code against the plan's k by hand: a bit at twice or half its share would
+    """The simulated k of each code against the k that the plan gives from its finger shares: a bit at twice or half its share would
     be off by at least one step, and the order must hold at each temperature."""
     plans = FIGURES["plans"]
     _, kplan = trimplan.load(plans)

@@ -2,7 +2,7 @@ BASE_PYTHON ?= python3
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/iref.toml
 SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3
 GDS = $(SAMPLES:%=build/gds/%.gds)
 SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py)
@@ -11,9 +11,9 @@ PYTEST_ARGS ?=
 # bench scripts that signoff starts as python3 take the environment's interpreter
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv gds check test pytest signoff sizing clean
+.PHONY: all venv gds netlists check test pytest signoff sizing clean
 
-all: venv gds
+all: venv gds netlists
 
 venv: $(VENV)/stamp
 
@@ -23,6 +23,16 @@ $(VENV)/stamp: pyproject.toml
 	touch $@
 
 gds: $(GDS)
+
+# schematics are netlisted by xschem with the kit's rc file; the committed netlist is compared with this one
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS = iref
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/iref.spice: cells/iref/iref.sch
+	mkdir -p build/xschem
+	xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/xschem --netlist_filename iref.raw.spice $<
+	sed -e '1i * netlisted by xschem from cells/iref/iref.sch (make netlists)' -e '/^\*\* sch_path/d' build/xschem/iref.raw.spice > $@
 
 build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 	$(PYTHON) -m mesabias.samples build/gds $*

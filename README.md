@@ -1,10 +1,10 @@
 # mesabias
 
-mesabias is a Python library of layout generators for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and the substrate and well taps), with sample cells that are signed off on their own. The generators draw with klayout.db and the SG13_dev PCells of the kit, and every sample cell has a schematic in `cells/` that is written apart from its layout.
+mesabias is a Python library of layout generators for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and the substrate and well taps), with sample cells that are signed off on their own, and the 100 nA current reference `iref` drawn from the same devices. The generators draw with klayout.db and the SG13_dev PCells of the kit, and every sample cell has a schematic in `cells/` that is written apart from its layout.
 
 ## Required tools
 
-The kit ihp-sg13g2 must be installed under `PDK_ROOT`. The flow uses ngspice, Magic, Netgen and KLayout, and Python 3.11 or newer with the packages of `pyproject.toml`.
+The kit ihp-sg13g2 must be installed under `PDK_ROOT`. The flow uses ngspice, xschem, Magic, Netgen and KLayout, and Python 3.11 or newer with the packages of `pyproject.toml`.
 
 The sign-off command `signoff` is required. A configuration is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and that is not a sign-off.
 
@@ -14,7 +14,7 @@ On a fresh machine, from the root of a clone:
 
 | command | does |
 |---|---|
-| `make` | builds every layout, netlist and view from source into `build/` |
+| `make` | builds every layout, netlist and view from source into `build/`, including the netlist of each xschem schematic |
 | `make test` | runs the tests, the ring check on every sample cell and `signoff run` on every configuration |
 
 `make` creates the virtual environment `.venv` when it is missing, installs the package with its test extras into it, and runs every Python step of the flow through it. No other set-up is needed.
@@ -27,6 +27,18 @@ On a fresh machine, from the root of a clone:
 | `mesabias/primitives/guard_ring.py` | a closed ptap1 or ntap1 ring with Metal1 around a given box |
 
 The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, and an NMOS row of short switches in a ptap ring) are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their bench. `doc/design_review.rst` holds the cases of the second review of the plan.
+
+## Current reference
+
+The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `make netlists` writes its netlist to `build/xschem/iref.spice`, and the committed copy `cells/iref/iref.spice` must equal it (the `rebuilt` check of `signoff/iref.toml`). `doc/iref.rst` is the start of its manual.
+
+| module | does |
+|---|---|
+| `mesabias/benches/loop.py` | bench `loop`: the loop broken at vg by Middlebrook's double injection, `phase_margin_deg` for codes 0 and 2047 |
+| `mesabias/benches/startup.py` | bench `startup`: a 1 ms supply ramp with the power-on code, `error_pct` against the live DC value |
+| `mesabias/operating.py` | the operating-point table of the schematic at the five corners with equation 7 and the largest device voltages at 3.6 V (`doc/iref_op.rst`, `doc/iref_op.json`) |
+
+`signoff/iref.toml` holds the reference's rows on the schematic until the layout exists, and its faults are the patches `tests/faults/compensation_cut.patch`, `startup_gate_vss.patch` and `startup_gate_vdd.patch`.
 
 ## Simulation and sizing
 

@@ -31,7 +31,7 @@ The plan's review
      - C1 on vg does not make a dominant pole. Node y is a second high-impedance node (20 to 300 MΩ, 30 to 50 fF), so 1 to 2 pF on vg leaves a phase margin of 0 to 25 degrees, and the DC benches cannot see an oscillation.
      - risks every row
      - Miller capacitor Cc from vg to y, with an rhigh nulling resistor if needed, and Cx from x to vdd (finding 17). The stability row requires 45 degrees.
-     - Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit RUNCOMMIT (step 4, ``doc/iref.rst``): at least 54.3 degrees at every corner, both temperature ends, both supply ends and codes 0 and 2047, with Cc from vg to y, Cx and a C1 of 0.15 pF. ``tests/test_iref.py`` compares the probe with the hand calculation of the poles at tt. On the extracted netlist (planned, step 7). The fault ``compensation_cut`` (Cc, Cx and C1 at 0.1 pF) fails the row with 21.8 degrees.
+     - Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``): at least 54.3 degrees at every corner, both temperature ends, both supply ends and codes 0 and 2047, with Cc from vg to y, Cx and a C1 of 0.15 pF. ``tests/test_iref.py`` compares the probe with the hand calculation of the poles at tt. On the extracted netlist (planned, step 7). The fault ``compensation_cut`` (Cc, Cx and C1 at 0.1 pF) fails the row with 21.8 degrees.
    * - 4
      - The starting size of R1 cannot reach 100 nA. The study core gave 51 nA with 565 squares at tt, so 500 squares give at most 59 nA with every segment shorted.
      - blocks the iref_typical row
@@ -56,7 +56,7 @@ The plan's review
      - The start-up figure can pass for the wrong reason. One sample at 2 ms passes a 4 % limit cycle at a third of its phases, and a start-up device that stays on scores 0 % against its own settled value.
      - risks the startup row
      - The error is the largest deviation over 2.0 to 2.2 ms from the DC value at the same code. The start-up gate voltage is printed, and the start-up device must be off.
-     - Bench ``startup``, row startup, in ``signoff run signoff/iref.toml`` on the schematic at commit RUNCOMMIT (step 4, ``doc/iref.rst``): at most 0.00014 % at every corner, both temperature ends and both supply ends. The start-up gate tied to vss fails the row. The capacitors cut to 0.1 pF do not, because the loop stays stable with 22 to 55 degrees and settles within 1 ms; ``tests/test_iref.py`` holds the case as an expected failure and ``signoff/pending`` lists it.
+     - Bench ``startup``, row startup, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``): at most 0.00014 % at every corner, both temperature ends and both supply ends. The start-up gate tied to vss fails the row. The capacitors cut to 0.1 pF do not, because the loop stays stable with 22 to 55 degrees and settles within 1 ms; ``tests/test_iref.py`` holds the case as an expected failure and ``signoff/pending`` lists it.
    * - 9
      - 3.6 V exceeds the 3.3 V rating of the model card. The R1 switches, the inverters and gates tied to vdd see 3.6 V, and signoff does not check device voltages.
      - risks reliability, no row
@@ -111,7 +111,7 @@ Each of these findings keeps a row of its own on ``signoff/pending`` until the p
      - The bare core has no start-up circuit and no OTA, and ngspice finds its live point at 27 and 125 °C both without a nodeset and with a nodeset at the zero state. The case cannot be run before the start-up circuit is drawn. It holds on reading, because the error of the plan compares iout with a DC value that nothing requires to be the live one.
      - holds on reading, not simulated
      - The DC value of the start-up bench is solved from a live start (a nodeset on vg) and the row fails unless it lies in the current range of that code and corner. A fault with the start-up gate tied to vdd must fail the row. Not built yet, row ``mesabias:review:startup_live_dc``.
-     - Bench ``startup``, row startup, in ``signoff run signoff/iref.toml`` on the schematic at commit RUNCOMMIT (step 4, ``doc/iref.rst``). Its DC value is solved with a nodeset on vg and counts only within 10 % of the current of the power-on code at the corner and 27 °C, and the fault ``startup_gate_vdd`` fails the row with errors of 68 to 100 %. The own row ``mesabias:review:startup_live_dc`` is closed.
+     - Bench ``startup``, row startup, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``). Its DC value is solved with a nodeset on vg and counts only within 10 % of the current of the power-on code at the corner and 27 °C, and the fault ``startup_gate_vdd`` fails the row with errors of 68 to 100 %. The own row ``mesabias:review:startup_live_dc`` is closed.
 
 The mirror bench of the primitives adds to finding 12. A 1:4 ratio of 2 um by 2 um sg13_hv_nmos units at 100 nA has a signed spread of 9.90 % over 40 mismatch samples on its extracted netlist (``doc/primitives.rst``), which is 8.9 % for one unit. M3 and M4 drawn from 15 and 16 such units would give k a spread of about 3 %, or 0.03, which the table of finding 12 turns into drift of the same order as the M2 offset. The study ``studies/mirror_matching`` gives 0.92 % for the same ratio with units of 10 um by 20 um at a gate voltage of 0.58 V, which would bring the spread of k to about 0.3 %. These estimates of k were not simulated on the core.
 
@@ -145,7 +145,7 @@ The third review ran short ngspice decks of the core with x and y held equal by 
      - Mismatch-sized devices cost the loop 15 to 20 degrees. With the ideal OTA at tt the margin falls from 61 degrees (earlier sizes, Cc 0.3 pF) to 37 to 46 degrees with M1 200 to 400 um wide and mirror units of 10 by 20 um, to 34 to 40 at ss, 2.5 V and -40 °C, and to 18 degrees in one sizing. More Cc or C1 does not restore it.
      - risks the stability row
      - The loop has a positive-feedback path through x, into the inverting input of the OTA and through the gate of M2 into y. A cap_cmim Cx of about 5 pF from x to vdd filters it, which gave 61 to 62 degrees at tt, ss cold and ff hot in the held-core loop study against 17 to 48 without it. Mirror units stay near 10 um long, and the areas and Cx are chosen with the stability row in view.
-     - Loop probe of the held core with the stand-in OTA in the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Loop of the sized core: with Cx of 5 pF and Cc of 1 pF, 58.3 degrees at tt, 59.1 at ss cold at 2.5 V and 58.1 at ff hot at 3.6 V, against 24.6 to 44.2 without Cx; the hand calculation of the poles gives 59.5 degrees at 41.9 kHz against the probe's 58.3 at 40.9 kHz. Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit RUNCOMMIT (step 4, ``doc/iref.rst``): 54.3 to 70.8 degrees with the drawn OTA, whose tail carries 12.5 nA, half the plan's, because 25 nA left 43 degrees at ff, -40 °C and code 2047. On the extracted netlist (planned, step 7). The fault ``compensation_cut`` fails the row.
+     - Loop probe of the held core with the stand-in OTA in the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Loop of the sized core: with Cx of 5 pF and Cc of 1 pF, 58.3 degrees at tt, 59.1 at ss cold at 2.5 V and 58.1 at ff hot at 3.6 V, against 24.6 to 44.2 without Cx; the hand calculation of the poles gives 59.5 degrees at 41.9 kHz against the probe's 58.3 at 40.9 kHz. Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``): 54.3 to 70.8 degrees with the drawn OTA, whose tail carries 12.5 nA, half the plan's, because 25 nA left 43 degrees at ff, -40 °C and code 2047. On the extracted netlist (planned, step 7). The fault ``compensation_cut`` fails the row.
    * - 18
      - The CI count left out the plan's own fault entries. ``signoff`` simulates a row again for each ``[[fault]]`` entry, and the capacitor cut (stability and startup) and the start-up gate at vss and at vdd add about 23 minutes, for about 110 minutes on one core.
      - risks the CI limit

@@ -53,7 +53,7 @@ Loop and start-up
 
 Bench ``loop`` (``mesabias/benches/loop.py``) breaks the loop at vg by Middlebrook's double injection between the OTA's output devices and the rest of vg, on the netlist that signoff supplies, with a nodeset of 0.5 V on vg, and prints ``phase_margin_deg`` for code 0 and code 2047. Bench ``startup`` (``mesabias/benches/startup.py``) ramps the supply and the trim pins over 1 ms with the power-on code and prints ``error_pct``, the largest deviation of the iout current over 2.0 to 2.2 ms from its DC value at the same code, corner, supply and temperature. The DC value is solved with the nodeset on vg, and it counts as live only when it lies within 10 % of the current of the power-on code at the corner and 27 °C in the table above (``startup.LIVE``, which ``tests/test_iref.py`` compares with the table) and the start-up gate su ends within 0.2 V of vdd. Otherwise the error is taken against that stated current, which the zero state and a start-up device left on cannot meet, and a DC value that cannot be solved counts as 100 %. Every bench loads iout with a diode-connected sg13_hv_pmos of 40 um by 10 um to vdd.
 
-``signoff run signoff/iref.toml`` on the schematic at commit RUNCOMMIT, at the five corners, at -40 and 125 °C and at 2.5 and 3.6 V:
+``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8, at the five corners, at -40 and 125 °C and at 2.5 and 3.6 V:
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ import pytest
 
 from mesabias import operating, pdk
 from mesabias.benches import iref, loop as loop_bench, startup
-from mesabias.sizing import devices, loop
+from mesabias.sizing import devices
 from mesabias.spice import Runner, SpiceError, rows, values
 
 ROOT = devices.ROOT

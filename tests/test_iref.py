@@ -168,9 +168,8 @@ def sweep_deck(corner, temp, step=0.0025):
     netlist = iref.break_at_vg(NETLIST.read_text()).replace("Vprobe vg vgo dc 0 ac 1",
                                                            "Vprobe vg vgo dc 0 ac 1\nVforce vg vss dc 0")
     lines = [f"* iref loop broken at vg, {corner.name} {temp}", *devices.header(corner),
-             f".lib cornerCAP.lib cap_{corner.res}", netlist, f"Vdd vdd 0 {corner.vdd:g}", "Vss vss 0 0",
-             *iref.trim_sources(iref.POWER_ON, corner.vdd), "Vload vdd load 0", iref.LOAD,
-             "Xdut " + " ".join(iref.PORTS) + " iref", ".control", f"option temp = {temp:g}",
+             f".lib cornerCAP.lib cap_{corner.res}", netlist, *iref.cell_lines(corner.vdd, iref.POWER_ON), ".control",
+             f"option temp = {temp:g}",
              # downwards from a strongly on loop, because the first point converges there and not at zero
              f"dc v.xdut.vforce 1.2 0 {-step:g}", "let back = i(v.xdut.vprobe)", "let iout = i(vload)",
              "let drive = v(xdut.vg)", "let index = 0", "while index < length(drive)",
@@ -231,8 +230,7 @@ def gm_deck():
               for value in ("gm", "cgg")]
     corner = CORNERS["tt"]
     lines = ["* small-signal values at tt", *devices.header(corner), ".lib cornerCAP.lib cap_typ", f".include {NETLIST}",
-             "Vdd vdd 0 3.3", "Vss vss 0 0", *iref.trim_sources(iref.POWER_ON, 3.3), "Vload vdd load 0", iref.LOAD,
-             "Xdut " + " ".join(iref.PORTS) + " iref", iref.NODESET, ".control", "op",
+             *iref.cell_lines(3.3, iref.POWER_ON), iref.NODESET, ".control", "op",
              *(f"let v{index} = {probe}" for index, probe in enumerate(probes)),
              "print " + " ".join(f"v{index}" for index in range(len(probes))), ".endc", ".end"]
     return "\n".join(lines) + "\n", names

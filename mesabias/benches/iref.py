@@ -60,11 +60,15 @@ def trim_sources(code, vdd, ramp=None):
     return lines
 
 
+def cell_lines(vdd, code, ramp=None):
+    """The reference as xdut with its supply, trim pins and the diode load on iout, whose current is i(vload)."""
+    supply = f"pwl(0 0 {ramp:g} {vdd:g})" if ramp else f"{vdd:g}"
+    return [f"Vdd vdd 0 {supply}", "Vss vss 0 0", *trim_sources(code, vdd, ramp), "Vload vdd load 0", LOAD,
+            "Xdut " + " ".join(PORTS) + " iref"]
+
+
 def dut_lines(run, netlist, code, ramp=None):
-    """The reference with its supply, trim pins and the diode load on iout, whose current is i(vload)."""
-    supply = f"pwl(0 0 {ramp:g} {run.vdd:g})" if ramp else f"{run.vdd:g}"
-    return [f".include {run.header}", f".include {netlist}", f"Vdd vdd 0 {supply}", "Vss vss 0 0",
-            *trim_sources(code, run.vdd, ramp), "Vload vdd load 0", LOAD, "Xdut " + " ".join(PORTS) + " iref"]
+    return [f".include {run.header}", f".include {netlist}", *cell_lines(run.vdd, code, ramp)]
 
 
 def base(net):

@@ -109,3 +109,97 @@ class Runner:
 
 def tail(log, lines=20):
     return "\n".join(log.splitlines()[-lines:])
+
+
+# lines by which ngspice rejects a command typed to it
+REJECTED = re.compile(r"no such command|fatal error|not available or has zero length", re.I)
+SENTINEL = "@@mesabias"
+
+
+class Session:
+    """One ngspice process in pipe mode, so that a die keeps the mismatch drawn when its deck was loaded.
+
+    At most limit analyses may be run; the count and the DC points returned are kept for the benchmark.
+    """
+
+    def __init__(self, folder, init, deck, limit):
+        self.folder = Path(folder)
+        self.limit = limit
+        self.analyses = 0
+        self.points = 0
+        self.turn = 0
+        if shutil.which("ngspice") is None:
+            raise SpiceError("ngspice is not on PATH")
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        (self.folder / ".spiceinit").write_text(init + "set num_threads=1\n")
+        (self.folder / "deck.sp").write_text(deck)
+        self.log = open(self.folder / "run.log", "w")
+        env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=env, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("echo loaded")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def command(self, text):
+        """Send one command and return what ngspice printed for it; any error or rejection raises."""
+        self.turn += 1
+        mark = f"{SENTINEL}{self.turn}"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SpiceError(f"{self.folder}: ngspice stopped before {text!r}: {error}") from error
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.log.flush()
+            raise SpiceError(f"{self.folder}: ngspice ended during {text!r}\n{tail(''.join(lines))}")
+        output = "".join(lines)
+        failure = FAILURE.search(output) or REJECTED.search(output)
+        if failure:
+            self.log.flush()
+            raise SpiceError(f"{self.folder}: ngspice reported {failure.group(0).strip()!r} for {text!r}\n"
+                             f"{tail(output)}")
+        return output
+
+    def analysis(self, text, vectors):
+        """Run one analysis and return the named vectors, each a list of equal length."""
+        if self.analyses >= self.limit:
+            raise SpiceError(f"{self.folder}: more than {self.limit} analyses")
+        self.analyses += 1
+        self.command(text)
+        found = {}
+        for index, vector in enumerate(vectors):
+            self.command(f"let probe{index} = {vector}")
+            output = self.command(f'echo "@vector {index} $&probe{index}"')
+            fields = [line.strip().strip('"').split() for line in output.splitlines()]
+            picked = [fields[2:] for fields in fields if fields[:2] == ["@vector", str(index)]]
+            if len(picked) != 1 or not picked[0]:
+                raise SpiceError(f"{self.folder}: unparsed output for {vector} after {text!r}")
+            found[vector] = [number(field, self.folder) for field in picked[0]]
+        lengths = {len(values) for values in found.values()}
+        if len(lengths) != 1:
+            raise SpiceError(f"{self.folder}: vectors of unequal length after {text!r}")
+        self.points += lengths.pop()
+        return found

@@ -1,0 +1,98 @@
+from mesabias import pdk, trim
+from mesabias.benches import iref
+from mesabias.spice import Session
+
+ROOM = 27
+COLD = -40
+HOT = 125
+# ten steps each way from 27 C while searching, 1 K for the figure
+COARSE = (-6.7, 9.8)
+FINE = (-1, 1)
+SUPPLY = (2.5, 3.6)
+SUPPLY_STEP = 0.05
+# a temperature sweep is two analyses, and the supply sweep two more
+ANALYSES = 2 * trim.LIMIT + 2
+# reltol tighter than the default: with nodesets alone, Newton stopped 3e-4 away from the gmin-stepped value
+OPTIONS = ".option reltol=1e-6"
+
+
+def nodeset(vdd):
+    """The live state: x and y one source-gate drop below vdd, src near vdd, the start-up gate at vdd."""
+    return (f".nodeset v(xdut.vg)=0.5 v(xdut.x)={vdd - 0.65:g} v(xdut.y)={vdd - 0.65:g} "
+            f"v(xdut.src)={vdd - 0.02:g} v(xdut.su)={vdd:g}")
+
+
+def lines(vdd, code):
+    """The reference with each trim pin on a controlled source of gain 0 or 1 from vdd, so the pins follow a
+    supply sweep, and the cell's own supply current in i(vcell)."""
+    pins = [f"Etrim{bit} t{bit} 0 vdd 0 {code >> bit & 1}" for bit in range(iref.BITS)]
+    ports = ["vcell", "vss", "iout", *(f"t{bit}" for bit in reversed(range(iref.BITS)))]
+    return [f"Vdd vdd 0 {vdd:g}", "Vcell vdd vcell 0", "Vss vss 0 0", *pins, "Vload vdd load 0", iref.LOAD,
+            "Xdut " + " ".join(ports) + " iref", nodeset(vdd), OPTIONS]
+
+
+def deck(run, netlist, code=iref.POWER_ON):
+    return "\n".join([f"* iref trim session, {run.corner}", f".include {run.header}", f".include {netlist}",
+                      *lines(run.vdd, code), ".end", ""])
+
+
+def rounded(values, digits=6):
+    return [round(value, digits) for value in values]
+
+
+class Die:
+    """One die in one ngspice session, for the trim search and the sweeps of the trimmed code."""
+
+    def __init__(self, session, vdd, code=iref.POWER_ON):
+        self.session = session
+        self.vdd = vdd
+        self.code = code
+
+    def apply(self, code):
+        if not 0 <= code < 2 ** iref.BITS:
+            raise iref.BenchError(f"trim code {code} is outside 0 to {2 ** iref.BITS - 1}")
+        for bit in range(iref.BITS):
+            if (code ^ self.code) >> bit & 1:
+                self.session.command(f"alter etrim{bit} gain={code >> bit & 1}")
+        self.code = code
+
+    def live(self, found, supplies, where):
+        for current, gate, vdd in zip(found["i(vload)"], found["v(xdut.su)"], supplies):
+            iref.check_live(current, gate, vdd, where)
+
+    def current(self, code):
+        self.apply(code)
+        self.session.command(f"option temp={ROOM}")
+        found = self.session.analysis("op", ["i(vload)", "v(xdut.su)"])
+        self.live(found, [self.vdd], f"code {code} at {ROOM} C")
+        return found["i(vload)"][0]
+
+    def sweep(self, code, fine=False):
+        self.apply(code)
+        points = {}
+        for end, step in zip((COLD, HOT), FINE if fine else COARSE):
+            found = self.session.analysis(f"dc temp {ROOM} {end} {step:g}",
+                                          ['"temp-sweep"', "i(vload)", "v(xdut.su)"])
+            self.live(found, [self.vdd] * len(found["i(vload)"]), f"code {code}, sweep to {end} C")
+            points.update(zip(rounded(found['"temp-sweep"']), found["i(vload)"]))
+        return sorted(points.items())
+
+    def supply(self, code, temp):
+        """(vdd, iout, cell supply current) from 2.5 to 3.6 V at temp, each half swept from the run's supply."""
+        self.apply(code)
+        self.session.command(f"option temp={temp:g}")
+        points = {}
+        for end in SUPPLY:
+            if abs(end - self.vdd) < 1e-9:
+                continue
+            step = SUPPLY_STEP if end > self.vdd else -SUPPLY_STEP
+            found = self.session.analysis(f"dc vdd {self.vdd:g} {end:g} {step:g}",
+                                          ["v(vdd)", "i(vload)", "i(vcell)", "v(xdut.su)"])
+            self.live(found, found["v(vdd)"], f"code {code}, supply sweep to {end:g} V at {temp:g} C")
+            points.update(zip(rounded(found["v(vdd)"]), zip(found["i(vload)"], found["i(vcell)"])))
+        return sorted((vdd, current, supply) for vdd, (current, supply) in points.items())
+
+
+def session(run, netlist=None, name="trim"):
+    netlist = netlist or run.netlist
+    return Session(run.folder / "runs" / name, pdk.spiceinit(), deck(run, netlist), ANALYSES)

@@ -1,0 +1,33 @@
+from mesabias import trim
+from mesabias.benches import die, iref
+from mesabias.benches.trim import describe
+from mesabias.measure import MeasureError, line_pct_per_v
+
+
+def measure(run):
+    with die.session(run, name="supply") as session:
+        chip = die.Die(session, run.vdd)
+        result = trim.search(chip)
+        points = chip.supply(result.code, run.temp)
+    line = line_pct_per_v([(vdd, current) for vdd, current, _ in points])
+    supply = [cell for vdd, _, cell in points if abs(vdd - run.vdd) < 1e-6]
+    if len(supply) != 1 or supply[0] <= 0:
+        raise iref.BenchError(f"no positive supply current at {run.vdd:g} V in the sweep")
+    return result, line, supply[0]
+
+
+def main():
+    try:
+        run = iref.Run.from_environment()
+        result, line, supply = measure(run)
+    except (trim.TrimError, MeasureError, *iref.spice_errors()) as error:
+        iref.fail(error)
+    print(f"trimmed at {die.ROOM} C and {run.vdd:g} V: {describe(result)}")
+    print(f"supply sweep at {run.temp:g} C")
+    iref.report("line_pct_per_v", line)
+    iref.report("idd_na", supply * 1e9)
+    iref.report("code", result.code)
+
+
+if __name__ == "__main__":
+    main()

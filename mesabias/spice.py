@@ -198,6 +198,8 @@ class Session:
             if len(picked) != 1 or not picked[0]:
                 raise SpiceError(f"{self.folder}: unparsed output for {vector} after {text!r}")
             found[vector] = [number(field, self.folder) for field in picked[0]]
+        # every analysis leaves a plot of all nodes, and with hundreds kept each command slowed to a second
+        self.command("destroy all")
         lengths = {len(values) for values in found.values()}
         if len(lengths) != 1:
             raise SpiceError(f"{self.folder}: vectors of unequal length after {text!r}")

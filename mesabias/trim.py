@@ -175,3 +175,19 @@ class Search:
 
 def search(die, **options):
     return Search(die, **options).run()
+
+
+def out_of_order(currents, r1_codes=range(2 ** R1_BITS), k_codes=range(2 ** K_BITS)):
+    """Neighbouring codes (lower, higher) whose currents do not rise strictly, over the R1 codes at each k code
+    and over the k codes at each R1 code."""
+    missing = [word(k_code, r1_code) for k_code in k_codes for r1_code in r1_codes
+               if word(k_code, r1_code) not in currents]
+    if missing:
+        raise TrimError(f"the code map lacks {len(missing)} codes, the first {missing[0]}")
+    checked = {code: current_of(currents[code], f"the map at code {code}")
+               for code in (word(k_code, r1_code) for k_code in k_codes for r1_code in r1_codes)}
+    pairs = [(word(k_code, low), word(k_code, high)) for k_code in k_codes
+             for low, high in zip(r1_codes, r1_codes[1:])]
+    pairs += [(word(low, r1_code), word(high, r1_code)) for r1_code in r1_codes
+              for low, high in zip(k_codes, k_codes[1:])]
+    return [(low, high) for low, high in pairs if not checked[high] > checked[low]]

@@ -1,7 +1,7 @@
 import pytest
 
 from mesabias import pdk
-from mesabias.spice import Runner, SpiceError, rows, values
+from mesabias.spice import Runner, Session, SpiceError, rows, values
 
 DIVIDER = """* divider
 V1 a 0 1
@@ -108,3 +108,50 @@ def test_missing_output_names_its_folder(runner, tmp_path):
 def test_bad_run_name(runner):
     with pytest.raises(SpiceError, match="plain file name"):
         runner.run("../escape", DIVIDER)
+
+
+# pipe session
+def body(deck):
+    """A deck without its control block, for a session."""
+    head, _, rest = deck.partition(".control")
+    return head + ".end\n"
+
+
+def test_session_keeps_the_sample_of_its_seed(runner, tmp_path):
+    batch = rows(runner.run("batch", SAMPLE, seed=3), "row", 1, 1, "batch")[0][0]
+    deck = body(SAMPLE).replace("\n", "\n.option seed=3\n", 1)
+    with Session(tmp_path / "session", pdk.spiceinit(), deck, limit=3) as session:
+        first = session.analysis("op", ["-i(v3)"])["-i(v3)"]
+        session.command("alter v2 = 2.5")
+        session.analysis("op", ["-i(v3)"])
+        session.command("alter v2 = 2.6")
+        again = session.analysis("op", ["-i(v3)"])["-i(v3)"]
+        assert first == again == pytest.approx([batch], rel=1e-5)
+        assert (session.analyses, session.points) == (3, 3)
+        with pytest.raises(SpiceError, match="more than 3 analyses"):
+            session.analysis("op", ["-i(v3)"])
+
+
+def test_session_sweep_returns_vectors(tmp_path):
+    with Session(tmp_path / "sweep", pdk.spiceinit(), body(DIVIDER), limit=1) as session:
+        found = session.analysis("dc v1 0 2 0.5", ["v(a)", "v(b)"])
+    assert found["v(a)"] == pytest.approx([0, 0.5, 1, 1.5, 2])
+    assert found["v(b)"] == pytest.approx([0, 0.375, 0.75, 1.125, 1.5])
+
+
+@pytest.mark.parametrize("command, message", [
+    ("nosuchcommand", "no such command"),
+    ("dc vnone 0 1 0.1", "ngspice reported"),
+])
+def test_session_command_errors(tmp_path, command, message):
+    with Session(tmp_path / "errors", pdk.spiceinit(), body(DIVIDER), limit=2) as session:
+        with pytest.raises(SpiceError, match=message):
+            session.command(command)
+
+
+def test_session_missing_vector_or_deck(tmp_path):
+    with Session(tmp_path / "vector", pdk.spiceinit(), body(DIVIDER), limit=2) as session:
+        with pytest.raises(SpiceError, match="v\\(nowhere\\)|not available"):
+            session.analysis("op", ["v(nowhere)"])
+    with pytest.raises(SpiceError, match="ngspice ended"):
+        Session(tmp_path / "deck", pdk.spiceinit(), DIVIDER.replace("V1 a 0 1", ".include nofile.sp"), limit=1)

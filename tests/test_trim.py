@@ -201,3 +201,38 @@ def test_failed_simulation_stops_the_search():
 def test_word_and_split():
     assert trim.word(16, 41) == 1065 and trim.split(1065) == (16, 41)
     assert trim.word(31, 63) == 2047 and trim.split(0) == (0, 0)
+
+
+# order of the code map
+def rising_map():
+    return {trim.word(k_code, r1_code): (50 + r1_code + 0.5 * k_code) * 1e-9 for k_code in range(32)
+            for r1_code in range(64)}
+
+
+def test_rising_map_is_in_order():
+    assert trim.out_of_order(rising_map()) == []
+
+
+@pytest.mark.parametrize("low, high", [(trim.word(3, 10), trim.word(3, 11)), (trim.word(7, 20), trim.word(8, 20))])
+def test_equal_or_reversed_neighbours(low, high):
+    currents = rising_map()
+    currents[high] = currents[low]
+    found = trim.out_of_order(currents)
+    assert (low, high) in found and all(high in pair for pair in found)
+    currents[high] = currents[low] * 1.000001
+    assert (low, high) not in trim.out_of_order(currents)
+    currents[low], currents[high] = currents[high], currents[low]
+    found = trim.out_of_order(currents)
+    assert (low, high) in found and all(low in pair or high in pair for pair in found)
+
+
+def test_map_with_a_missing_or_garbled_code_fails():
+    currents = rising_map()
+    del currents[trim.word(31, 63)]
+    with pytest.raises(trim.TrimError, match="lacks 1 codes, the first 2047"):
+        trim.out_of_order(currents)
+    currents = rising_map()
+    currents[5] = "5e-8"
+    currents[6] = math.inf
+    with pytest.raises(trim.TrimError, match="code 6"):
+        trim.out_of_order(currents)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 from mesabias import pdk, trim
 from mesabias.benches import iref
 from mesabias.spice import Session
@@ -32,7 +34,7 @@ def lines(vdd, code):
 
 
 def deck(run, netlist, code=iref.POWER_ON):
-    return "\n".join([f"* iref trim session, {run.corner}", f".include {run.header}", f".include {netlist}",
+    return "\n".join([f"* iref trim session, {run.corner}", f".include {run.header.resolve()}", f".include {Path(netlist).resolve()}",
                       *lines(run.vdd, code), ".end", ""])
 
 
@@ -93,6 +95,14 @@ class Die:
         return sorted((vdd, current, supply) for vdd, (current, supply) in points.items())
 
 
-def session(run, netlist=None, name="trim"):
+def session(run, netlist=None, name="trim", limit=ANALYSES):
     netlist = netlist or run.netlist
-    return Session(run.folder / "runs" / name, pdk.spiceinit(), deck(run, netlist), ANALYSES)
+    return Session(run.folder / "runs" / name, pdk.spiceinit(), deck(run, netlist), limit)
+
+
+def code_map(run, codes, name="map"):
+    """The output current of each code at 27 C, by one operating point a code in one session."""
+    codes = list(codes)
+    with session(run, name=name, limit=len(codes)) as opened:
+        chip = Die(opened, run.vdd)
+        return {code: chip.current(code) for code in codes}

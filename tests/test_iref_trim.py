@@ -1,0 +1,82 @@
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from mesabias import pdk, trim
+from mesabias.benches import die, iref
+from mesabias.measure import box_tc_ppm, line_pct_per_v
+from mesabias.spice import Runner, values
+from test_iref import CORNERS, OP, make_run
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return make_run(tmp_path_factory.mktemp("trim_tt"), CORNERS["tt"], 3.3, 27)
+
+
+def test_code_map_rises_in_order(typical):
+    halves = [range(0, 1024), range(1024, 2048)]
+    with ThreadPoolExecutor(len(halves)) as pool:
+        parts = pool.map(lambda half: die.code_map(typical, half, name=f"map_{half.start}"), halves)
+    currents = {code: current for part in parts for code, current in part.items()}
+    assert len(currents) == 2048
+    assert trim.out_of_order(currents) == []
+
+
+# second simulations of the bench figures, by batch runs of fresh operating points
+TEMPS = (-40, -20, 0, 27, 50, 75, 100, 125)
+SUPPLIES = (2.5, 3.3, 3.6)
+
+
+def batch(run, name, code, vdd, control):
+    lines = [f"* iref check, code {code}", f".include {run.header}", f".include {run.netlist}",
+             *iref.cell_lines(vdd, code), die.nodeset(vdd), die.OPTIONS, ".control", *control, ".endc", ".end"]
+    runner = Runner(run.folder / "checks", pdk.spiceinit(), jobs=1)
+    return runner.run(name, "\n".join(lines) + "\n"), runner.folder(name)
+
+
+def point(run, name, code, vdd=3.3, temp=27):
+    lines = [f"option temp = {temp:g}", "op", "let iout = i(vload)", "let idd = -i(vdd) - i(vload)",
+             "let m1 = @n.xdut.xm1.nsg13_hv_pmos[ids]", "let m2 = @n.xdut.xm2.nsg13_hv_pmos[ids]",
+             "let tail = @n.xdut.xmt.nsg13_hv_nmos[ids]", "print iout idd m1 m2 tail"]
+    log, where = batch(run, name, code, vdd, lines)
+    return values(log, ["iout", "idd", "m1", "m2", "tail"], where)
+
+
+@pytest.fixture(scope="module")
+def session_figures(typical):
+    with die.session(typical, name="figures") as opened:
+        chip = die.Die(opened, 3.3)
+        return {"current": chip.current(iref.POWER_ON), "sweep": chip.sweep(iref.POWER_ON, fine=True),
+                "supply": chip.supply(iref.POWER_ON, 27)}
+
+
+def test_current_against_a_batch_operating_point(typical, session_figures):
+    found = point(typical, "op", iref.POWER_ON)
+    assert session_figures["current"] == pytest.approx(found["iout"], rel=1e-4)
+    assert session_figures["current"] == pytest.approx(OP["tt"]["iout"], rel=1e-3)
+
+
+def test_box_coefficient_against_operating_points_at_eight_temperatures(typical, session_figures):
+    sweep = dict(session_figures["sweep"])
+    points = [(temp, point(typical, f"op_{temp}", iref.POWER_ON, temp=temp)["iout"]) for temp in TEMPS]
+    for temp, current in points:
+        assert sweep[temp] == pytest.approx(current, rel=1e-4), temp
+    fine, coarse = box_tc_ppm(session_figures["sweep"]), box_tc_ppm(points)
+    assert coarse <= fine + 0.1
+    assert fine == pytest.approx(coarse, abs=2.0)
+
+
+def test_line_and_supply_current_against_operating_points(typical, session_figures):
+    sweep = {vdd: (current, supply) for vdd, current, supply in session_figures["supply"]}
+    found = {vdd: point(typical, f"op_{vdd:g}V", iref.POWER_ON, vdd=vdd) for vdd in SUPPLIES}
+    for vdd, row in found.items():
+        assert sweep[vdd][0] == pytest.approx(row["iout"], rel=1e-4), vdd
+        assert sweep[vdd][1] == pytest.approx(row["idd"], rel=1e-4), vdd
+    line = line_pct_per_v([(vdd, current) for vdd, (current, _) in sweep.items()])
+    assert line == pytest.approx(line_pct_per_v([(vdd, row["iout"]) for vdd, row in found.items()]), rel=0.05)
+
+    # the supply current by hand: M1 carries k I, M2 carries I and the OTA twice its tail
+    typical_point = found[3.3]
+    by_hand = abs(typical_point["m1"]) + abs(typical_point["m2"]) + 2 * abs(typical_point["tail"])
+    assert sweep[3.3][1] == pytest.approx(by_hand, rel=0.03)

@@ -272,3 +272,12 @@ def test_compensation_cut_fails_the_startup_figure(tmp_path):
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=work, check=True)
     run = make_run(tmp_path, CORNERS["ff"], 2.5, -40, netlist=netlist)
     assert startup.measure(run).error_pct > 2.0
+
+
+def test_offset_pair_moves_the_gate_of_m2_alone():
+    text = iref.offset_pair(NETLIST.read_text(), 0.002)
+    assert "XM2 y gate2 src vdd" in text and "XM1 x x vdd vdd" in text
+    lines = text.splitlines()
+    assert lines[lines.index(".ends") - 1] == "Voffset x gate2 0.002"
+    with pytest.raises(iref.BenchError, match="0 devices"):
+        iref.offset_pair(NETLIST.read_text().replace("XM2 y x src", "XM2 y x vdd"), 0.002)

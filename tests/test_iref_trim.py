@@ -1,12 +1,14 @@
+import json
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from mesabias import pdk, trim
+from mesabias import coverage, pdk, trim
 from mesabias.benches import die, iref
 from mesabias.measure import box_tc_ppm, line_pct_per_v
 from mesabias.spice import Runner, values
-from test_iref import CORNERS, OP, make_run
+from mesabias.sizing import study
+from test_iref import CORNERS, OP, ROOT, SIZING, make_run
 
 
 @pytest.fixture(scope="module")
@@ -80,3 +82,41 @@ def test_line_and_supply_current_against_operating_points(typical, session_figur
     typical_point = found[3.3]
     by_hand = abs(typical_point["m1"]) + abs(typical_point["m2"]) + 2 * abs(typical_point["tail"])
     assert sweep[3.3][1] == pytest.approx(by_hand, rel=0.03)
+
+
+# coverage table and (S3/S4)opt on the schematic
+TRIM = json.loads((ROOT / "doc" / "iref_trim.json").read_text())
+
+
+@pytest.mark.parametrize("error, tc, expected", [
+    (0.0149, 169.9, True), (-0.0149, 169.9, True), (0.0151, 100.0, False), (-0.0151, 100.0, False),
+    (0.0, 170.1, False),
+])
+def test_coverage_targets(error, tc, expected):
+    assert coverage.met(error, tc) is expected
+
+
+def test_factor_in_both_orders():
+    assert coverage.factor(1.5, 1.0) == coverage.factor(1.0, 1.5) == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        coverage.factor(0.0, 1.0)
+
+
+def test_kopt_prediction_on_the_drawn_core(tmp_path):
+    scan = coverage.kopt(tmp_path, SIZING["predictions"]["tt"]["kopt"])
+    assert scan["met"] and scan["factor"] <= study.KOPT_FACTOR
+    committed = TRIM["kopt"]
+    assert (scan["k_code"], scan["r1_code"]) == (committed["k_code"], committed["r1_code"])
+    assert scan["k"] == pytest.approx(committed["k"], rel=1e-4)
+    # the scan's best lies where the box coefficient turns, with its neighbours both higher
+    best = scan["k_code"]
+    assert scan["coefficients"][best - 1] > scan["coefficients"][best] < scan["coefficients"][best + 1]
+
+
+def test_typical_case_of_the_coverage_table_again(tmp_path):
+    tt = {corner.name: corner for corner in coverage.conditions()}["tt"]
+    row = coverage.trim_case(tmp_path, tt, "nominal", 0.0)
+    committed = TRIM["coverage"]["tt"]["nominal"]
+    assert row["code"] == committed["code"] and row["met"]
+    assert row["current"] == pytest.approx(committed["current"], rel=1e-5)
+    assert row["tc"] == pytest.approx(committed["tc"], abs=0.05)

@@ -69,6 +69,17 @@ class Die:
         self.live(found, [self.vdd], f"code {code} at {ROOM} C")
         return found["i(vload)"][0]
 
+    def ratio(self, code):
+        """k at 27 C, the current of M1 over that of M2, which x and y held equal make S3/S4 as drawn."""
+        self.apply(code)
+        self.session.command(f"option temp={ROOM}")
+        names = [f"@n.xdut.{device}.nsg13_hv_pmos[ids]" for device in ("xm1", "xm2")]
+        found = self.session.analysis("op", names)
+        first, second = (abs(found[name][0]) for name in names)
+        if second <= 0:
+            raise iref.BenchError(f"M2 carries no current at code {code}")
+        return first / second
+
     def sweep(self, code, fine=False):
         self.apply(code)
         points = {}

@@ -113,6 +113,27 @@ def break_at_vg(text):
     return "\n".join(lines) + "\n"
 
 
+def offset_pair(text, offset):
+    """The iref subcircuit with the gate of M2 (the device with its gate on x and its channel on src) moved to
+    gate2, and a source that holds gate2 offset volts below x."""
+    lines = text.splitlines()
+    start, end = subcircuit(lines)
+    found = []
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if len(fields) < 6 or fields[0][0] not in "XxMm" or "sg13_hv_" not in lines[index]:
+            continue
+        drain, gate, source = fields[1:4]
+        if base(gate) == "x" and "src" in (base(drain), base(source)):
+            fields[2] = "gate2"
+            lines[index] = " ".join(fields)
+            found.append(fields[0])
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} devices have their gate on x and their channel on src, expected one")
+    lines[end:end] = [f"Voffset x gate2 {offset:g}"]
+    return "\n".join(lines) + "\n"
+
+
 def check_live(current, start_gate, vdd, where):
     """The reference must carry a live current with its start-up device off."""
     low, high = LIVE

@@ -1,0 +1,167 @@
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+from mesabias import pdk, trim
+from mesabias.benches import die, iref
+from mesabias.sizing import coverage as study, devices
+from mesabias.sizing.study import KOPT_FACTOR
+from mesabias.spice import SpiceError
+
+ROOT = devices.ROOT
+NETLIST = ROOT / "cells" / "iref" / "iref.spice"
+DIES = ("nominal", "plus", "minus")
+
+
+def conditions():
+    """The locked corners and the crossings ss with rhigh bcs and ff with rhigh wcs."""
+    corners = devices.corners()
+    named = {corner.name: corner for corner in corners}
+    return [*corners, replace(named["ss"], name="ss_bcs", res="bcs"), replace(named["ff"], name="ff_wcs", res="wcs")]
+
+
+def make_run(folder, corner, netlist=NETLIST, temp=27, mismatch=False):
+    """A run as signoff sets it, with the kit's libraries for the corner at its supply."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join([*devices.header(corner, mismatch), f".lib cornerCAP.lib cap_{corner.res}",
+                                 f".temp {temp:g}", f".param vdd={corner.vdd:g}"]) + "\n")
+    return iref.Run(folder, header, Path(netlist), corner.name, corner.vdd, temp, 1)
+
+
+def met(error, tc):
+    return abs(error) <= study.LIMIT_CURRENT and tc <= study.LIMIT_TC
+
+
+def factor(measured, predicted):
+    """How far apart two ratios are, as a factor of at least 1."""
+    if measured <= 0 or predicted <= 0:
+        raise ValueError(f"ratios must be positive, not {measured:g} and {predicted:g}")
+    return max(measured / predicted, predicted / measured)
+
+
+def trim_case(root, corner, name, offset):
+    """The trim search on the schematic with M2's gate offset, and its counts."""
+    folder = root / f"{corner.name}_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "iref_offset.spice"
+    netlist.write_text(iref.offset_pair(NETLIST.read_text(), offset))
+    run = make_run(folder, corner, netlist)
+    with die.session(run) as session:
+        result = trim.search(die.Die(session, run.vdd))
+        counts = {"simulations": result.simulations, "analyses": session.analyses, "points": session.points}
+    return {"offset": offset, "code": result.code, "k_code": result.k_code, "r1_code": result.r1_code,
+            "current": result.current, "error": result.error, "tc": result.tc, **counts,
+            "met": met(result.error, result.tc)}
+
+
+def coverage(root, offsets, jobs):
+    cases = [(corner, name) for corner in conditions() for name in DIES]
+    with ThreadPoolExecutor(jobs) as pool:
+        found = list(pool.map(lambda case: trim_case(root, case[0], case[1], offsets[case[1]]), cases))
+    table = {}
+    for (corner, name), row in zip(cases, found):
+        table.setdefault(corner.name, {})[name] = row
+    return table
+
+
+def kopt(root, predicted):
+    """The k scan of the whole range at tt on the schematic, against the predicted (S3/S4)opt."""
+    corner = {corner.name: corner for corner in devices.corners()}["tt"]
+    run = make_run(root / "kopt", corner)
+    with die.session(run, name="kopt") as session:
+        chip = die.Die(session, run.vdd)
+        search = trim.Search(chip, exhaustive=True)
+        start = search.nearest_r1(trim.START_K)
+        best = search.flattest_k(start)
+        ratio = chip.ratio(trim.word(best, start))
+    coefficients = {code: search.coefficients[trim.word(code, start), False] for code in search.k_codes}
+    apart = factor(ratio, predicted)
+    return {"r1_code": start, "coefficients": coefficients, "k_code": best, "k": ratio, "predicted": predicted,
+            "factor": apart, "met": apart <= KOPT_FACTOR}
+
+
+def benchmark(root):
+    """Each corner's search in turn on this process's cores, with its counts, wall time and processor time."""
+    table = {}
+    for corner in devices.corners():
+        run = make_run(root / "benchmark" / corner.name, corner)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+        started = time.perf_counter()
+        with die.session(run, name="bench") as session:
+            result = trim.search(die.Die(session, run.vdd))
+            analyses, points = session.analyses, session.points
+        wall = time.perf_counter() - started
+        after = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+        processor = sum(end.ru_utime + end.ru_stime - begin.ru_utime - begin.ru_stime
+                        for begin, end in zip(before, after))
+        table[corner.name] = {"code": result.code, "simulations": result.simulations, "analyses": analyses,
+                              "points": points, "wall": wall, "processor": processor}
+    return table
+
+
+def rst(figures, provenance):
+    made = f"Made on {provenance['date']} at commit {provenance['commit']} from ``cells/iref/iref.spice``"
+    lines = [".. generated by python -m mesabias.coverage, which also writes doc/iref_trim.json; do not edit", "",
+             f"{made}, on {provenance['cores']} cores ({provenance['command']}).", "",
+             f"Trim coverage with the drawn OTA. Each case is searched as the trim bench does, with M2's gate offset "
+             f"by the die's share of three sigma of I R1 times n (plus {figures['offsets']['plus'] * 1e3:.3f} mV). "
+             f"The targets are a current within {study.LIMIT_CURRENT:.1%} of 100 nA and a box coefficient of at most "
+             f"{study.LIMIT_TC:g} ppm/K.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - case", "     - die", "     - code (k, R1)",
+             "     - current (nA)", "     - error", "     - box coefficient (ppm/K)", "     - met"]
+    for name, dies in figures["coverage"].items():
+        for die_name, row in dies.items():
+            lines += [f"   * - {name}", f"     - {die_name}", f"     - {row['code']} ({row['k_code']}, {row['r1_code']})",
+                      f"     - {row['current'] * 1e9:.2f}", f"     - {row['error']:+.2%}", f"     - {row['tc']:.1f}",
+                      f"     - {'yes' if row['met'] else 'no'}"]
+    scan = figures["kopt"]
+    best = min(scan["coefficients"].values())
+    lines += ["", f"Full k scan at tt and R1 code {scan['r1_code']}: the smallest box coefficient is {best:.1f} ppm/K "
+              f"at k code {scan['k_code']}, where M1 carries {scan['k']:.4f} times the current of M2. Equation 12 "
+              f"predicts (S3/S4)opt = {scan['predicted']:.4f}, a factor of {scan['factor']:.3f} from it (the test "
+              f"allows {KOPT_FACTOR:g}).", "",
+              f"Search benchmark, one corner after another at 27 °C and the corner's supply:", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - code", "     - simulations",
+              "     - ngspice analyses", "     - DC points", "     - wall time (s)", "     - processor time (s)"]
+    for name, row in figures["benchmark"].items():
+        lines += [f"   * - {name}", f"     - {row['code']}", f"     - {row['simulations']}", f"     - {row['analyses']}",
+                  f"     - {row['points']}", f"     - {row['wall']:.2f}", f"     - {row['processor']:.2f}"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    from mesabias.sizing.__main__ import provenance
+    parser = argparse.ArgumentParser(description="trim coverage and search benchmark on the iref schematic")
+    parser.add_argument("--runs", default="build/coverage")
+    args = parser.parse_args()
+    sizing = json.loads((ROOT / "doc" / "sizing.json").read_text())
+    offsets = sizing["chosen"]["offsets"]
+    root = ROOT / args.runs
+    jobs = len(os.sched_getaffinity(0))
+    try:
+        pdk.kit_root()
+        figures = {"offsets": offsets, "coverage": coverage(root, offsets, jobs),
+                   "kopt": kopt(root, sizing["predictions"]["tt"]["kopt"]), "benchmark": benchmark(root)}
+    except (SpiceError, trim.TrimError, iref.BenchError, pdk.KitError) as error:
+        print(f"coverage: {error}", file=sys.stderr)
+        return 1
+    made = provenance()
+    made.update(generator="python -m mesabias.coverage, which writes this file and doc/iref_trim.rst", cores=jobs,
+                command="python -m mesabias.coverage")
+    (ROOT / "doc" / "iref_trim.json").write_text(json.dumps({"provenance": made, **figures}, indent=1) + "\n")
+    (ROOT / "doc" / "iref_trim.rst").write_text(rst(figures, made))
+    missed = [f"{name} {die_name}" for name, dies in figures["coverage"].items() for die_name, row in dies.items()
+              if not row["met"]]
+    print(f"coverage: {21 - len(missed)} of 21 cases met" + (f", missed {', '.join(missed)}" if missed else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

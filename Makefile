@@ -11,7 +11,7 @@ PYTEST_ARGS ?=
 # bench scripts that signoff starts as python3 take the environment's interpreter
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv gds netlists check test pytest signoff sizing clean
+.PHONY: all venv gds netlists check test pytest signoff sizing operating coverage clean
 
 all: venv gds netlists
 
@@ -50,6 +50,12 @@ signoff: all
 
 sizing: venv
 	$(PYTHON) -m mesabias.sizing
+
+operating: venv
+	$(PYTHON) -m mesabias.operating
+
+coverage: venv
+	$(PYTHON) -m mesabias.coverage
 
 clean:
 	rm -rf build spec

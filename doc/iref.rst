@@ -76,3 +76,123 @@ The deliberate test bugs of ``tests/faults/`` are run by the same command. The c
 The probe is compared in ``tests/test_iref.py`` with a hand calculation at tt and 27 °C: the crossover as the OTA's gm over 2π Cc, and the phase of the poles at x (gm of M1 against Cx and the gate capacitance of M1 and the OTA input) and at the OTA's mirror node, from the operating-point values of the devices. The test requires the crossover within a factor of 2 and the margin within 20 degrees, and the margin within 15 degrees of the 58.3 degrees that the sizing study gave with its stand-in OTA.
 
 The loop-breaking DC sweep in ``tests/test_iref.py`` drives vg from a source inside a copy of the cell, from 1.2 V down to 0 in steps of 2.5 mV, and reads the current that the OTA returns into vg. At ss, ff, sf and fs and at -40, 27 and 125 °C it changes sign once above the leakage of the zero state, and at 27 °C that point lies within 2 mV of vg in the table above with the iout current within 3 %. At tt and -40 °C the sweep stops on ngspice's singular matrix at an rhigh node of R1, and at some corners one sweep point gives a negative iout, which no sinking output can, so such points are left out. Both are listed in ``signoff/pending``.
+
+Trim
+----
+
+The trim search (``mesabias/trim.py``) works on one die at a time and aims at the current in iout. It first finds the R1 code nearest 100 nA at k code 16, by bisection on the rising current at 27 °C and the run's supply. At that R1 code it looks for the k code of smallest box coefficient, and then finds the R1 code nearest 100 nA at that k code by a second bisection. A temperature sweep of the final code gives the coefficient that is reported. A result whose current lies more than 2 % from 100 nA is reported with its code and current as a failure of the search.
+
+The k codes are bracketed by golden-section steps down to four codes, and every code within two of that bracket is then swept. The window grows while its best code lies on its edge. The bracketing alone would rely on the order of k over the codes, which mismatch can break at a carry: the sigma of the k difference between the largest k device and the sum of the smaller ones is 0.0041 against a step of 0.0078 (``doc/sizing.rst``), so three sigma exceed one step. ``tests/test_trim.py`` checks that the bracketing picks the code of the full 32-code scan on made-up maps in order and with the carries at bits 3 and 4 broken, for 130 positions of the best k across and beyond the range.
+
+Each sweep that chooses k runs in ten steps each way from 27 °C (6.7 K down to -40 °C and 9.8 K up to 125 °C). The reported coefficient comes from a sweep in 1 K steps. A search is limited to 50 simulations, where an operating point and a temperature sweep count as one each, and stops with an error beyond that.
+
+The whole search of a die runs in one ngspice process in pipe mode (``spice.Session``), so that a mismatch sample keeps the draws made when its deck was loaded. Each trim pin is a controlled source of gain 0 or 1 from vdd, so the pins follow a supply sweep, and the cell's vdd pin has a source of its own, so the supply current excludes the output current drawn through the load. The deck carries nodesets for vg, x, y, src and the start-up gate at the live state and a reltol of 1e-6. Without the nodesets every operating point went through gmin stepping (about 0.28 s each, against 0.02 s), and with them alone at the default reltol the current stopped 3e-4 short of the gmin-stepped value. Every point of every analysis must carry a live current with the start-up device off, or the run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figures
+     - rows
+   * - ``trim`` (``mesabias/benches/trim.py``)
+     - ``iref_na``, ``tc_ppm`` and the chosen ``code``, with ``k_code`` and ``r1_code``
+     - iref_typical, tc, search, mismatch, tc_mismatch
+   * - ``supply`` (``mesabias/benches/supply.py``)
+     - ``line_pct_per_v`` by equation 15 from 2.5 to 3.6 V at the run's temperature, ``idd_na`` at the run's supply
+     - line, supply_current
+
+The supply bench trims at 27 °C and the run's supply, then sweeps the supply from the run's supply down to 2.5 V and up to 3.6 V in 50 mV steps at the run's temperature. The supply current is that of the cell's vdd pin at the run's supply.
+
+Trimmed figures
+---------------
+
+``signoff run signoff/iref.toml`` on the schematic at commit RUN_COMMIT gave the figures below. The line sensitivity is the largest of -40, 27 and 125 °C at the corner's supply, and the supply current the range over the same temperatures at 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code (k, R1)
+     - iout (nA)
+     - box coefficient (ppm/K)
+     - line sensitivity (%/V)
+     - supply current (nA)
+   * - tt
+     - 1066 (16, 42)
+     - 100.73
+     - 99.9
+     - 0.327 at 125 °C
+     - 236.2 to 239.6
+   * - ss
+     - 1339 (20, 59)
+     - 99.08
+     - 102.4
+     - 0.284 at 125 °C
+     - 235.3 to 238.6
+   * - ff
+     - 717 (11, 13)
+     - 99.73
+     - 92.1
+     - 0.424 at 125 °C
+     - 230.4 to 233.7
+   * - sf
+     - 871 (13, 39)
+     - 99.97
+     - 98.7
+     - 0.360 at 125 °C
+     - 232.4 to 235.4
+   * - fs
+     - 1197 (18, 45)
+     - 100.60
+     - 89.6
+     - 0.311 at 125 °C
+     - 237.8 to 240.8
+
+The limits are 98 to 102 nA (iref_typical at tt, search at every corner), 200 ppm/K, 2 %/V and 600 nA. The worst cases are 99.08 nA at ss, 102.4 ppm/K at ss, 0.424 %/V at ff and 125 °C and 240.8 nA at fs and 27 °C. The supply current is close to (1 + k) times the current of R1 plus twice the OTA tail, about 236 nA at tt, and ``tests/test_iref_trim.py`` holds the bench figure within 3 % of the sum of the currents of M1, M2 and twice the tail from a separate operating point.
+
+The 40 mismatch samples at tt (rows mismatch and tc_mismatch, seeds 1 to 40 of signoff) trim to 99.21 to 100.79 nA, and their box coefficients run from 79.3 ppm/K (sample 12) to 114.0 ppm/K (sample 22). The trimmed Monte Carlo of the sizing study, with the held core and the stand-in OTA, gave 82.9 to 105.9 ppm/K.
+
+A trimmed die is characterised at 27 °C for its current and at -40 and 125 °C as well for its k code, so the trim of a real die needs the current at those three temperatures at least.
+
+``tests/test_iref_trim.py`` compares each kind of figure once with a second simulation at tt and the power-on code: the current with a batch operating point and with the operating-point table, the current at eight temperatures from -40 to 125 °C with fresh operating points (within 1e-4) and the box coefficient of those eight points with that of the 1 K sweep (within 2 ppm/K), and the current and supply current at 2.5, 3.3 and 3.6 V with fresh operating points.
+
+Coverage, code map and search time
+----------------------------------
+
+The coverage table of the sizing study is repeated on the schematic, with the drawn OTA, start-up and switches, by ``python -m mesabias.coverage``. Each case is trimmed by the search of the trim bench.
+
+.. include:: iref_trim.rst
+
+The worst case of the table is -0.92 % (ss, nominal die) for the current and 109.2 ppm/K (ff with rhigh wcs, plus die) for the coefficient. The die at minus three sigma at ss uses R1 code 63, the end of the range, as it did in the sizing study.
+
+A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC points, and 1.8 to 3.0 s on one core on the schematic, of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
+
+Run times
+---------
+
+The times below replace the estimates of the plan. They are those of ``signoff sim signoff/iref.toml BENCH --schematic`` on one core (``taskset -c 0``) at commit RUN_COMMIT, and of the checks of ``signoff run signoff/iref.toml`` on the same machine.
+
+RUN_TIMES
+
+Faults
+------
+
+The trim faults are patches of the schematic and its committed netlist. Each was run by ``signoff run signoff/iref.toml`` at commit RUN_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - fails
+   * - ``s3s4_times_four``
+     - M3 and its five k devices four times wider (``tests/faults/s3s4_times_four.patch``)
+     - tc, 3839 to 3920 ppm/K at the five corners
+   * - ``s3s4_times_four_current``
+     - the same patch
+     - iref_typical, 184.1 nA with code 0
+   * - ``r1_half_width``
+     - R1 and its segments at half their width (``tests/faults/r1_half_width.patch``)
+     - iref_typical, 67.4 nA with R1 code 63
+
+R1 at half width keeps its temperature coefficient, and the search still finds a k code of 105.7 ppm/K, so that fault has no entry on the tc row.

@@ -87,6 +87,29 @@ def kopt(root, predicted):
             "factor": apart, "met": apart <= KOPT_FACTOR}
 
 
+def steps(currents, first, second):
+    """Smallest and largest relative step of the current between neighbouring codes, with the lower code."""
+    found = [(currents[high] / currents[low] - 1, low) for low, high in zip(first, second)]
+    return min(found), max(found)
+
+
+def code_map(root, jobs):
+    """Every code at tt and 27 C by DC, its order and its smallest and largest steps."""
+    corner = {corner.name: corner for corner in devices.corners()}["tt"]
+    run = make_run(root / "map", corner)
+    parts = [range(start, 2 ** iref.BITS, jobs) for start in range(jobs)]
+    with ThreadPoolExecutor(jobs) as pool:
+        found = pool.map(lambda part: die.code_map(run, part, name=f"map_{part.start}"), parts)
+    currents = {code: current for part in found for code, current in part.items()}
+    r1_pairs = [(trim.word(k, r1), trim.word(k, r1 + 1)) for k in range(2 ** trim.K_BITS)
+                for r1 in range(2 ** trim.R1_BITS - 1)]
+    k_pairs = [(trim.word(k, r1), trim.word(k + 1, r1)) for k in range(2 ** trim.K_BITS - 1)
+               for r1 in range(2 ** trim.R1_BITS)]
+    return {"out_of_order": trim.out_of_order(currents), "lowest": min(currents.values()),
+            "highest": max(currents.values()), "r1_steps": steps(currents, *zip(*r1_pairs)),
+            "k_steps": steps(currents, *zip(*k_pairs))}
+
+
 def benchmark(root):
     """Each corner's search in turn on this process's cores, with its counts, wall time and processor time."""
     table = {}
@@ -104,6 +127,17 @@ def benchmark(root):
         table[corner.name] = {"code": result.code, "simulations": result.simulations, "analyses": analyses,
                               "points": points, "wall": wall, "processor": processor}
     return table
+
+
+def code_map_text(found):
+    (r1_low, r1_at), (r1_high, r1_top) = found["r1_steps"]
+    (k_low, k_at), (k_high, k_top) = found["k_steps"]
+    order = ("rises in strict order" if not found["out_of_order"] else
+             f"is out of order at {len(found['out_of_order'])} pairs of codes")
+    return (f"Code map at tt and 27 °C, all 2048 codes by DC: the current runs from {found['lowest'] * 1e9:.1f} to "
+            f"{found['highest'] * 1e9:.1f} nA and {order} over the R1 codes at every k code and over the k codes "
+            f"at every R1 code. An R1 step raises it by {r1_low:.2%} (above code {r1_at}) to {r1_high:.2%} (above "
+            f"code {r1_top}), and a k step by {k_low:.2%} (above code {k_at}) to {k_high:.2%} (above code {k_top}).")
 
 
 def rst(figures, provenance):
@@ -127,6 +161,7 @@ def rst(figures, provenance):
               f"at k code {scan['k_code']}, where M1 carries {scan['k']:.4f} times the current of M2. Equation 12 "
               f"predicts (S3/S4)opt = {scan['predicted']:.4f}, a factor of {scan['factor']:.3f} from it (the test "
               f"allows {KOPT_FACTOR:g}).", "",
+              code_map_text(figures["map"]), "",
               f"Search benchmark, one corner after another at 27 °C and the corner's supply:", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - code", "     - simulations",
               "     - ngspice analyses", "     - DC points", "     - wall time (s)", "     - processor time (s)"]
@@ -148,7 +183,8 @@ def main():
     try:
         pdk.kit_root()
         figures = {"offsets": offsets, "coverage": coverage(root, offsets, jobs),
-                   "kopt": kopt(root, sizing["predictions"]["tt"]["kopt"]), "benchmark": benchmark(root)}
+                   "kopt": kopt(root, sizing["predictions"]["tt"]["kopt"]), "map": code_map(root, jobs),
+                   "benchmark": benchmark(root)}
     except (SpiceError, trim.TrimError, iref.BenchError, pdk.KitError) as error:
         print(f"coverage: {error}", file=sys.stderr)
         return 1

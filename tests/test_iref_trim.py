@@ -1,5 +1,4 @@
 import json
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -16,13 +15,12 @@ def typical(tmp_path_factory):
     return make_run(tmp_path_factory.mktemp("trim_tt"), CORNERS["tt"], 3.3, 27)
 
 
-def test_code_map_rises_in_order(typical):
-    halves = [range(0, 1024), range(1024, 2048)]
-    with ThreadPoolExecutor(len(halves)) as pool:
-        parts = pool.map(lambda half: die.code_map(typical, half, name=f"map_{half.start}"), halves)
-    currents = {code: current for part in parts for code, current in part.items()}
-    assert len(currents) == 2048
-    assert trim.out_of_order(currents) == []
+def test_code_map_rises_in_order(tmp_path):
+    found = coverage.code_map(tmp_path, 2)
+    assert found["out_of_order"] == []
+    committed = json.loads((ROOT / "doc" / "iref_trim.json").read_text())["map"]
+    assert found["lowest"] == pytest.approx(committed["lowest"], rel=1e-5)
+    assert found["highest"] == pytest.approx(committed["highest"], rel=1e-5)
 
 
 # second simulations of the bench figures, by batch runs of fresh operating points
@@ -120,3 +118,10 @@ def test_typical_case_of_the_coverage_table_again(tmp_path):
     assert row["code"] == committed["code"] and row["met"]
     assert row["current"] == pytest.approx(committed["current"], rel=1e-5)
     assert row["tc"] == pytest.approx(committed["tc"], abs=0.05)
+
+
+def test_steps_pick_the_smallest_and_largest_in_both_orders():
+    assert coverage.steps({0: 1.0, 1: 1.1, 2: 1.2, 3: 1.25}, (0, 2), (1, 3)) == (
+        (pytest.approx(0.25 / 6, rel=1e-9), 2), (pytest.approx(0.1), 0))
+    assert coverage.steps({0: 1.2, 1: 1.25, 2: 1.0, 3: 1.1}, (0, 2), (1, 3)) == (
+        (pytest.approx(0.25 / 6, rel=1e-9), 0), (pytest.approx(0.1), 2))

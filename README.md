@@ -36,15 +36,20 @@ The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `
 |---|---|
 | `mesabias/benches/loop.py` | bench `loop`: the loop broken at vg by Middlebrook's double injection, `phase_margin_deg` for codes 0 and 2047 |
 | `mesabias/benches/startup.py` | bench `startup`: a 1 ms supply ramp with the power-on code, `error_pct` against the live DC value |
-| `mesabias/operating.py` | the operating-point table of the schematic at the five corners with equation 7 and the largest device voltages at 3.6 V (`doc/iref_op.rst`, `doc/iref_op.json`) |
+| `mesabias/benches/trim.py` | bench `trim`: the trim search, then `iref_na`, `tc_ppm` and the chosen `code` |
+| `mesabias/benches/supply.py` | bench `supply`: the trim search, then `line_pct_per_v` from 2.5 to 3.6 V and `idd_na`, the current of the cell's vdd pin |
+| `mesabias/benches/die.py` | one die in one ngspice session: the trim pins on sources that follow vdd, operating points, temperature and supply sweeps, the code map |
+| `mesabias/trim.py` | the trim search on the eleven-bit word (R1 code by bisection, k code by golden-section bracketing and a window, R1 code again, confirming sweep) and the order check of the code map |
+| `mesabias/operating.py` | the operating-point table of the schematic at the five corners with equation 7 and the largest device voltages at 3.6 V (`doc/iref_op.rst`, `doc/iref_op.json`, `make operating`) |
+| `mesabias/coverage.py` | the coverage table of the sizing study repeated on the schematic, the full k scan against (S3/S4)opt, the code map at tt and the search benchmark (`doc/iref_trim.rst`, `doc/iref_trim.json`, `make coverage`) |
 
-`signoff/iref.toml` holds the reference's rows on the schematic until the layout exists, and its faults are the patches `tests/faults/compensation_cut.patch`, `startup_gate_vss.patch` and `startup_gate_vdd.patch`.
+`signoff/iref.toml` holds the reference's rows on the schematic until the layout exists, and its faults are the patches `tests/faults/compensation_cut.patch`, `startup_gate_vss.patch`, `startup_gate_vdd.patch`, `s3s4_times_four.patch` and `r1_half_width.patch`.
 
 ## Simulation and sizing
 
 | module | does |
 |---|---|
-| `mesabias/spice.py` | runs ngspice decks in batch mode, each in a run folder of its own, with one thread and a fixed seed, and raises an error naming the folder when a run fails or its output is missing or unparsed |
+| `mesabias/spice.py` | runs ngspice decks in batch mode, each in a run folder of its own, with one thread and a fixed seed, and raises an error naming the folder when a run fails or its output is missing or unparsed. `Session` keeps one ngspice process in pipe mode for a search on one mismatch sample, limited by a count of analyses |
 | `mesabias/measure.py` | box temperature coefficient (equation 9) and line sensitivity (equation 15) of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology" |
 | `mesabias/sizing/` | threshold, K_T, slope factor and A_VT of both thick-oxide devices, the coefficients of rhigh, equations 7, 9 and 12 for the PMOS pair over rhigh, and a k sweep of the core with x and y held equal; the mismatch budget of the pair and the mirror, the loop probe of the held core with a stand-in OTA and its hand calculation, the trim plan of six R1 bits and five k bits with its quantisation check, the coverage table over corners, crossings and three sigma of offset, and a trimmed Monte Carlo of 40 dies |
 

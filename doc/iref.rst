@@ -106,7 +106,7 @@ The supply bench trims at 27 °C and the run's supply, then sweeps the supply fr
 Trimmed figures
 ---------------
 
-``signoff run signoff/iref.toml`` on the schematic at commit RUN_COMMIT gave the figures below. The line sensitivity is the largest of -40, 27 and 125 °C at the corner's supply, and the supply current the range over the same temperatures at 3.3 V.
+``signoff run signoff/iref.toml`` on the schematic at commit c469f5d gave the figures below. The line sensitivity is the largest of -40, 27 and 125 °C at the corner's supply, and the supply current the range over the same temperatures at 3.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -165,19 +165,48 @@ The coverage table of the sizing study is repeated on the schematic, with the dr
 
 The worst case of the table is -0.92 % (ss, nominal die) for the current and 109.2 ppm/K (ff with rhigh wcs, plus die) for the coefficient. The die at minus three sigma at ss uses R1 code 63, the end of the range, as it did in the sizing study.
 
-A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC points, and 1.8 to 3.0 s on one core on the schematic, of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
+A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC points, and 2.0 to 3.5 s on one core on the schematic (``python -m mesabias.coverage`` at commit f035c74), of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
 
 Run times
 ---------
 
-The times below replace the estimates of the plan. They are those of ``signoff sim signoff/iref.toml BENCH --schematic`` on one core (``taskset -c 0``) at commit RUN_COMMIT, and of the checks of ``signoff run signoff/iref.toml`` on the same machine.
+The times below replace the estimates of the plan. They are those of ``signoff sim signoff/iref.toml BENCH --schematic`` on one core (``taskset -c 0``) at commit ce75e66, whose benches are those of c469f5d, and of the checks of ``signoff run signoff/iref.toml`` on the same machine.
 
-RUN_TIMES
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - one core (s)
+     - per run (s)
+     - plan's estimate per run (s)
+   * - trim (5 corners and 40 samples)
+     - 45
+     - 147
+     - 3.3
+     - 30
+   * - supply (5 corners at 3 temperatures, and 3.3 V at ss and ff)
+     - 21
+     - 98
+     - 4.6
+     - 30
+   * - startup (5 corners, 2 temperatures, 2 supplies)
+     - 20
+     - 43
+     - 2.2
+     - 20
+   * - loop (5 corners, 2 temperatures, 2 supplies, codes 0 and 2047 in each run)
+     - 20
+     - 93
+     - 4.6
+     - 10
+
+The fault entries run their rows again. The S3/S4 and R1 faults take seven trim runs (about 23 s on one core), and the capacitor cut takes 20 loop runs and the two start-up faults 20 start-up runs each (about 180 s together). On eight cores ``signoff run signoff/iref.toml`` took 177 s in all at commit c469f5d, of which 58 s for the rows and 117 s for the six fault entries. The plan estimated about 110 minutes on one core for the reference, and the measured runs add up to about 9 minutes.
 
 Faults
 ------
 
-The trim faults are patches of the schematic and its committed netlist. Each was run by ``signoff run signoff/iref.toml`` at commit RUN_COMMIT.
+The trim faults are patches of the schematic and its committed netlist. Each was run by ``signoff run signoff/iref.toml`` at commit c469f5d.
 
 .. list-table::
    :header-rows: 1

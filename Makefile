@@ -3,7 +3,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/iref.toml
-SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3
+SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k
 GDS = $(SAMPLES:%=build/gds/%.gds)
 SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py)
 PYTEST_ARGS ?=

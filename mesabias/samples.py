@@ -2,6 +2,7 @@ import argparse
 from pathlib import Path
 
 from mesabias import pdk
+from mesabias.primitives.centroid_pair import centroid_pair
 from mesabias.primitives.mirror import device_row, mirror
 
 UNIT_W = 2.0
@@ -31,7 +32,42 @@ def row_n3(layout):
     return device_row(layout, "row_n3", "nmos", 0.6, 0.45, "ABC", nets)
 
 
-SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2, "row_n3": row_n3}
+def pair_ota(layout):
+    # the OTA input pair, 10 um by 2 um each, as four units of 2.5 um
+    nets = {"A": ("a", "inp", "tail"), "B": ("b", "inn", "tail")}
+    return centroid_pair(layout, "pair_ota", "nmos", 2.5, 2.0, nets, rows=("ABBA", "BAAB"))
+
+
+def pair_core(layout):
+    # M1 (200 um by 5 um) and M2 (32 um by 0.8 um) in fingers of 10 um and 8 um
+    nets = {"A": ("x", "x", "vdd"), "B": ("y", "x", "src")}
+    sizes = {"A": (10.0, 5.0), "B": (8.0, 0.8)}
+    return centroid_pair(layout, "pair_core", "pmos", 10.0, 5.0, nets, rows=("AAAAABBAAAAA",) * 2, sizes=sizes)
+
+
+def mirror_k(layout):
+    """M4, M3 and the five k devices of the reference in fingers of 2.5 um by 10 um, the smaller bits as
+    series stacks (bit 0 of eight, bit 1 of four, bit 2 of two)."""
+    nets = {"A": ("y", "vg", "vss"), "B": ("x", "vg", "vss")}
+    order = ""
+    letters = iter("CEFGHIJKLMNOPQRSTUVWXYZ")
+    for bit, count in ((0, 8), (1, 4), (2, 2)):
+        chain = ["x", *(f"k{bit}_{index}" for index in range(1, count)), "vss"]
+        for index in range(count):
+            letter = next(letters)
+            nets[letter] = (chain[index], f"kg{bit}", chain[index + 1])
+            order += letter
+    for bit in (3, 4):
+        letter = next(letters)
+        nets[letter] = ("x", f"kg{bit}", "vss")
+        order += letter * (bit - 2)
+    half = order[: len(order) // 2], order[len(order) // 2:]
+    pattern = "AB" * 4 + half[0] + "BA" * 8 + half[1] + "AB" * 4
+    return device_row(layout, "mirror_k", "nmos", 2.5, 10.0, pattern, nets)
+
+
+SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2, "row_n3": row_n3,
+           "pair_ota": pair_ota, "pair_core": pair_core, "mirror_k": mirror_k}
 
 
 def write(name, folder):

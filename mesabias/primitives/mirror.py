@@ -30,6 +30,8 @@ class Row:
     pattern: str
     nets: dict
     dummies: int
+    buses: dict = None
+    rail: object = None
 
     def units(self, letter):
         return self.pattern.count(letter)
@@ -113,6 +115,7 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
     # buses and rail
     span_left = -PAD
     span_right = row_right + PAD
+    bus_boxes = {}
     for net in buses:
         xs = [x for terminal, x, _, _ in terminals if terminal == net]
         left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
@@ -120,6 +123,7 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
             left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
         box = rectangle(top, layout, "Metal1", left, bus_y[net] - BUS / 2, right, bus_y[net] + BUS / 2)
         label(top, layout, net, box)
+        bus_boxes[net] = box
     rail_box = rectangle(top, layout, "Metal1", span_left, RAIL_BOTTOM, span_right, RAIL_TOP)
     label(top, layout, rail, rail_box)
 
@@ -143,7 +147,7 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
             outer = ring_cell.bbox()
             top.shapes(pdk.layer(layout, "NWell")).insert(outer)
 
-    return Row(top, kind, sizes, pattern, dict(nets), dummies)
+    return Row(top, kind, sizes, pattern, dict(nets), dummies, bus_boxes, rail_box)
 
 
 def mirror(layout, name, kind, w, l, pattern, outputs=None, gate="gate", dummies=1, ring=True):

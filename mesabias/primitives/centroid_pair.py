@@ -33,12 +33,16 @@ def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dum
     for index, pattern in enumerate(rows):
         row = device_row(layout, f"{name}_row{index}", kind, w, l, pattern, nets, dummies=dummies, ring=False,
                          sizes=sizes)
+        # every second row is mirrored, so units of unequal width still share a centroid in y
         box = row.cell.bbox()
-        offset = pdk.on_grid(y - box.bottom * layout.dbu)
-        top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(0, pdk.um(offset))))
-        placed.append((row, offset))
+        if index % 2:
+            trans = db.Trans(db.Trans.M0, db.Vector(0, pdk.um(pdk.on_grid(y + box.top * layout.dbu))))
+        else:
+            trans = db.Trans(db.Vector(0, pdk.um(pdk.on_grid(y - box.bottom * layout.dbu))))
+        top.insert(db.CellInstArray(row.cell.cell_index(), trans))
+        placed.append((row, trans))
         widths.add(box.width())
-        y = offset + box.top * layout.dbu + ROW_GAP
+        y = box.transformed(trans).top * layout.dbu + ROW_GAP
     if len(widths) != 1:
         raise ValueError("the rows differ in width, so their units cannot share a centroid")
 
@@ -50,11 +54,11 @@ def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dum
     straps = {net: pdk.on_grid(left - PAD - (index + 1) * STRAP_PITCH) for index, net in enumerate(nets_used)}
     for net, x in straps.items():
         levels = []
-        for row, offset in placed:
+        for row, trans in placed:
             if net not in row.buses:
                 continue
-            bus = row.buses[net]
-            level = bus.center().y * layout.dbu + offset
+            bus = row.buses[net].transformed(trans)
+            level = bus.center().y * layout.dbu
             rectangle(top, layout, "Metal1", x - PAD / 2, level - BUS / 2, bus.left * layout.dbu, level + BUS / 2)
             rectangle(top, layout, "Metal1", x - PAD / 2, level - PAD / 2, x + PAD / 2, level + PAD / 2)
             rectangle(top, layout, "Via1", x - VIA / 2, level - VIA / 2, x + VIA / 2, level + VIA / 2)
@@ -77,10 +81,10 @@ def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dum
                  box.right * layout.dbu + RING_CLEARANCE, box.top * layout.dbu + RING_CLEARANCE)
         ring_cell = guard_ring(layout, KINDS[kind]["ring"], inner, name=f"guard_ring_{name}")
         top.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans()))
-        for row, offset in placed:
-            rail = row.rail
-            rectangle(top, layout, "Metal1", rail.right * layout.dbu, rail.bottom * layout.dbu + offset,
-                      inner[2] + 0.02, rail.top * layout.dbu + offset)
+        for row, trans in placed:
+            rail = row.rail.transformed(trans)
+            rectangle(top, layout, "Metal1", rail.right * layout.dbu, rail.bottom * layout.dbu,
+                      inner[2] + 0.02, rail.top * layout.dbu)
         if kind == "pmos":
             top.shapes(pdk.layer(layout, "NWell")).insert(ring_cell.bbox())
 

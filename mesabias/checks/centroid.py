@@ -1,0 +1,216 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+
+import klayout.db as db
+
+from mesabias.pdk import LAYERS
+
+# rhigh bodies are GatPoly under PolyRes, and cap_cmim plates are MIM over Metal5
+EXTRA_LAYERS = {"PolyRes": (128, 0), "Metal5": (67, 0), "Vmim": (129, 0)}
+
+
+class CentroidError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    nets: tuple
+    units: int = 0
+    area: Fraction = Fraction(0)
+    moment: tuple = (Fraction(0), Fraction(0))
+
+    def add(self, area, x, y):
+        self.units += 1
+        self.area += area
+        self.moment = (self.moment[0] + area * x, self.moment[1] + area * y)
+
+    @property
+    def centroid(self):
+        return self.moment[0] / self.area, self.moment[1] / self.area
+
+    def describe(self, dbu):
+        x, y = self.centroid
+        return f"{self.kind} {'/'.join(self.nets)} ({self.units} units) at ({float(x) * dbu:.4f}, {float(y) * dbu:.4f}) um"
+
+
+@dataclass
+class Result:
+    path: str
+    cell: str
+    dbu: float = 0.001
+    groups: list = field(default_factory=list)
+    worst: tuple = None
+
+    @property
+    def ok(self):
+        return len(self.groups) >= 2 and self.worst is not None and self.worst[0] == 0
+
+    def summary(self):
+        if len(self.groups) < 2:
+            return f"centroid {self.cell}: FAIL {len(self.groups)} device groups, a ratio needs two or more"
+        if self.ok:
+            return f"centroid {self.cell}: {len(self.groups)} groups share one centroid, " + \
+                self.groups[0].describe(self.dbu)
+        distance, group = self.worst
+        return (f"centroid {self.cell}: FAIL centroids apart by up to {distance * self.dbu * 1e3:.4g} nm, "
+                f"{group.describe(self.dbu)} against {self.groups[0].describe(self.dbu)}")
+
+
+def layer_number(name):
+    return LAYERS.get(name) or EXTRA_LAYERS[name]
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise CentroidError(f"no such file: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CentroidError(f"cannot read layout {path}: {error}") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CentroidError(f"{path} holds {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def extract(layout, top):
+    """The netlist of MOS gates, rhigh bodies and MIM plates with their nets, flattened."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def make(name):
+        return l2n.make_layer(layout.layer(*layer_number(name)), name)
+
+    activ, poly, cont, metal1, via1, metal2, oxide, polyres = (
+        make(name) for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "ThickGateOx", "PolyRes"))
+    metal5, mim, vmim, topmetal = (make(name) for name in ("Metal5", "MIM", "Vmim", "TopMetal1"))
+    text = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "text")
+
+    gate = activ & poly & oxide
+    diffusion = activ - poly
+    body = poly & polyres
+    heads = poly - polyres
+    plate = mim & metal5
+    for region, label in ((gate, "gate"), (diffusion, "diffusion"), (body, "body"), (heads, "heads"),
+                          (plate, "plate")):
+        l2n.register(region, label)
+
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("mos"), {"SD": diffusion, "G": gate, "P": poly})
+    l2n.extract_devices(db.DeviceExtractorResistor("res", 1.0), {"R": body, "C": heads})
+    l2n.extract_devices(db.DeviceExtractorCapacitor("cap", 1.0), {"P1": mim, "P2": metal5})
+
+    for first, second in ((diffusion, cont), (poly, cont), (heads, cont), (cont, metal1), (metal1, via1),
+                          (via1, metal2), (mim, vmim), (vmim, topmetal)):
+        l2n.connect(first, second)
+    for region in (diffusion, poly, heads, cont, metal1, via1, metal2, metal5, mim, vmim, topmetal):
+        l2n.connect(region)
+    l2n.connect(metal1, text)
+    l2n.extract_netlist()
+    netlist = l2n.netlist()
+    netlist.flatten()
+    circuit = netlist.circuit_by_name(top.name)
+    if circuit is None:
+        raise CentroidError(f"no circuit was extracted for {top.name}")
+    # the netlist lives as long as its extractor
+    return l2n, circuit
+
+
+def area_of(device, dbu):
+    kind = device.device_class().name
+    if kind == "mos":
+        width, length = device.parameter("W"), device.parameter("L")
+    elif kind == "res":
+        width, length = device.parameter("W"), device.parameter("L")
+    else:
+        return Fraction(round(device.parameter("A") / dbu ** 2))
+    return Fraction(round(width / dbu)) * Fraction(round(length / dbu))
+
+
+def groups_of(circuit, dbu):
+    """Devices grouped by kind and terminal nets; units that share a net without a name are one group (a series
+    stack). Devices with every terminal on one net are dummies and left out."""
+    devices = []
+    for device in circuit.each_device():
+        nets = [device.net_for_terminal(terminal.id()) for terminal in device.device_class().terminal_definitions()]
+        if any(net is None for net in nets):
+            raise CentroidError(f"device {device.expanded_name()} has a terminal without a net")
+        if len({net.name or net.cluster_id for net in nets}) == 1:
+            continue
+        devices.append((device, nets))
+
+    parent = list(range(len(devices)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    def signature(device, nets):
+        names = [net.name or f"#{net.cluster_id}" for net in nets]
+        kind = device.device_class().name
+        if kind == "mos":
+            drain_source = sorted((names[0], names[2]))
+            return kind, (drain_source[0], names[1], drain_source[1])
+        return kind, tuple(sorted(names))
+
+    first_by_signature = {}
+    first_by_net = {}
+    for index, (device, nets) in enumerate(devices):
+        for key in [signature(device, nets)] + [("net", net.cluster_id) for net in nets if not net.name]:
+            table = first_by_signature if key[0] != "net" else first_by_net
+            if key in table:
+                parent[find(index)] = find(table[key])
+            else:
+                table[key] = index
+
+    groups = {}
+    for index, (device, nets) in enumerate(devices):
+        root = find(index)
+        if root not in groups:
+            groups[root] = Group(*signature(*devices[root]))
+        position = device.trans.disp
+        x, y = (Fraction(round(value / dbu * 2), 2) for value in (position.x, position.y))
+        groups[root].add(area_of(device, dbu), x, y)
+    return sorted(groups.values(), key=lambda group: (group.kind, group.nets))
+
+
+def check(path, cell=None):
+    layout, top = read(path)
+    if cell is not None and top.name != cell:
+        raise CentroidError(f"{path} holds {top.name}, not {cell}")
+    result = Result(path, top.name, layout.dbu)
+    l2n, circuit = extract(layout, top)
+    result.groups = groups_of(circuit, layout.dbu)
+    del l2n
+    if len(result.groups) >= 2:
+        reference = result.groups[0].centroid
+        result.worst = max(((abs(group.centroid[0] - reference[0]) + abs(group.centroid[1] - reference[1]), group)
+                            for group in result.groups[1:]), key=lambda item: item[0])
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="area-weighted centroids of the device groups of each cell")
+    parser.add_argument("gds", nargs="+")
+    args = parser.parse_args()
+    failed = False
+    for path in args.gds:
+        try:
+            result = check(path)
+        except CentroidError as error:
+            print(f"centroid {path}: FAIL {error}")
+            failed = True
+            continue
+        print(result.summary())
+        failed |= not result.ok
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

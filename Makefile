@@ -37,8 +37,11 @@ build/xschem/iref.spice: cells/iref/iref.sch
 build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 	$(PYTHON) -m mesabias.samples build/gds $*
 
+CENTROID = pair_ota pair_core
+
 check: gds
 	$(PYTHON) -m mesabias.checks.ring $(GDS)
+	$(PYTHON) -m mesabias.checks.centroid $(CENTROID:%=build/gds/%.gds)
 
 pytest: venv
 	$(PYTHON) -m pytest -q $(PYTEST_ARGS)

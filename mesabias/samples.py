@@ -4,6 +4,7 @@ from pathlib import Path
 from mesabias import pdk
 from mesabias.primitives.centroid_pair import centroid_pair
 from mesabias.primitives.mirror import device_row, mirror
+from mesabias.primitives.resistor_array import resistor_array
 
 UNIT_W = 2.0
 UNIT_L = 2.0
@@ -66,8 +67,17 @@ def mirror_k(layout):
     return device_row(layout, "mirror_k", "nmos", 2.5, 10.0, pattern, nets)
 
 
+# the two largest R1 segments of the reference, 16 and 8 units of 1 um by 1.89 um, interleaved about the middle
+RESISTOR_PATTERN = "AAB" * 4 + "BAA" * 4
+
+
+def res_ratio(layout):
+    return resistor_array(layout, "res_ratio", 1.0, 1.89, RESISTOR_PATTERN)
+
+
 SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2, "row_n3": row_n3,
-           "pair_ota": pair_ota, "pair_core": pair_core, "mirror_k": mirror_k}
+           "pair_ota": pair_ota, "pair_core": pair_core, "mirror_k": mirror_k,
+           "res_ratio": res_ratio}
 
 
 def write(name, folder):

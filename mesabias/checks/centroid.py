@@ -8,7 +8,7 @@ import klayout.db as db
 
 from mesabias.pdk import LAYERS
 
-# rhigh bodies are GatPoly under PolyRes, and cap_cmim plates are MIM over Metal5
+# rhigh bodies are drawn on PolyRes between GatPoly heads, and cap_cmim plates are MIM over Metal5
 EXTRA_LAYERS = {"PolyRes": (128, 0), "Metal5": (67, 0), "Vmim": (129, 0)}
 
 
@@ -93,11 +93,10 @@ def extract(layout, top):
 
     gate = activ & poly & oxide
     diffusion = activ - poly
-    body = poly & polyres
+    body = polyres
     heads = poly - polyres
     plate = mim & metal5
-    for region, label in ((gate, "gate"), (diffusion, "diffusion"), (body, "body"), (heads, "heads"),
-                          (plate, "plate")):
+    for region, label in ((gate, "gate"), (diffusion, "diffusion"), (heads, "heads"), (plate, "plate")):
         l2n.register(region, label)
 
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("mos"), {"SD": diffusion, "G": gate, "P": poly})

@@ -181,7 +181,8 @@ def riser(cell, layout, x, y, bus):
     for level in (y, bus):
         rectangle(cell, layout, "Metal1", x - PAD / 2, level - PAD / 2, x + PAD / 2, level + PAD / 2)
         rectangle(cell, layout, "Via1", x - VIA / 2, level - VIA / 2, x + VIA / 2, level + VIA / 2)
-    rectangle(cell, layout, "Metal2", x - RISER / 2, y - VIA / 2 - 0.05, x + RISER / 2, bus + VIA / 2 + 0.05)
+    low, high = sorted((y, bus))
+    rectangle(cell, layout, "Metal2", x - RISER / 2, low - VIA / 2 - 0.05, x + RISER / 2, high + VIA / 2 + 0.05)
 
 
 def gate_up(cell, layout, x, height, contact, length):

@@ -3,7 +3,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/iref.toml
-SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio
+SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio cap_ratio
 GDS = $(SAMPLES:%=build/gds/%.gds)
 SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py)
 PYTEST_ARGS ?=
@@ -37,7 +37,7 @@ build/xschem/iref.spice: cells/iref/iref.sch
 build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 	$(PYTHON) -m mesabias.samples build/gds $*
 
-CENTROID = pair_ota pair_core res_ratio
+CENTROID = pair_ota pair_core res_ratio cap_ratio
 
 check: gds
 	$(PYTHON) -m mesabias.checks.ring $(GDS)

@@ -2,6 +2,7 @@ import argparse
 from pathlib import Path
 
 from mesabias import pdk
+from mesabias.primitives.capacitor_array import capacitor_array
 from mesabias.primitives.centroid_pair import centroid_pair
 from mesabias.primitives.mirror import device_row, mirror
 from mesabias.primitives.resistor_array import resistor_array
@@ -75,9 +76,14 @@ def res_ratio(layout):
     return resistor_array(layout, "res_ratio", 1.0, 1.89, RESISTOR_PATTERN)
 
 
+def cap_ratio(layout):
+    # a 2:1 ratio of 5 um units, b in four columns and a in two, two rows inside a ring of dummies
+    return capacitor_array(layout, "cap_ratio", 5.0, "BABBAB", 2)
+
+
 SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2, "row_n3": row_n3,
            "pair_ota": pair_ota, "pair_core": pair_core, "mirror_k": mirror_k,
-           "res_ratio": res_ratio}
+           "res_ratio": res_ratio, "cap_ratio": cap_ratio}
 
 
 def write(name, folder):

@@ -9,7 +9,9 @@ import klayout.db as db
 from mesabias.pdk import LAYERS
 
 # rhigh bodies are drawn on PolyRes between GatPoly heads, and cap_cmim plates are MIM over Metal5
-EXTRA_LAYERS = {"PolyRes": (128, 0), "Metal5": (67, 0), "Vmim": (129, 0)}
+EXTRA_LAYERS = {"PolyRes": (128, 0), "Metal5": (67, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
+                "TopMetal2": (134, 0)}
+TEXTS = {"Metal1": (8, 25), "Metal5": (67, 25), "TopMetal2": (134, 25)}
 
 
 class CentroidError(Exception):
@@ -88,8 +90,9 @@ def extract(layout, top):
 
     activ, poly, cont, metal1, via1, metal2, oxide, polyres = (
         make(name) for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "ThickGateOx", "PolyRes"))
-    metal5, mim, vmim, topmetal = (make(name) for name in ("Metal5", "MIM", "Vmim", "TopMetal1"))
-    text = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "text")
+    metal5, mim, vmim, topmetal, topvia1, topvia2, topmetal2 = (
+        make(name) for name in ("Metal5", "MIM", "Vmim", "TopMetal1", "TopVia1", "TopVia2", "TopMetal2"))
+    texts = {name: l2n.make_text_layer(layout.layer(*number), f"{name}_text") for name, number in TEXTS.items()}
 
     gate = activ & poly & oxide
     diffusion = activ - poly
@@ -104,11 +107,14 @@ def extract(layout, top):
     l2n.extract_devices(db.DeviceExtractorCapacitor("cap", 1.0), {"P1": mim, "P2": metal5})
 
     for first, second in ((diffusion, cont), (poly, cont), (heads, cont), (cont, metal1), (metal1, via1),
-                          (via1, metal2), (mim, vmim), (vmim, topmetal)):
+                          (via1, metal2), (mim, vmim), (vmim, topmetal), (metal5, topvia1), (topvia1, topmetal),
+                          (topmetal, topvia2), (topvia2, topmetal2)):
         l2n.connect(first, second)
-    for region in (diffusion, poly, heads, cont, metal1, via1, metal2, metal5, mim, vmim, topmetal):
+    for region in (diffusion, poly, heads, cont, metal1, via1, metal2, metal5, mim, vmim, topmetal, topvia1, topvia2,
+                   topmetal2):
         l2n.connect(region)
-    l2n.connect(metal1, text)
+    for region, name in ((metal1, "Metal1"), (metal5, "Metal5"), (topmetal2, "TopMetal2")):
+        l2n.connect(region, texts[name])
     l2n.extract_netlist()
     netlist = l2n.netlist()
     netlist.flatten()

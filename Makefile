@@ -11,7 +11,7 @@ PYTEST_ARGS ?=
 # bench scripts that signoff starts as python3 take the environment's interpreter
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv gds netlists check test pytest signoff sizing operating coverage clean
+.PHONY: all venv gds netlists check test pytest signoff sizing operating coverage pictures clean
 
 all: venv gds netlists
 
@@ -37,10 +37,12 @@ build/xschem/iref.spice: cells/iref/iref.sch
 build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 	$(PYTHON) -m mesabias.samples build/gds $*
 
+# the ring check counts gates inside each ring, so it runs on the cells of MOS devices
+RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k
 CENTROID = pair_ota pair_core res_ratio cap_ratio
 
 check: gds
-	$(PYTHON) -m mesabias.checks.ring $(GDS)
+	$(PYTHON) -m mesabias.checks.ring $(RING:%=build/gds/%.gds)
 	$(PYTHON) -m mesabias.checks.centroid $(CENTROID:%=build/gds/%.gds)
 
 pytest: venv
@@ -59,6 +61,11 @@ operating: venv
 
 coverage: venv
 	$(PYTHON) -m mesabias.coverage
+
+# pictures of the sample cells for doc/primitives.rst
+PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio
+pictures: gds
+	$(PYTHON) -m mesabias.pictures doc/pictures $(PICTURES:%=build/gds/%.gds)
 
 clean:
 	rm -rf build spec

@@ -18,13 +18,17 @@ def labels(layout, cell):
     return sorted(shape.text.string for shape in texts.each() if shape.is_text())
 
 
-@pytest.mark.parametrize("name", sorted(samples.SAMPLES))
+# gates inside the ring of each sample of MOS devices, dummies counted
+RING_UNITS = {"mirror_n4": 7, "mirror_p2": 5, "row_p2": 5, "row_n3": 5, "pair_ota": 12, "pair_core": 28,
+              "mirror_k": 51}
+
+
+@pytest.mark.parametrize("name", sorted(RING_UNITS))
 def test_sample_rings_close_around_every_unit(tmp_path, name):
     path = samples.write(name, tmp_path)
     result = check_ring(path)
     assert result.ok, result.errors
-    pattern = {"mirror_n4": "BBABB", "mirror_p2": "BAB", "row_p2": "ABA", "row_n3": "ABC"}[name]
-    assert result.devices == len(pattern) + 2
+    assert result.devices == RING_UNITS[name]
 
 
 def test_mirror_draws_pattern_with_dummies_and_pins():
@@ -73,3 +77,34 @@ def test_device_row_with_a_size_for_each_device():
     widths = sorted(round(polygon.bbox().width() * layout.dbu, 3) for polygon in gates.each())
     # two dummies and two units of l = 1 um, one unit of l = 0.45 um
     assert widths == [0.45, 1.0, 1.0, 1.0, 1.0]
+
+
+# common-centroid pair, resistor array and capacitor array
+from mesabias import samples  # noqa: E402
+from mesabias.checks import centroid  # noqa: E402
+from mesabias.primitives.capacitor_array import capacitor_array  # noqa: E402
+from mesabias.primitives.centroid_pair import centroid_pair  # noqa: E402
+from mesabias.primitives.resistor_array import resistor_array  # noqa: E402
+
+
+def test_generators_refuse_bad_patterns():
+    layout = pdk.new_layout()
+    nets = {"A": ("a", "g", "s"), "B": ("b", "g", "s")}
+    with pytest.raises(ValueError, match="at least one row"):
+        centroid_pair(layout, "p0", "nmos", 1.0, 1.0, nets, rows=())
+    with pytest.raises(ValueError, match="differ in width"):
+        centroid_pair(layout, "p1", "nmos", 1.0, 1.0, nets, rows=("ABBA", "ABBAB"))
+    with pytest.raises(ValueError, match="letters other than D"):
+        resistor_array(layout, "r0", 1.0, 1.89, "ADA")
+    with pytest.raises(ValueError, match="letters other than D"):
+        capacitor_array(layout, "c0", 5.0, "ABC", 1)
+    with pytest.raises(ValueError, match="at least one row"):
+        capacitor_array(layout, "c1", 5.0, "AB", 0)
+
+
+@pytest.mark.parametrize("name, units", [("pair_ota", [4, 4]), ("pair_core", [4, 20]), ("res_ratio", [8, 16]),
+                                         ("cap_ratio", [4, 8])])
+def test_sample_arrays_draw_their_units(tmp_path, name, units):
+    result = centroid.check(str(samples.write(name, tmp_path)))
+    assert sorted(group.units for group in result.groups) == units
+    assert result.ok, result.summary()

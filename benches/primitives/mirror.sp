@@ -17,7 +17,8 @@ vp p_out p_hold 0
 
 * reference mirror at 100 nA in M4: M3 alone (k code 0) and M3 with every k device (k code 31)
 iin_m vdd m_y {iunit}
-xm0 k0_1 k0_2 k0_3 k0_4 k0_5 k0_6 k0_7 k1_1 k1_2 k1_3 k2_1 vss vss vss vss vss m_y vss m0_x m_y mirror_k
+* the stacks of k code 0 are off, so their inner nodes are tied to vss; left floating they stopped the op at ff
+xm0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss m_y vss m0_x m_y mirror_k
 em0 m0_hold 0 m_y 0 1
 vm0 m0_hold m0_x 0
 iin_k vdd q_y {iunit}

@@ -59,6 +59,40 @@ Terminals on the rail (vss for NMOS, vdd for PMOS) run down in Metal1 to a rail 
 
 Rows of NMOS units from 0.3 um by 0.45 um to 10 um by 10 um and of PMOS units from 0.3 um by 0.45 um to 10 um by 0.8 um passed the kit's DRC deck in runs outside CI. CI checks the four sample cells. Multi-finger units are not drawn, so a wide device is made of several units.
 
+Common-centroid pair
+--------------------
+
+``mesabias/primitives/centroid_pair.py`` stacks device rows of one-finger units, one row for each pattern string, with dummies at both ends of every row. Every second row is mirrored about its own bottom edge, so that units of different widths, which stand on a common edge within a row, still share a centroid in y. The buses of each net are joined by a vertical Metal2 strap left of the rows, one strap for each net, and each row's rail runs right onto the guard ring. One ThickGateOx region, and for PMOS one pSD region and one NWell, cover the whole grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``kind``, ``w``, ``l``, ``nets``, ``sizes``, ``dummies``
+     - as for ``device_row``
+   * - ``rows``
+     - one pattern for each row, such as ``("ABBA", "BAAB")``; the rows must come out equally wide
+   * - ``ring``
+     - draw the guard ring around the grid, true by default
+
+Interdigitated rhigh array
+--------------------------
+
+``mesabias/primitives/resistor_array.py`` places rhigh PCells of one width and length (the PCell's ``l``) side by side, 0.6 um apart, in the order of a pattern string with one letter for each resistor. The units of a resistor are joined in series at their top and bottom ends in turn, by Metal2 risers and Metal1 tracks above and below the array, and overlapping links take separate tracks. Resistor ``X`` has the terminals ``x_1`` (the bottom end of its first unit) and ``x_2``. A dummy at each end has both ends on the rail, whose tracks run onto a ptap ring. The pSD, nSD, EXTBlock and SalBlock regions of the units are joined across the gaps, because the gaps of the single units are narrower than those layers' spacing rules.
+
+Capacitor array
+---------------
+
+``mesabias/primitives/capacitor_array.py`` draws square cap_cmim units in a grid. Every row follows one pattern string, one letter for each column and one or two capacitors, and a ring of dummy units surrounds the grid. The bottom plates share one Metal5 sheet (``bot``). The top plate of each active unit rises through TopVia2 to a TopMetal2 strap along its column, and the straps of the first capacitor end on a TopMetal2 bus above the array (``ca``) and those of the second on a bus below it (``cb``). The straps cross the dummy rows in TopMetal2, clear of the dummies' top plates, and each dummy's top plate is tied to the sheet by a tab outside the array. A ptap ring (``vss``) surrounds the whole.
+
+Centroid check
+--------------
+
+``python3 -m mesabias.checks.centroid FILE.gds ...`` extracts the devices of each cell with KLayout's netlist extractor: MOS gates (GatPoly over Activ under ThickGateOx), rhigh bodies (PolyRes between GatPoly heads) and MIM plates over Metal5. Nets are named by the Metal1, Metal5 and TopMetal2 labels. Devices with every terminal on one net are dummies and are left out. The others form groups by kind and terminal nets, and units that share a net without a label, such as the units of a resistor in series, form one group. Each group's centroid is the area-weighted mean of its units' positions (gate centres, body centres, plate centres), computed exactly in database units, and every group must lie on the centroid of the first. A missing or unreadable GDS, a cell with fewer than two groups and any difference of centroids fail the check. ``make check`` runs it on ``pair_ota``, ``pair_core``, ``res_ratio`` and ``cap_ratio``, and ``tests/test_centroid.py`` compares it with a centroid computed by hand on a drawn layout.
+
+The ring check counts gates inside each ring, so ``make check`` runs it on the cells of MOS devices alone. The rings of the resistor and capacitor arrays are checked by DRC and LVS only.
+
 Guard ring
 ----------
 
@@ -105,8 +139,60 @@ Sample cells
      - ``ABC``
      - ptap
      - 134.62
+   * - ``pair_ota``
+     - NMOS input pair of the OTA, 10 um by 2 um each, common centroid
+     - 2.5 / 2
+     - ``ABBA``, ``BAAB``
+     - ptap
+     - 555.25
+   * - ``pair_core``
+     - M1 (200 um by 5 um) and M2 (32 um by 0.8 um) of the reference, common centroid
+     - 10 / 5 (A), 8 / 0.8 (B)
+     - ``AAAAABBAAAAA`` twice
+     - ntap
+     - 2826.4
+   * - ``mirror_k``
+     - M4, M3 and the five k devices of the reference, bits 0 to 2 as series stacks of 8, 4 and 2
+     - 2.5 / 10
+     - M4 and M3 interleaved, the k units in the middle
+     - ptap
+     - 11677
+   * - ``res_ratio``
+     - the R1 segments of bits 4 and 3 (16 and 8 rhigh units)
+     - 1 / 1.89
+     - ``AABAABAABAABBAABAABAABAA``
+     - ptap
+     - 536.43
+   * - ``cap_ratio``
+     - a 2:1 pair of cap_cmim capacitors (8 and 4 units) in a ring of 20 dummies
+     - 5 / 5
+     - ``BABBAB`` in two rows
+     - ptap
+     - 3129.9
 
-The schematics in ``cells/`` are written apart from the layout. Every sample cell passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, which also gave the areas above, and its extracted netlist carries wire resistance (``parasitics = "rc"``).
+The schematics in ``cells/`` are written apart from the layout. The first four sample cells passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, and all nine at commit de51d24, which also gave the areas above. Each extracted netlist carries wire resistance (``parasitics = "rc"``).
+
+The pictures are made from the GDS of each new sample cell by ``make pictures`` (``mesabias/pictures.py`` with the kit's layer properties).
+
+.. figure:: pictures/pair_ota.png
+
+   ``pair_ota``: two rows, the upper one mirrored, with the net straps on the left.
+
+.. figure:: pictures/pair_core.png
+
+   ``pair_core``: twenty units of M1 around four of M2 in each of two rows.
+
+.. figure:: pictures/mirror_k.png
+
+   ``mirror_k``: 51 units of 2.5 um by 10 um in one row.
+
+.. figure:: pictures/res_ratio.png
+
+   ``res_ratio``: 24 rhigh units and two dummies, with link tracks above and below.
+
+.. figure:: pictures/cap_ratio.png
+
+   ``cap_ratio``: twelve active units inside twenty dummies, with the TopMetal2 buses of ca above and cb below.
 
 Mirror bench
 ------------
@@ -173,3 +259,43 @@ The stretch row mirror_sigma is missed. Its figure is the spread of a magnitude,
      - 0.812
 
 The schematic spread of the 2 um units (8.01 %) differs from the extracted one (9.90 %) with the same seeds, because the extracted netlist orders its devices differently and so draws other random values for them. With 40 samples the spread itself is uncertain by about 11 %.
+
+Pair, resistor and capacitor benches
+------------------------------------
+
+``benches/primitives/pair.sp`` biases ``pair_ota`` with a tail of 25 nA, holds both drains at 1.5 V and the common input at 1.0 V, and sweeps the differential input from -20 to 20 mV in steps of 20 uV. It prints ``offset_mv``, the magnitude of the input voltage at which the drain currents are equal. ``benches/primitives/resistors.sp`` applies 0.1 V across each resistor of ``res_ratio`` and prints ``ratio_error_pct``, the error of the resistance ratio against the drawn 2:1. ``benches/primitives/capacitors.sp`` drives the bottom plate of ``cap_ratio`` at 1 MHz with both top plates held at ground, so that the parasitic capacitance of the top plates to the substrate carries no current, and prints ``ratio_error_pct`` of cb against twice ca. The mirror bench also holds the drawn ratio of the reference's k devices. ``mirror_k`` is run with M4 as the diode-connected input, once with every k gate on vss (M3 alone, ratio 1) and once with every k gate on vg (k code 31, ratio 1.2421875).
+
+The figures below come from ``signoff run signoff/primitives.toml`` at commit de51d24, on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt, 3.3 V, 27 °C
+     - ss, rhigh wcs, 2.5 V, 125 °C
+     - ff, rhigh bcs, 3.6 V, -40 °C
+     - limit
+   * - mirror_ratio (worst mirror)
+     - 0.0282 % (k code 31)
+     - 0.0439 % (k code 31)
+     - 0.0067 % (k code 31)
+     - 0.5 %
+   * - pair_offset
+     - 1.1e-5 mV
+     - 8.0e-6 mV
+     - 9.1e-6 mV
+     - 0.2 mV
+   * - resistor_ratio
+     - 0.0173 %
+     - 0.0175 %
+     - 0.0194 %
+     - 0.5 %
+   * - capacitor_ratio
+     - 0.423 %
+     - 0.387 %
+     - 0.467 %
+     - 0.5 %
+
+The stretch row pair_sigma gives 1.37 mV over 40 samples at tt (limit 2 mV), which is met. Its figure is the spread of a magnitude. The signed offset of a pair of 20 um² a side is expected at √2 times A_VT over the root of the area, 2.26 mV with the NMOS A_VT of 7.15 mV um in ``doc/sizing.rst``, and the spread of the magnitude of a normal variable is 0.60 times that, 1.36 mV.
+
+The absolute values were compared once with hand figures from the kit's model cards. ca is 160.3 fF at tt against 150 fF from four units of 25 um² at 1.5 fF/um², the rest being fringe. Resistor a is 47.9 kΩ at tt against 41.1 kΩ for 16 units of 1.89 squares at 1360 Ω/sq, the rest being the ends of the units. The capacitor ratio lies closest to its limit. Its error comes from the TopMetal2 straps over the Metal5 sheet, which add more to cb, whose four straps run down across the bottom dummy row, than to ca.

@@ -1,6 +1,6 @@
 # mesabias
 
-mesabias is a Python library of layout generators for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and the substrate and well taps), with sample cells that are signed off on their own, and the 100 nA current reference `iref` drawn from the same devices. The generators draw with klayout.db and the SG13_dev PCells of the kit, and every sample cell has a schematic in `cells/` that is written apart from its layout.
+mesabias is a Python library of layout generators for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rhigh, cap_cmim and the substrate and well taps), with sample cells that are signed off on their own, and the 100 nA current reference `iref` drawn from the same devices. The generators draw with klayout.db and the SG13_dev PCells of the kit, and every sample cell has a schematic in `cells/` that is written apart from its layout.
 
 ## Required tools
 
@@ -25,8 +25,12 @@ On a fresh machine, from the root of a clone:
 |---|---|
 | `mesabias/primitives/mirror.py` | a ratioed mirror of one-finger units with a dummy at each end, a chosen unit pattern and a shared gate, and a device row with a gate for each device |
 | `mesabias/primitives/guard_ring.py` | a closed ptap1 or ntap1 ring with Metal1 around a given box |
+| `mesabias/primitives/centroid_pair.py` | stacked device rows of one-finger units, such as `ABBA` over `BAAB`, every second row mirrored, with dummies, net straps and a guard ring |
+| `mesabias/primitives/resistor_array.py` | interleaved rhigh units of one size in series chains, with dummies at both ends and a ptap ring |
+| `mesabias/primitives/capacitor_array.py` | unit cap_cmim cells in columns for one or two capacitors, inside a ring of dummies and a ptap ring |
+| `mesabias/checks/centroid.py` | the centroid check: area-weighted centroids of the device groups extracted from the GDS must coincide |
 
-The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, and an NMOS row of short switches in a ptap ring) are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their bench. `doc/design_review.rst` holds the cases of the second review of the plan.
+The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, an NMOS row of short switches in a ptap ring, the OTA pair and the core pair of the reference as common-centroid grids, the reference's M3, M4 and k devices, a 2:1 rhigh array and a 2:1 cap_cmim array) are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their benches. `make check` runs the ring check on the MOS samples and the centroid check on the pairs and arrays, and `make pictures` draws the pictures of the manual. `doc/design_review.rst` holds the cases of the second review of the plan.
 
 ## Current reference
 

@@ -61,11 +61,17 @@ def test_bench_against_a_drawn_error(ngspice):
     for name in ("mirror_n4", "mirror_p2"):
         text = (ROOT / "cells" / f"{name}.spice").read_text()
         cells.append(re.sub(r"^(xout\d .*) w=2u", r"\1 w=2.02u", text, flags=re.M))
+    # M3's sixteen units 1 % wider: M3 alone reads about 1 % high, and with the k devices 16 / 19.875 of that;
+    # the 2.5 um units gain a little more than 1 % of effective width (1.12 % at tt)
+    text = (ROOT / "cells" / "mirror_k.spice").read_text()
+    cells.append(re.sub(r"^(xm3_\d+ .*) w=2.5u", r"\1 w=2.525u", text, flags=re.M))
     deck = (ROOT / "benches" / "primitives" / "mirror.sp").read_text().split("\n", 1)[1]
     output = ngspice("\n".join(cells) + "\n" + deck)
-    errors, _ = mirror.figures(output, ["n4", "p2"])
+    errors, _ = mirror.figures(output, ["n4", "p2", "m3", "k31"])
     assert errors["n4"] == pytest.approx(1.0, abs=0.1)
     assert errors["p2"] == pytest.approx(1.0, abs=0.1)
+    assert errors["m3"] == pytest.approx(1.0, abs=0.25)
+    assert errors["k31"] == pytest.approx(100 * 0.16 / 19.875, abs=0.25)
 
 
 def write_samples(folder, values):

@@ -1,6 +1,8 @@
 import json
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -68,7 +70,15 @@ def library(kit=KIT):
 
     # the kit's pcell code imports pya, which the standalone module provides
     sys.modules.setdefault("pya", db)
-    import sg13g2_pycell_lib  # noqa: F401
+    # the kit's loader writes its preprocessed modules under one fixed name in the temporary folder, so two
+    # builds loading it at once removed each other's file; each load gets a folder of its own
+    private = tempfile.mkdtemp(prefix="mesabias-pcells-")
+    saved, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     _library = db.Library.library_by_name(LIBRARY)
     if _library is None:

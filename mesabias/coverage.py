@@ -26,13 +26,15 @@ def conditions():
     return [*corners, replace(named["ss"], name="ss_bcs", res="bcs"), replace(named["ff"], name="ff_wcs", res="wcs")]
 
 
-def make_run(folder, corner, netlist=NETLIST, temp=27, mismatch=False):
-    """A run as signoff sets it, with the kit's libraries for the corner at its supply."""
+def make_run(folder, corner, netlist=NETLIST, temp=27, mismatch=False, vdd=None):
+    """A run as signoff sets it, with the kit's libraries for the corner, at the corner's supply unless vdd is
+    given."""
+    vdd = corner.vdd if vdd is None else vdd
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text("\n".join([*devices.header(corner, mismatch), f".lib cornerCAP.lib cap_{corner.res}",
-                                 f".temp {temp:g}", f".param vdd={corner.vdd:g}"]) + "\n")
-    return iref.Run(folder, header, Path(netlist), corner.name, corner.vdd, temp, 1)
+                                 f".temp {temp:g}", f".param vdd={vdd:g}"]) + "\n")
+    return iref.Run(folder, header, Path(netlist), corner.name, vdd, temp, 1)
 
 
 def met(error, tc):

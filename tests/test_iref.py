@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from mesabias import operating, pdk
+from mesabias import coverage, operating, pdk
 from mesabias.benches import iref, loop as loop_bench, startup
 from mesabias.sizing import devices
 from mesabias.spice import Runner, SpiceError, rows, values
@@ -17,11 +17,7 @@ CORNERS = {corner.name: corner for corner in devices.corners()}
 
 
 def make_run(folder, corner, vdd, temp, netlist=NETLIST):
-    """A run as signoff sets it, with a header of the kit's libraries for the corner."""
-    header = folder / "header.spice"
-    header.write_text("\n".join([*devices.header(corner), f".lib cornerCAP.lib cap_{corner.res}", f".temp {temp:g}",
-                                 f".param vdd={vdd:g}"]) + "\n")
-    return iref.Run(folder, header, netlist, corner.name, vdd, temp, 1)
+    return coverage.make_run(folder, corner, netlist, temp, vdd=vdd)
 
 
 # netlist patches of the benches

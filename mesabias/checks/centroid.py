@@ -9,9 +9,7 @@ import klayout.db as db
 from mesabias.pdk import LAYERS
 
 # rhigh bodies are drawn on PolyRes between GatPoly heads, and cap_cmim plates are MIM over Metal5
-EXTRA_LAYERS = {"PolyRes": (128, 0), "Metal5": (67, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
-                "TopMetal2": (134, 0)}
-TEXTS = {"Metal1": (8, 25), "Metal5": (67, 25), "TopMetal2": (134, 25)}
+TEXTS = ("Metal1", "Metal5", "TopMetal2")
 
 
 class CentroidError(Exception):
@@ -63,10 +61,6 @@ class Result:
                 f"{group.describe(self.dbu)} against {self.groups[0].describe(self.dbu)}")
 
 
-def layer_number(name):
-    return LAYERS.get(name) or EXTRA_LAYERS[name]
-
-
 def read(path):
     if not os.path.isfile(path):
         raise CentroidError(f"no such file: {path}")
@@ -86,13 +80,13 @@ def extract(layout, top):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def make(name):
-        return l2n.make_layer(layout.layer(*layer_number(name)), name)
+        return l2n.make_layer(layout.layer(*LAYERS[name]), name)
 
     activ, poly, cont, metal1, via1, metal2, oxide, polyres = (
         make(name) for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "ThickGateOx", "PolyRes"))
     metal5, mim, vmim, topmetal, topvia1, topvia2, topmetal2 = (
         make(name) for name in ("Metal5", "MIM", "Vmim", "TopMetal1", "TopVia1", "TopVia2", "TopMetal2"))
-    texts = {name: l2n.make_text_layer(layout.layer(*number), f"{name}_text") for name, number in TEXTS.items()}
+    texts = {name: l2n.make_text_layer(layout.layer(*LAYERS[f"{name}.text"]), f"{name}_text") for name in TEXTS}
 
     gate = activ & poly & oxide
     diffusion = activ - poly

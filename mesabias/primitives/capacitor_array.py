@@ -3,11 +3,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from mesabias import pdk
-from mesabias.primitives.guard_ring import guard_ring
+from mesabias.primitives.guard_ring import guard_ring, rectangle
 
-LAYERS = {"Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25), "TopVia1": (125, 0),
-          "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2),
-          "TopMetal2.text": (134, 25)}
 GAP = 2.0
 STRAP = 2.0
 VIA2 = 0.9
@@ -26,16 +23,9 @@ class Array:
     units: dict
 
 
-def rect(cell, layout, name, left, bottom, right, top):
-    layer = layout.layer(*LAYERS[name]) if name in LAYERS else pdk.layer(layout, name)
-    box = db.Box(pdk.um(left), pdk.um(bottom), pdk.um(right), pdk.um(top))
-    cell.shapes(layer).insert(box)
-    return box
-
-
 def pin(cell, layout, layer, net, box):
-    cell.shapes(layout.layer(*LAYERS[f"{layer}.pin"])).insert(box)
-    cell.shapes(layout.layer(*LAYERS[f"{layer}.text"])).insert(db.Text(net, db.Trans(box.center())))
+    cell.shapes(pdk.layer(layout, f"{layer}.pin")).insert(box)
+    cell.shapes(pdk.layer(layout, f"{layer}.text")).insert(db.Text(net, db.Trans(box.center())))
 
 
 def capacitor_array(layout, name, size, pattern, rows, bottom="bot"):
@@ -68,7 +58,7 @@ def capacitor_array(layout, name, size, pattern, rows, bottom="bot"):
 
     # one bottom-plate sheet under the whole grid
     extent = (columns - 1) * pitch + size, (rows + 1) * pitch + size
-    sheet = rect(top, layout, "Metal5", -0.6, -0.6, extent[0] + 0.6, extent[1] + 0.6)
+    sheet = rectangle(top, layout, "Metal5", -0.6, -0.6, extent[0] + 0.6, extent[1] + 0.6)
     pin(top, layout, "Metal5", bottom, sheet)
 
     # dummies: a tab outward from each one, with TopVia1 from its top plate down to the sheet
@@ -86,14 +76,14 @@ def capacitor_array(layout, name, size, pattern, rows, bottom="bot"):
                 tab = (middle[0] - TAB / 2, y - TAB - 0.6, middle[0] + TAB / 2, y)
             else:
                 tab = (middle[0] - TAB / 2, y + size, middle[0] + TAB / 2, y + size + TAB + 0.6)
-            rect(top, layout, "TopMetal1", *tab)
-            rect(top, layout, "Metal5", *tab)
+            rectangle(top, layout, "TopMetal1", *tab)
+            rectangle(top, layout, "Metal5", *tab)
             centre = (tab[0] + tab[2]) / 2, (tab[1] + tab[3]) / 2
             if column in (0, columns - 1):
                 centre = (tab[0] + TAB / 2, centre[1]) if column == 0 else (tab[2] - TAB / 2, centre[1])
             else:
                 centre = (centre[0], tab[1] + TAB / 2) if row == 0 else (centre[0], tab[3] - TAB / 2)
-            rect(top, layout, "TopVia1", centre[0] - VIA1 / 2, centre[1] - VIA1 / 2, centre[0] + VIA1 / 2,
+            rectangle(top, layout, "TopVia1", centre[0] - VIA1 / 2, centre[1] - VIA1 / 2, centre[0] + VIA1 / 2,
                  centre[1] + VIA1 / 2)
 
     # straps and buses
@@ -106,14 +96,14 @@ def capacitor_array(layout, name, size, pattern, rows, bottom="bot"):
         for row in range(1, rows + 1):
             _, y = origin(column, row)
             centre = y + size / 2
-            rect(top, layout, "TopVia2", middle - VIA2 / 2, centre - VIA2 / 2, middle + VIA2 / 2, centre + VIA2 / 2)
+            rectangle(top, layout, "TopVia2", middle - VIA2 / 2, centre - VIA2 / 2, middle + VIA2 / 2, centre + VIA2 / 2)
         first, last = origin(column, 1)[1] + size / 2, origin(column, rows)[1] + size / 2
         level = buses[letter]
-        rect(top, layout, "TopMetal2", middle - STRAP / 2, min(first, level) - VIA2 / 2 - 0.5, middle + STRAP / 2,
+        rectangle(top, layout, "TopMetal2", middle - STRAP / 2, min(first, level) - VIA2 / 2 - 0.5, middle + STRAP / 2,
              max(last, level + STRAP) + VIA2 / 2 + 0.5)
     for letter, level in buses.items():
         xs = [origin(column, 0)[0] + size / 2 for column, item in enumerate(pattern, start=1) if item == letter]
-        bus = rect(top, layout, "TopMetal2", min(xs) - STRAP / 2, level, max(xs) + STRAP / 2, level + STRAP)
+        bus = rectangle(top, layout, "TopMetal2", min(xs) - STRAP / 2, level, max(xs) + STRAP / 2, level + STRAP)
         pin(top, layout, "TopMetal2", f"c{letter.lower()}", bus)
 
     box = top.bbox()

@@ -11,7 +11,7 @@ PYTEST_ARGS ?=
 # bench scripts that signoff starts as python3 take the environment's interpreter
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv gds netlists check test pytest signoff sizing operating coverage pictures clean
+.PHONY: all venv gds netlists check test pytest signoff sizing operating trim_report pictures clean
 
 all: venv gds netlists
 
@@ -59,8 +59,8 @@ sizing: venv
 operating: venv
 	$(PYTHON) -m mesabias.operating
 
-coverage: venv
-	$(PYTHON) -m mesabias.coverage
+trim_report: venv
+	$(PYTHON) -m mesabias.trim_report
 
 # pictures of the sample cells for doc/primitives.rst
 PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio

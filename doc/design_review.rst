@@ -21,12 +21,12 @@ The plan's review
      - Four R1 bits cannot hold 2 % at every corner. At one code ss with rhigh wcs and ff with rhigh bcs differ by 2.1 to 1, and 16 levels leave at best an error of 2.6 % against the 98 to 102 nA of the search row.
      - blocks the search row
      - Six R1 bits and five k bits (findings 13 and 15). The search keeps only a code within 2 % of 100 nA and fails the row when there is none.
-     - Coverage table of the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Coverage table with the drawn OTA ``python -m mesabias.coverage`` at commit f035c74 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K. Bench ``trim``, row search, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 99.08 to 100.73 nA at the five corners. At the crossings in the crossing runs (planned, step 10).
+     - Coverage table of the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Coverage table with the drawn OTA ``python -m mesabias.trim_report`` at commit f035c74 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K. Bench ``trim``, row search, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 99.08 to 100.73 nA at the five corners. At the crossings in the crossing runs (planned, step 10).
    * - 2
      - Two k bits on an M4 of eight units cannot reach the best k. With M2 at 0.5 um, ss needs k of 1.15 to 1.18 and ff 0.90 to 0.93, while the grid offers 0.875, 1.0, 1.125 and 1.25, which leaves 210 to 280 ppm/K.
      - blocks the tc row
      - M2 at 0.8 um, which narrows the spread of the best k over the corners. Five k devices built from fingers of one width (findings 15 and 19).
-     - Delta-VGS tables over L and the predicted (S3/S4)opt against a fine k sweep of the held core at each corner in the sizing study ``python -m mesabias.sizing`` (step 2). Coverage table of the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Bench ``trim``, row tc, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 89.6 to 102.4 ppm/K at the five corners, with k codes 11 to 20 of 0 to 31. Coverage table with the drawn OTA ``python -m mesabias.coverage`` at commit f035c74 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K.
+     - Delta-VGS tables over L and the predicted (S3/S4)opt against a fine k sweep of the held core at each corner in the sizing study ``python -m mesabias.sizing`` (step 2). Coverage table of the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Bench ``trim``, row tc, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 89.6 to 102.4 ppm/K at the five corners, with k codes 11 to 20 of 0 to 31. Coverage table with the drawn OTA ``python -m mesabias.trim_report`` at commit f035c74 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K.
    * - 3
      - C1 on vg does not make a dominant pole. Node y is a second high-impedance node (20 to 300 MΩ, 30 to 50 fF), so 1 to 2 pF on vg leaves a phase margin of 0 to 25 degrees, and the DC benches cannot see an oscillation.
      - risks every row
@@ -46,7 +46,7 @@ The plan's review
      - The trim polarity and the monotonic check were wrong. The plan had each R1 bit lowering the current, while the paper's bit shorts a segment and raises it, and a check bit by bit passes two shorted bits that resolve high.
      - risks the monotonic row and its fault
      - Polarity in the pin table of the plan, where a 1 shorts its segment or adds its k device and raises I_REF. Monotonic means strict order over the 64 R1 codes at k codes 0 and 31 and over the 32 k codes at R1 codes 0 and 63.
-     - Bench ``codes``, row monotonic, prints 1 on the design and 0 with the fault ``shorted_trim_bit`` (planned, step 8). Code map of all 2048 codes on the schematic at tt by DC in ``tests/test_iref_trim.py`` and ``python -m mesabias.coverage`` at commit f035c74: strict order over the 64 R1 codes at every k code and over the 32 k codes at every R1 code, with the smallest R1 step 0.90 % and the smallest k step 0.76 % of the current.
+     - Bench ``codes``, row monotonic, prints 1 on the design and 0 with the fault ``shorted_trim_bit`` (planned, step 8). Code map of all 2048 codes on the schematic at tt by DC in ``tests/test_iref_trim.py`` and ``python -m mesabias.trim_report`` at commit f035c74: strict order over the 64 R1 codes at every k code and over the 32 k codes at every R1 code, with the smallest R1 step 0.90 % and the smallest k step 0.76 % of the current.
    * - 7
      - The shorted trim-bit fault would stop ngspice. Two ideal bridge outputs joined on one net make a singular matrix, and a crash is not a catch.
      - risks the fault list
@@ -97,7 +97,7 @@ Each of these findings keeps a row of its own on ``signoff/pending`` until the p
      - An offset source in series with the gate of M2 at tt with rhigh typ, R1 trimmed to 100 nA at every k. With the two k values 0.935 and 0.975, an offset that raises the threshold of M2 by 5.4 mV keeps at least 244 ppm/K, and the opposite offset 134 ppm/K. The best k moves by +0.05 and -0.04, less than the 0.07 of the case.
      - holds partly
      - Five k bits over about 1.0 to 1.25 (finding 15). M2, M3 and M4 are sized from the mismatch budget (finding 16), and the k trim and the areas are set from the box coefficient of mismatch samples after trim. The locked row tc_mismatch, the coverage table and an own row hold 200 ppm/°C on those samples. Met on the schematic, and the own row ``mesabias:review:tc_after_trim_mismatch`` is closed.
-     - Coverage table of the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Trimmed Monte Carlo of the held core in the same run, section Trimmed Monte Carlo: 40 dies at tt (seeds 1 to 40), each trimmed with the plan's codes, from 82.9 to 105.9 ppm/K with the largest current error 0.80 %. ``tests/test_coverage.py`` trims the typical die and seed 1 again in CI and compares them with the committed rows. Bench ``trim``, row tc_mismatch, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): the 40 samples at tt, each trimmed by the search, from 79.3 to 114.0 ppm/K. Coverage table with the drawn OTA ``python -m mesabias.coverage`` at commit f035c74 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K.
+     - Coverage table of the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Trimmed Monte Carlo of the held core in the same run, section Trimmed Monte Carlo: 40 dies at tt (seeds 1 to 40), each trimmed with the plan's codes, from 82.9 to 105.9 ppm/K with the largest current error 0.80 %. ``tests/test_held_coverage.py`` trims the typical die and seed 1 again in CI and compares them with the committed rows. Bench ``trim``, row tc_mismatch, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): the 40 samples at tt, each trimmed by the search, from 79.3 to 114.0 ppm/K. Coverage table with the drawn OTA ``python -m mesabias.trim_report`` at commit f035c74 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K.
    * - 13 (case 2)
      - Five R1 bits are too coarse for the R1 span of 90 to 290 squares.
      - blocks the search row on real dies
@@ -150,12 +150,12 @@ The third review ran short ngspice decks of the core with x and y held equal by 
      - The CI count left out the plan's own fault entries. ``signoff`` simulates a row again for each ``[[fault]]`` entry, and the capacitor cut (stability and startup) and the start-up gate at vss and at vdd add about 23 minutes, for about 110 minutes on one core.
      - risks the CI limit
      - A count table with every entry. Each run must beat its estimate by about a factor of two, and a trim search must take at most 15 s on one core.
-     - CI timed on two cores after the reference schematic (``README.md``, step 4) and after the layout (planned, step 7). Search benchmark of ``python -m mesabias.coverage`` at commit f035c74 on one core: 17 to 23 simulations and 2.0 to 3.5 s a search on the schematic (``doc/iref.rst``), against 15 s on the extracted netlist. Measured run times of every bench in ``doc/iref.rst``.
+     - CI timed on two cores after the reference schematic (``README.md``, step 4) and after the layout (planned, step 7). Search benchmark of ``python -m mesabias.trim_report`` at commit f035c74 on one core: 17 to 23 simulations and 2.0 to 3.5 s a search on the schematic (``doc/iref.rst``), against 15 s on the extracted netlist. Measured run times of every bench in ``doc/iref.rst``.
    * - 19
      - The smallest k devices are not binary. With M4 of 40 um the least significant k device of 0.48 um carries only 56 % of its drawn share at 27 °C (41 % at -40 °C, 74 % at 125 °C) because of narrow-channel effects, and a 10 um M4 would need a 0.12 um device, below the kit's minimum of 0.3 um.
      - minor
      - The k devices are built from fingers of one width, with the smaller bits as series stacks. The k of every code is taken from simulation.
-     - The k of every code at -40, 27 and 125 °C in the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Trim plan, with the smaller bits as series stacks of 2.5 um by 10 um fingers; ``tests/test_coverage.py`` requires each within a quarter step (0.002) of the plan and in strict order at each temperature. Code map of all 2048 codes on the schematic at tt in strict order (``tests/test_iref_trim.py``, step 5).
+     - The k of every code at -40, 27 and 125 °C in the sizing study ``python -m mesabias.sizing`` at commit 06f34a9 (step 3, ``doc/sizing.rst``), section Trim plan, with the smaller bits as series stacks of 2.5 um by 10 um fingers; ``tests/test_held_coverage.py`` requires each within a quarter step (0.002) of the plan and in strict order at each temperature. Code map of all 2048 codes on the schematic at tt in strict order (``tests/test_iref_trim.py``, step 5).
 
 Trim on the schematic
 ---------------------

@@ -159,13 +159,13 @@ A trimmed die is characterised at 27 °C for its current and at -40 and 125 °C 
 Coverage, code map and search time
 ----------------------------------
 
-The coverage table of the sizing study is repeated on the schematic, with the drawn OTA, start-up and switches, by ``python -m mesabias.coverage``. Each case is trimmed by the search of the trim bench.
+The coverage table of the sizing study is repeated on the schematic, with the drawn OTA, start-up and switches, by ``python -m mesabias.trim_report``. Each case is trimmed by the search of the trim bench.
 
 .. include:: iref_trim.rst
 
 The worst case of the table is -0.92 % (ss, nominal die) for the current and 109.2 ppm/K (ff with rhigh wcs, plus die) for the coefficient. The die at minus three sigma at ss uses R1 code 63, the end of the range, as it did in the sizing study.
 
-A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC points, and 2.0 to 3.5 s on one core on the schematic (``python -m mesabias.coverage`` at commit f035c74), of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
+A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC points, and 2.0 to 3.5 s on one core on the schematic (``python -m mesabias.trim_report`` at commit f035c74), of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
 
 Run times
 ---------

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from mesabias import coverage, operating, pdk
+from mesabias import operating, pdk, trim_report
 from mesabias.benches import iref, loop as loop_bench, startup
 from mesabias.sizing import devices
 from mesabias.spice import Runner, SpiceError, rows, values
@@ -17,7 +17,7 @@ CORNERS = {corner.name: corner for corner in devices.corners()}
 
 
 def make_run(folder, corner, vdd, temp, netlist=NETLIST):
-    return coverage.make_run(folder, corner, netlist, temp, vdd=vdd)
+    return trim_report.make_run(folder, corner, netlist, temp, vdd=vdd)
 
 
 # netlist patches of the benches

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from mesabias import coverage, pdk, trim
+from mesabias import pdk, trim, trim_report
 from mesabias.benches import die, iref
 from mesabias.measure import box_tc_ppm, line_pct_per_v
 from mesabias.spice import Runner, values
@@ -16,7 +16,7 @@ def typical(tmp_path_factory):
 
 
 def test_code_map_rises_in_order(tmp_path):
-    found = coverage.code_map(tmp_path, 2)
+    found = trim_report.code_map(tmp_path, 2)
     assert found["out_of_order"] == []
     committed = json.loads((ROOT / "doc" / "iref_trim.json").read_text())["map"]
     assert found["lowest"] == pytest.approx(committed["lowest"], rel=1e-5)
@@ -91,17 +91,17 @@ TRIM = json.loads((ROOT / "doc" / "iref_trim.json").read_text())
     (0.0, 170.1, False),
 ])
 def test_coverage_targets(error, tc, expected):
-    assert coverage.met(error, tc) is expected
+    assert trim_report.met(error, tc) is expected
 
 
 def test_factor_in_both_orders():
-    assert coverage.factor(1.5, 1.0) == coverage.factor(1.0, 1.5) == pytest.approx(1.5)
+    assert trim_report.factor(1.5, 1.0) == trim_report.factor(1.0, 1.5) == pytest.approx(1.5)
     with pytest.raises(ValueError):
-        coverage.factor(0.0, 1.0)
+        trim_report.factor(0.0, 1.0)
 
 
 def test_kopt_prediction_on_the_drawn_core(tmp_path):
-    scan = coverage.kopt(tmp_path, SIZING["predictions"]["tt"]["kopt"])
+    scan = trim_report.kopt(tmp_path, SIZING["predictions"]["tt"]["kopt"])
     assert scan["met"] and scan["factor"] <= study.KOPT_FACTOR
     committed = TRIM["kopt"]
     assert (scan["k_code"], scan["r1_code"]) == (committed["k_code"], committed["r1_code"])
@@ -112,8 +112,8 @@ def test_kopt_prediction_on_the_drawn_core(tmp_path):
 
 
 def test_typical_case_of_the_coverage_table_again(tmp_path):
-    tt = {corner.name: corner for corner in coverage.conditions()}["tt"]
-    row = coverage.trim_case(tmp_path, tt, "nominal", 0.0)
+    tt = {corner.name: corner for corner in trim_report.conditions()}["tt"]
+    row = trim_report.trim_case(tmp_path, tt, "nominal", 0.0)
     committed = TRIM["coverage"]["tt"]["nominal"]
     assert row["code"] == committed["code"] and row["met"]
     assert row["current"] == pytest.approx(committed["current"], rel=1e-5)
@@ -121,7 +121,7 @@ def test_typical_case_of_the_coverage_table_again(tmp_path):
 
 
 def test_steps_pick_the_smallest_and_largest_in_both_orders():
-    assert coverage.steps({0: 1.0, 1: 1.1, 2: 1.2, 3: 1.25}, (0, 2), (1, 3)) == (
+    assert trim_report.steps({0: 1.0, 1: 1.1, 2: 1.2, 3: 1.25}, (0, 2), (1, 3)) == (
         (pytest.approx(0.25 / 6, rel=1e-9), 2), (pytest.approx(0.1), 0))
-    assert coverage.steps({0: 1.2, 1: 1.25, 2: 1.0, 3: 1.1}, (0, 2), (1, 3)) == (
+    assert trim_report.steps({0: 1.2, 1: 1.25, 2: 1.0, 3: 1.1}, (0, 2), (1, 3)) == (
         (pytest.approx(0.25 / 6, rel=1e-9), 0), (pytest.approx(0.1), 2))

@@ -314,7 +314,7 @@ def misses(figures):
 
 
 def trim_sections(figures):
-    from mesabias.sizing import coverage, loop, trimplan
+    from mesabias.sizing import held_coverage as coverage, loop, trimplan
     chosen = figures["chosen"]
     plans = figures["plans"]
     hand = figures["loop"]["hand"]

@@ -2,7 +2,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 
-from mesabias.sizing import core, coverage, devices, equations
+from mesabias.sizing import core, devices, equations, held_coverage
 from mesabias.sizing.devices import VDS_LOOP, VDS_SATURATED
 
 LONG = 10.0
@@ -157,7 +157,7 @@ def run(runner, corners, lengths=devices.LENGTHS, candidates=CANDIDATES, ks=KS):
     predictions = prediction_figures(thresholds, resistors, core_table, corners, chosen)
     figures = {"thresholds": thresholds, "resistors": resistors, "mismatch": mismatch, "core": core_table,
                "baseline": chosen, "predictions": predictions}
-    return {**figures, **coverage.run(runner, corners, figures, resistors),
+    return {**figures, **held_coverage.run(runner, corners, figures, resistors),
             "settings": {"aspect": devices.ASPECT, "square_current": devices.SQUARE_CURRENT,
                          "vds_loop": VDS_LOOP, "vds_saturated": VDS_SATURATED, "temps": list(devices.TEMPS),
                          "samples": devices.SAMPLES, "pair_seeds": devices.PAIR_SEEDS,

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from mesabias import pdk
-from mesabias.sizing import budget, core, coverage, trimmed, trimplan
+from mesabias.sizing import budget, core, held_coverage, trimmed, trimplan
 from mesabias.sizing.devices import ROOT, corners, thermal_voltage
 from mesabias.spice import Runner, SpiceError
 
@@ -21,31 +21,31 @@ def candidate(sigma, drop, mirror=0.2e-3, margins=(60, 60, 60), area=1000.0):
 def test_sizing_takes_least_area_in_either_order():
     for first, second in (("a", "b"), ("b", "a")):
         table = {first: candidate(0.6e-3, 0.02, area=900), second: candidate(0.6e-3, 0.02, area=1100)}
-        assert coverage.choose_sizing(table) == first
+        assert held_coverage.choose_sizing(table) == first
 
 
 def test_sizing_budget_mirror_and_margin_just_past():
     # three sigma at 12 % of 20 mV is 2.4 mV, so sigma 0.7999 mV is just inside and 0.8001 mV just past
     table = {"small": candidate(0.8001e-3, 0.02, area=500), "large": candidate(0.7999e-3, 0.02, area=900)}
-    assert coverage.choose_sizing(table) == "large"
+    assert held_coverage.choose_sizing(table) == "large"
     table["small"] = candidate(0.5e-3, 0.02, mirror=0.4001e-3, area=500)
-    assert coverage.choose_sizing(table) == "large"
+    assert held_coverage.choose_sizing(table) == "large"
     table["small"] = candidate(0.5e-3, 0.02, margins=(60, 54.99, 60), area=500)
-    assert coverage.choose_sizing(table) == "large"
+    assert held_coverage.choose_sizing(table) == "large"
     table["small"] = candidate(0.5e-3, 0.02, margins=(60, 55.0, 60), area=500)
-    assert coverage.choose_sizing(table) == "small"
+    assert held_coverage.choose_sizing(table) == "small"
     with pytest.raises(ValueError, match="no candidate"):
-        coverage.choose_sizing({"only": candidate(1e-3, 0.02)})
+        held_coverage.choose_sizing({"only": candidate(1e-3, 0.02)})
 
 
 def test_cx_takes_the_smallest_that_holds_every_case():
     def row(*margins):
         return {case: {"phase_margin": value} for case, value in zip(("tt_27", "ss_-40", "ff_125"), margins)}
     table = {"0": row(40, 30, 50), "5": row(60, 56, 57), "2.5": row(58, 54.9, 57), "7.5": row(61, 58, 59)}
-    assert coverage.choose_cx(table) == 5.0
-    assert coverage.choose_cx(dict(reversed(list(table.items())))) == 5.0
+    assert held_coverage.choose_cx(table) == 5.0
+    assert held_coverage.choose_cx(dict(reversed(list(table.items())))) == 5.0
     with pytest.raises(ValueError, match="no Cx"):
-        coverage.choose_cx({"0": row(40, 30, 50)})
+        held_coverage.choose_cx({"0": row(40, 30, 50)})
 
 
 def test_nearest_and_flattest_in_either_order():
@@ -106,7 +106,7 @@ def test_agreement_and_spread_in_either_order_and_failures():
 
 
 def test_die_offsets_by_hand():
-    offsets = coverage.die_offsets(0.7e-3, 1.3)
+    offsets = held_coverage.die_offsets(0.7e-3, 1.3)
     assert offsets == pytest.approx({"nominal": 0.0, "plus": 2.73e-3, "minus": -2.73e-3})
 
 
@@ -115,7 +115,7 @@ def test_committed_quantisation_recomputed_and_against_the_limit():
     plans = FIGURES["plans"]
     r1, _ = trimplan.load(plans)
     for res, row in plans["quantisation"].items():
-        resistor = trimplan.Resistor(FIGURES["resistors"][res]["ohm_per_square"], coverage.HEAD_OHM)
+        resistor = trimplan.Resistor(FIGURES["resistors"][res]["ohm_per_square"], held_coverage.HEAD_OHM)
         error, _ = trimplan.r1_quantisation(r1, resistor, row["switch_ohm"], row["low"], row["high"])
         assert error == pytest.approx(row["error"], rel=1e-9), res
     trimplan.check_r1(plans["worst_quantisation"])
@@ -125,7 +125,7 @@ def test_committed_plan_spans_every_case():
     plans = FIGURES["plans"]
     r1, kplan = trimplan.load(plans)
     for res, row in plans["quantisation"].items():
-        resistor = trimplan.Resistor(FIGURES["resistors"][res]["ohm_per_square"], coverage.HEAD_OHM)
+        resistor = trimplan.Resistor(FIGURES["resistors"][res]["ohm_per_square"], held_coverage.HEAD_OHM)
         shortest = r1.ohm(2 ** r1.bits - 1, resistor, row["switch_ohm"])
         longest = r1.ohm(0, resistor, row["switch_ohm"])
         assert shortest < resistor.ohm(row["low"]) and resistor.ohm(row["high"]) < longest, res

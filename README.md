@@ -45,7 +45,7 @@ The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `
 | `mesabias/benches/die.py` | one die in one ngspice session: the trim pins on sources that follow vdd, operating points, temperature and supply sweeps, the code map |
 | `mesabias/trim.py` | the trim search on the eleven-bit word (R1 code by bisection, k code by golden-section bracketing and a window, R1 code again, confirming sweep) and the order check of the code map |
 | `mesabias/operating.py` | the operating-point table of the schematic at the five corners with equation 7 and the largest device voltages at 3.6 V (`doc/iref_op.rst`, `doc/iref_op.json`, `make operating`) |
-| `mesabias/coverage.py` | the coverage table of the sizing study repeated on the schematic, the full k scan against (S3/S4)opt, the code map at tt and the search benchmark (`doc/iref_trim.rst`, `doc/iref_trim.json`, `make coverage`) |
+| `mesabias/trim_report.py` | the coverage table of the sizing study repeated on the schematic, the full k scan against (S3/S4)opt, the code map at tt and the search benchmark (`doc/iref_trim.rst`, `doc/iref_trim.json`, `make trim_report`) |
 
 `signoff/iref.toml` holds the reference's rows on the schematic until the layout exists, and its faults are the patches `tests/faults/compensation_cut.patch`, `startup_gate_vss.patch`, `startup_gate_vdd.patch`, `s3s4_times_four.patch` and `r1_half_width.patch`.
 
@@ -57,7 +57,7 @@ The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `
 | `mesabias/measure.py` | box temperature coefficient (equation 9) and line sensitivity (equation 15) of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology" |
 | `mesabias/sizing/` | threshold, K_T, slope factor and A_VT of both thick-oxide devices, the coefficients of rhigh, equations 7, 9 and 12 for the PMOS pair over rhigh, and a k sweep of the core with x and y held equal; the mismatch budget of the pair and the mirror, the loop probe of the held core with a stand-in OTA and its hand calculation, the trim plan of six R1 bits and five k bits with its quantisation check, the coverage table over corners, crossings and three sigma of offset, and a trimmed Monte Carlo of 40 dies |
 
-`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures, and `tests/test_coverage.py`, `tests/test_trimplan.py` and `tests/test_loop.py` repeat the budget's Monte Carlo, the trim of the typical die and of one mismatch die, the quantisation check and the loop probe at tt against them. The study took 187 s on eight cores at commit 79f878a, and gave the committed figures again unchanged (they were made at commit 06f34a9).
+`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures, and `tests/test_held_coverage.py`, `tests/test_trimplan.py` and `tests/test_loop.py` repeat the budget's Monte Carlo, the trim of the typical die and of one mismatch die, the quantisation check and the loop probe at tt against them. The study took 187 s on eight cores at commit 79f878a, and gave the committed figures again unchanged (they were made at commit 06f34a9).
 
 ## CI
 

@@ -42,16 +42,22 @@ The start-up device (sg13_hv_pmos, 0.5 um by 20 um) injects into vg while its ga
 Operating point
 ---------------
 
-The table is made by ``python -m mesabias.operating`` with the power-on code at 27 °C and the corner's supply. The region is weak where VGS lies below the model's threshold, and saturated where VDS exceeds the model's saturation voltage. Equation 7 is evaluated with the thresholds of M1 and M2 at the operating point, the slope factor of the sizing study and k as the ratio of the currents of M1 and M2, and ``tests/test_iref.py`` requires it within 10 % of I R1 at every corner and repeats the tt column.
+The table is made by ``python -m mesabias.operating`` with the power-on code at 27 °C and the corner's supply. The region is weak where VGS lies below the model's threshold, and saturated where VDS exceeds the model's saturation voltage. Equation 7 is evaluated with the thresholds of M1 and M2 at the operating point, the slope factor of the sizing study and k as the ratio of the currents of M1 and M2, and ``tests/test_iref.py`` requires it within 10 % of I R1 at every corner and repeats the tt column. The same run solves a second operating point at 3.6 V for every corner and gives the largest terminal voltages of each device in the last table. All three tables come from the run whose date and commit are stated in their first line.
 
 .. include:: iref_op.rst
 
-Every device that switches or sees the full supply reaches 3.6 V at the top of the supply range, 0.3 V over the 3.3 V of the model card. This is listed in ``signoff/pending``.
+The kit gives two figures for the thick oxide. Its README ("IHP Open Source PDK", section "SG13G2 Process Node") describes "a thick oxide for a 3.3 V supply voltage". Its PSP 103.6 model parameters (library SG13G2_dev, revision 210511, section "High Voltage (hv) MOS Transistors") give sg13g2_hv_nmos_psp and sg13g2_hv_pmos_psp, the models of sg13_hv_nmos and sg13_hv_pmos, VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX of 3.0 V and VDB_MAX and VSB_MAX of 1.6 V. The card switches its own check of these figures off (SWSOA = 0), and the header of the same section states a maximum drain-source voltage of 3.3. The project takes the 3.3 V supply of the README as the rating. The card's 1.6 V cannot be a rating at that supply, because an off NMOS with its drain at vdd already holds 3.3 V across its drain junction. Both figures are marked in the table.
+
+At 3.6 V and the power-on code, the inverters, the k switches, the R1 switches that are on and the start-up pull-down hold the full 3.6 V across gate and channel or across drain and source, 0.3 V over the rating. M3, M4, MO, the k devices on x, the OTA and the start-up device reach 3.01 to 3.16 V at ff, over the card's 3.0 V but under the rating. VDB or VSB exceeds the card's 1.6 V in 27 of the 72 devices, by up to 2.0 V. These misses are listed in ``signoff/pending``.
 
 Loop and start-up
 -----------------
 
-Bench ``loop`` (``mesabias/benches/loop.py``) breaks the loop at vg by Middlebrook's double injection between the OTA's output devices and the rest of vg, on the netlist that signoff supplies, with a nodeset of 0.5 V on vg, and prints ``phase_margin_deg`` for code 0 and code 2047. Bench ``startup`` (``mesabias/benches/startup.py``) ramps the supply and the trim pins over 1 ms with the power-on code and prints ``error_pct``, the largest deviation of the iout current over 2.0 to 2.2 ms from its DC value at the same code, corner, supply and temperature. The DC value is solved with the nodeset on vg, and it counts as live only when it lies within 10 % of the current of the power-on code at the corner and 27 °C in the table above (``startup.LIVE``, which ``tests/test_iref.py`` compares with the table) and the start-up gate su ends within 0.2 V of vdd. Otherwise the error is taken against that stated current, which the zero state and a start-up device left on cannot meet, and a DC value that cannot be solved counts as 100 %. Every bench loads iout with a diode-connected sg13_hv_pmos of 40 um by 10 um to vdd.
+Bench ``loop`` (``mesabias/benches/loop.py``) breaks the loop at vg by Middlebrook's double injection between the OTA's output devices and the rest of vg, on the netlist that signoff supplies, with a nodeset of 0.5 V on vg, and prints ``phase_margin_deg`` for code 0 and code 2047. Bench ``startup`` (``mesabias/benches/startup.py``) ramps the supply and the trim pins over 1 ms with the power-on code and prints ``error_pct``, the largest deviation of the iout current over 2.0 to 2.2 ms from its DC value at the same code, corner, supply and temperature. The DC value is solved with the nodeset on vg, and the same ngspice run then solves the operating point again at 27 °C with the same nodeset. The DC value counts as live only when it lies within 10 % of the 27 °C current, the 27 °C current lies within 60 to 160 nA, and the start-up gate su ends within 0.2 V of vdd. Otherwise the error is taken against the 27 °C current clamped into that range and counts as at least 100 %, as does a DC value that cannot be solved. Because the band comes from the run itself and not from a table of corner names, the bench runs at any corner that a configuration or a crossing run names. Besides ``error_pct`` the bench prints ``startup_gate_v``, ``iout_dc_na``, the 27 °C current ``iout_live_na`` and whether each condition held.
+
+The range is set by the 27 °C current of the power-on code at the five corners and the crossings ss_bcs and ff_wcs, each at 2.5 and 3.6 V, solved by the bench's DC run on the schematic at commit 2d0aa17. It ran from 69.5 nA (ss, 3.6 V) to 148.1 nA (ff, 2.5 V), and ``tests/test_startup.py`` repeats these two cases and requires each to lie at least 5 % inside the range. The zero state leaks below 1 nA, and with the start-up gate tied to vss the 27 °C current is 8.6 to 23.6 uA, so both lie far outside.
+
+Every bench loads iout with a diode-connected sg13_hv_pmos of 40 um by 10 um to vdd.
 
 ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8, at the five corners, at -40 and 125 °C and at 2.5 and 3.6 V:
 
@@ -71,11 +77,91 @@ Bench ``loop`` (``mesabias/benches/loop.py``) breaks the loop at vg by Middlebro
      - 0.00014 %
      - ff, -40 °C, 3.6 V
 
-The deliberate test bugs of ``tests/faults/`` are run by the same command. The capacitors cut to 0.1 pF fail the stability row (21.8 degrees at worst), and the start-up gate tied to vss or to vdd fails the start-up row. The capacitor cut does not fail the start-up row, because the loop stays stable with 22 to 55 degrees and the output settles well within 1 ms. ``tests/test_iref.py`` holds that case as an expected failure, and it is listed in ``signoff/pending``.
+The deliberate test bugs of ``tests/faults/`` are run by the same command. The capacitors cut to 0.1 pF fail the stability row (21.8 degrees at worst), and the start-up gate tied to vss or to vdd fails the start-up row. With the band of the 27 °C current, the start-up bench alone on a patched copy of the schematic (commit 2d0aa17, the five corners at -40 and 125 °C and at 2.5 and 3.6 V) gave at least 4100 % for the gate tied to vss in every case. The gate tied to vdd gave 100 % in 18 cases, while at ff and sf at 125 °C and 3.6 V leakage alone started the reference and the row was met. The capacitor cut does not fail the start-up row, because the loop stays stable with 22 to 55 degrees and the output settles well within 1 ms. ``tests/test_iref.py`` holds that case as an expected failure, and it is listed in ``signoff/pending``.
 
-The probe is compared in ``tests/test_iref.py`` with a hand calculation at tt and 27 °C: the crossover as the OTA's gm over 2π Cc, and the phase of the poles at x (gm of M1 against Cx and the gate capacitance of M1 and the OTA input) and at the OTA's mirror node, from the operating-point values of the devices. The test requires the crossover within a factor of 2 and the margin within 20 degrees, and the margin within 15 degrees of the 58.3 degrees that the sizing study gave with its stand-in OTA.
+A loop run must report 1, 321 and 321 data rows for its operating point and its two AC analyses, and fails on an aborted analysis or on any of ngspice's error lines. A singular matrix alone is not a failure. ngspice warns of one when a pivot falls below its absolute tolerance (pivtol, 1e-13 by default) during the first Newton iterations of the operating point, then converges by gmin stepping. This was seen with two netlist changes that leave the loop alone (runs outside CI on 2026-12-24 at commit 2d0aa17, code 2047). With one k device (bit 3) held off, at fs, -40 °C and 2.5 V, the warning named the two internal nodes of the kit's resistor model in one unit of the fixed part of R1. With the fixed part shortened to 40 units, at sf, 125 °C and 3.6 V, it named a node inside the 4-unit segment, which its closed switch shorts at that code. No node floats. The warning goes with pivtol at 1e-18 (k device) or 1e-20 (R1), or with pivrel at 1e-2, and the operating point is the same (143.02 and 221.70 nA) with and without it. The bench then gives 58.41 and 58.22 degrees, and ``tests/test_loop_bench.py`` runs both changes and requires the warning and those margins. Extraction will change the netlist in many such small ways, which is why the bench no longer stops on the warning.
 
-The loop-breaking DC sweep in ``tests/test_iref.py`` drives vg from a source inside a copy of the cell, from 1.2 V down to 0 in steps of 2.5 mV, and reads the current that the OTA returns into vg. At ss, ff, sf and fs and at -40, 27 and 125 °C it changes sign once above the leakage of the zero state, and at 27 °C that point lies within 2 mV of vg in the table above with the iout current within 3 %. At tt and -40 °C the sweep stops on ngspice's singular matrix at an rhigh node of R1, and at some corners one sweep point gives a negative iout, which no sinking output can, so such points are left out. Both are listed in ``signoff/pending``.
+The probe is compared in ``tests/test_iref.py`` with a hand calculation at tt, 27 °C and 3.3 V. The OTA's gm over 2π Cc gives the unity-gain frequency, and the crossover is where the gain falls to one with the poles at x (gm of M1 against Cx and the gate capacitance of M1 and the OTA input) and at the OTA's mirror node. Cc and Cx are taken from the drawn sizes of the netlist with the kit's typical 1.5 fF/um2 and 0.04 fF/um, and gm and the gate capacitances from an operating point. The hand figures are 28.9 kHz and 65.7 degrees, and the probe gives 24.9 kHz and 63.1 degrees (``make test`` on 2026-12-24, at the power-on code). The crossover must lie within 25 % of the hand figure and the margin within 10 degrees. The hand figure leaves out the signal that reaches the OTA's other input through x and the current of M2 into y, which take the 13 % off the crossover. A Cc of half or twice its area moves the probe's crossover to 45.7 and 13.9 kHz, ratios of 1.58 and 0.48, and both cases are tests that must fail the comparison. The margin must also lie within 15 degrees of the 58.3 degrees that the sizing study gave with its stand-in OTA.
+
+C1 is not needed by the loop. The gates of M3, M4, MO and the OTA tail load vg with 1.77 pF at tt and 27 °C and 2.34 pF at ff and -40 °C besides Cc, so the 0.15 pF of C1 adds less than a tenth. A study script run outside CI on 2026-12-24 at commit 2d0aa17 compared the schematic netlist with a copy that lacks C1. The loop bench ran at the five corners and the crossings ss_bcs and ff_wcs, at -40, 27 and 125 °C and at 2.5 and 3.6 V, with codes 0 and 2047 in each of the 42 cases. Without C1 the margin of every case and code was 0.46 to 0.68 degrees higher and the crossover 0.6 to 1.2 % higher. The other figures were taken at tt, 27 °C and 3.3 V with the power-on code and at ff, -40 °C and 2.5 V, the case of least margin. The supply gain is the AC current in vload per volt on vdd relative to the DC current, with the trim pins at 1 following vdd. A code step switches the trim pins in 10 ns at the live operating point, and settling is counted until iout stays within 1 % of its value at the end of the run, 1 to 1.2 ms after the event. The transients used Gear integration, because the trapezoidal rule left a ringing of about 1 % on i(vload) after a code step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - case
+     - with C1
+     - without C1
+   * - least phase margin, crossover
+     - ff, -40 °C, 2.5 V, code 2047
+     - 54.27 degrees, 79.3 kHz
+     - 54.81 degrees, 79.8 kHz
+   * - range of margin, of crossover
+     - all 42 cases, both codes
+     - 54.27 to 70.75 degrees, 3.9 to 80.9 kHz
+     - 54.81 to 71.26 degrees, 3.9 to 81.4 kHz
+   * - supply gain, peak up to 1 MHz
+     - tt
+     - 10.40 dB at 32 kHz
+     - 10.38 dB at 32 kHz
+   * - supply gain, peak up to 1 MHz
+     - ff, code 2047
+     - 12.06 dB at 100 kHz
+     - 12.03 dB at 100 kHz
+   * - supply gain, peak up to 100 MHz
+     - tt
+     - 37.6 dB at 100 MHz
+     - 37.5 dB at 100 MHz
+   * - ``error_pct`` of bench ``startup``
+     - tt, ff
+     - 2.0e-5 %, 7.0e-5 %
+     - 6.0e-5 %, 7.0e-5 %
+   * - 1 ms ramp, overshoot and settling after the ramp
+     - tt
+     - 0.47 %, 13 us
+     - 0.44 %, 12 us
+   * - 1 ms ramp, overshoot and settling after the ramp
+     - ff
+     - 0.35 %, 4 us
+     - 0.32 %, 3 us
+   * - 1 us supply step, peak of vg and settling
+     - tt
+     - 0.824 V, 315 us
+     - 0.825 V, 314 us
+   * - 1 us supply step, peak of vg and settling
+     - ff
+     - 0.763 V, 137 us
+     - 0.764 V, 136 us
+   * - code 1065 to 1087 (R1 code 41 to 63), overshoot of vg and settling
+     - tt
+     - 1.5 mV, 18.6 us
+     - 1.5 mV, 18.4 us
+   * - code 1065 to 1129 (k code 16 to 17), dip of vg, least iout, settling
+     - tt
+     - 95 mV, 9.7 nA, 34 us
+     - 102 mV, 8.1 nA, 34 us
+   * - code 1065 to 1129 (k code 16 to 17), dip of vg, least iout, settling
+     - ff
+     - 79 mV, 13.0 nA, 23 us
+     - 85 mV, 10.6 nA, 23 us
+   * - code 0 to 2047, dip of vg and settling
+     - tt
+     - 287 mV, 116 us
+     - 301 mV, 110 us
+   * - code 2047 to 0, dip of vg and settling
+     - tt
+     - 88 mV, 52 us
+     - 99 mV, 35 us
+   * - line sensitivity and supply current after trim (bench ``supply``)
+     - tt
+     - 0.171 %/V, 239.6 nA
+     - 0.171 %/V, 239.6 nA
+
+Above 1 MHz the supply gain rises by 20 dB a decade. It is the current into about 12 fF at iout, which follows vdd through the diode load of the bench. When a k switch closes, the gate of its k device shares charge with vg, so iout falls to about a tenth, recovers over about 10 us and overshoots by about 20 % before it settles. C1 makes the dip of vg at a k code step 5 to 30 % smaller and leaves the settling time the same or longer. C1 costs about half a degree of margin, and apart from the code steps it moves no figure by more than 0.4 dB, 1 mV on vg, 0.05 % of iout or 2 us of settling. No row of the specification fails without C1, and the removal is listed in ``signoff/pending``.
+
+The loop-breaking sweep in ``tests/test_iref.py`` drives vg from a source inside a copy of the cell and reads the current that the OTA returns into vg. The source ramps from 1.2 V down to 0 over 1e4 s in a transient run, read at 481 points (2.5 mV apart). At every corner and at -40, 27 and 125 °C the returned current changes sign once above the leakage of the zero state, and at 27 °C that point lies within 2 mV of vg in the table above with the iout current within 3 %. A case fails if any point gives a negative iout, which no sinking output can, or if ngspice reaches the first point only by its transient fallback.
+
+The sweep was a DC sweep before, and it failed in two ways, both at the start-up gate's switching point (vg between 0.1 and 0.24 V, where the sense device turns off and the gate swings across the supply at currents of picoamperes). Newton's method, gmin stepping and source stepping all failed there, and the transient operating point that ngspice then took was no solution: the same vg solved alone gave iout of -1.55 uA at tt and -40 °C, against 0.1 pA on the ramp. At tt and -40 °C the sweep had also stopped on a singular matrix at the nodes of one rhigh unit of R1. Raising itl1 and itl2 to 1000, gminsteps to 50, a tighter reltol or a smaller step did not remove these points, and rshunt removed most of them only by moving the current (by 40 % at 1e10 Ohm). On the ramp no point needs the fallback. Its crossings matched those of the DC sweep within 0.1 mV at all 15 cases, and a ramp of 1e3 s moved them by up to 1.7 mV and the current there by up to 4.6 %, so 1e4 s is used (runs outside CI on 2026-12-24, on the schematic netlist of commit 2d0aa17).
 
 Trim
 ----
@@ -164,6 +250,10 @@ The coverage table of the sizing study is repeated on the schematic, with the dr
 .. include:: iref_trim.rst
 
 The worst case of the table is -0.92 % (ss, nominal die) for the current and 109.2 ppm/K (ff with rhigh wcs, plus die) for the coefficient. The die at minus three sigma at ss uses R1 code 63, the end of the range, as it did in the sizing study.
+
+The spare range of a case is the distance of its R1 code from 0 and 63 and of its k code from 0 and 31, whichever is less. The report requires at least 3 R1 codes and 2 k codes in every case of the table. Three sigma of offset moves the chosen code by 4 to 7 R1 codes and 3 to 4 k codes, so a die at four sigma needs about two R1 codes and one or two k codes beyond the table, and one more R1 code is kept for the drawn R1, whose resistance the schematic table cannot show. ``python -m mesabias.trim_report --spare doc/iref_trim.json`` checks a saved table alone and exits 1 when it misses a limit or cannot read the table.
+
+The design misses the R1 limit. The die at minus three sigma at ss takes R1 code 63 and has no code to spare, while the die at plus three sigma at ff keeps 7 R1 codes and every case keeps at least 7 k codes. The run of the report with the fixed part of R1 at 43 units instead of 46, outside CI on 2026-12-24 on the schematic netlist of commit 2d0aa17, trimmed all 21 cases within 0.80 % of 100 nA and at most 109.3 ppm/K and left 3 R1 codes at ss minus and 4 at ff plus, which keeps both limits. The fixed part is not changed before the layout, and the miss is listed in ``signoff/pending``. With the fixed part shortened to 40 units (``tests/cases/r1_fixed_40_units.patch``), ``tests/test_spare_range.py`` runs the report's 21 cases and requires the die at plus three sigma at ff to fall below 3 spare R1 codes, where the design keeps 7. The check alone cannot tell that case from the design, because both miss the limit at present.
 
 A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC points, and 2.0 to 3.5 s on one core on the schematic (``python -m mesabias.trim_report`` at commit f035c74), of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
 

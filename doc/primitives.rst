@@ -101,7 +101,7 @@ Guard ring
 Ring check
 ----------
 
-``python3 -m mesabias.checks.ring FILE.gds ...`` merges the Activ, Metal1 and implant shapes of the ``guard_ring*`` subcells, and requires each layer to form one polygon with one hole. Every gate area (GatPoly over Activ) outside the ring cells must lie in the hole of the active ring. A missing or unreadable GDS, a cell without a ring and a ring without an implant are errors. The command prints one line for each file and exits 1 when any file fails. ``make check`` runs it on every sample cell, and the fault ``open_guard_ring`` of ``signoff/primitives.toml`` leaves out one side of the ring and requires the check to report ``open ring``.
+``python3 -m mesabias.checks.ring FILE.gds ...`` merges the Activ, Metal1 and implant shapes of the ``guard_ring*`` subcells, and requires each layer to form one polygon with one hole. Every gate area (GatPoly over Activ) outside the ring cells must lie in the hole of the active ring. A missing or unreadable GDS, a cell without a ring and a ring without an implant are errors. The command prints one line for each file and exits 1 when any file fails. ``make check`` runs it on the sample cells of MOS devices (the ``RING`` list of the Makefile), and the fault ``open_guard_ring`` of ``signoff/primitives.toml`` leaves out one side of the ring and requires the check to report ``open ring``.
 
 Sample cells
 ------------

@@ -11,8 +11,13 @@ from mesabias.spice import Runner, SpiceError, values
 ROOT = devices.ROOT
 NETLIST = ROOT / "cells" / "iref" / "iref.spice"
 NODES = ("x", "y", "vg", "src", "su", "a", "b", "c", "tail")
-PARAMETERS = ("ids", "vds", "vgs", "vsb", "vth", "vgt", "vdss")
+PARAMETERS = ("ids", "vds", "vgs", "vsb", "vth", "vgt", "vdss", "sdint")
 STRESS_VDD = 3.6
+QUANTITIES = ("vgs", "vgd", "vgb", "vds", "vdb", "vsb")
+# safe-operating-area figures of the kit's thick-oxide PSP card, which the card ships switched off (SWSOA = 0)
+CARD = {"vgs": 3.0, "vgd": 3.0, "vgb": 3.0, "vds": 3.0, "vdb": 1.6, "vsb": 1.6}
+# the 3.3 V supply that the kit's README gives the thick oxide is taken as the rating, because the card's 1.6 V
+# across a junction would already forbid an off NMOS with its drain at a 3.3 V supply
 RATING = 3.3
 # equation 7 is held to this fraction of the simulated drop across R1
 EQUATION_LIMIT = 0.10
@@ -80,21 +85,47 @@ def point(runner, corner, vdd, name):
 
 
 def stress(table):
-    """|VGS|, |VDS| and |VGB| of every device; VGB is VGS plus VSB."""
-    return {name: {"vgs": abs(row["vgs"]), "vds": abs(row["vds"]), "vgb": abs(row["vgs"] + row["vsb"])}
-            for name, row in table.items()}
+    """Magnitudes of the six terminal voltages of every device, in the terminal names of the netlist."""
+    figures = {}
+    for name, row in table.items():
+        vgs, vds, vsb = row["vgs"], row["vds"], row["vsb"]
+        volts = {"vgs": vgs, "vgd": vgs - vds, "vgb": vgs + vsb, "vds": vds, "vdb": vds + vsb, "vsb": vsb}
+
+        # PSP reports its columns from the lower terminal when it swaps source and drain (sdint = -1), so the
+        # pairs are swapped back to the netlist's drain and source
+        if row["sdint"] < 0:
+            volts["vgs"], volts["vgd"] = volts["vgd"], volts["vgs"]
+            volts["vsb"], volts["vdb"] = volts["vdb"], volts["vsb"]
+        elif row["sdint"] != 1:
+            raise SpiceError(f"{name}: sdint {row['sdint']:g} is neither 1 nor -1")
+        figures[name] = {quantity: abs(value) for quantity, value in volts.items()}
+    return figures
 
 
 def worst_stress(figures):
-    """For each device, the largest of each voltage over the corners, with the corner."""
+    """The largest of each voltage of each device over the corners, with its corner."""
     worst = {}
+    devices_seen = None
     for corner, row in figures.items():
+        if devices_seen is not None and set(row["stress"]) != devices_seen:
+            raise SpiceError(f"{corner}: the stress run lists other devices than the corners before it")
+        devices_seen = set(row["stress"])
         for device, volts in row["stress"].items():
+            if set(volts) != set(QUANTITIES):
+                raise SpiceError(f"{corner}: {device} lacks {', '.join(sorted(set(QUANTITIES) - set(volts)))}")
             for quantity, value in volts.items():
                 held = worst.setdefault(device, {}).get(quantity)
                 if held is None or value > held[0]:
                     worst[device][quantity] = (value, corner)
+    if not worst:
+        raise SpiceError("no stress figures")
     return worst
+
+
+def mark(quantity, value):
+    """The figure with the limits that it exceeds, the card's own and the rating."""
+    over = [limit for limit in (CARD[quantity], RATING) if value > limit]
+    return f"{value:.3f}" + (" over " + " and ".join(f"{limit:.1f}" for limit in sorted(set(over))) if over else "")
 
 
 def run(runner, corners, sizing):
@@ -139,12 +170,13 @@ def rst(figures, provenance):
               "   * - device", *(f"     - {name}" for name in corners)]
     for device in sorted(figures[corners[0]]["regions"]):
         row(device, [figures[name]["regions"][device] for name in corners])
-    lines += ["", f"Largest voltage across each device over the five corners at {STRESS_VDD:g} V and 27 °C, against "
-              f"the {RATING:g} V rating (marked over):", "", ".. list-table::", "   :header-rows: 1", "",
-              "   * - device", "     - abs(VGS) (V)", "     - abs(VDS) (V)", "     - abs(VGB) (V)"]
+    card = ", ".join(f"{quantity.upper()} {CARD[quantity]:.1f} V" for quantity in QUANTITIES)
+    lines += ["", f"Largest magnitude of each terminal voltage of each device over the five corners at {STRESS_VDD:g} V "
+              f"and 27 °C. A figure is marked with each limit that it exceeds, the safe-operating-area figure of the "
+              f"model card ({card}) and the {RATING:g} V rating.", "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - device", *(f"     - {quantity.upper()} (V)" for quantity in QUANTITIES)]
     for device, volts in sorted(worst_stress(figures).items()):
-        row(device, [f"{volts[quantity][0]:.3f}" + (" over" if volts[quantity][0] > RATING else "")
-                     for quantity in ("vgs", "vds", "vgb")])
+        row(device, [mark(quantity, volts[quantity][0]) for quantity in QUANTITIES])
     return "\n".join(lines) + "\n"
 
 

@@ -6,9 +6,12 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-# lines by which ngspice reports a run it did not complete
-FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|simulation interrupted|singular matrix|timestep too small"
+# lines by which ngspice reports a run it did not complete; a singular matrix alone is a warning after which
+# ngspice steps gmin, and a run that it cannot recover ends in "simulation(s) aborted"
+FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|simulation interrupted|timestep too small"
                      r"|iteration limit reached|could not be found|no simulations run|\bfailed!", re.I | re.M)
+# one line for every analysis of a batch run that completed
+DATA_ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)\s*$", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 NAME = re.compile(r"^[\w.-]+$")
 
@@ -56,6 +59,13 @@ def rows(log, tag, width, count, where):
     if len(table) != count:
         raise SpiceError(f"{where}: {len(table)} lines of {tag}, expected {count}")
     return table
+
+
+def completed(log, counts, where):
+    """The analyses of a batch run must have completed in order with counts points each."""
+    found = [int(count) for count in DATA_ROWS.findall(log)]
+    if found != list(counts):
+        raise SpiceError(f"{where}: the analyses returned {found} points, expected {list(counts)}")
 
 
 class Runner:

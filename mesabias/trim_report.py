@@ -48,13 +48,13 @@ def factor(measured, predicted):
     return max(measured / predicted, predicted / measured)
 
 
-def trim_case(root, corner, name, offset):
+def trim_case(root, corner, name, offset, netlist=NETLIST):
     """The trim search on the schematic with M2's gate offset, and its counts."""
     folder = root / f"{corner.name}_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "iref_offset.spice"
-    netlist.write_text(iref.offset_pair(NETLIST.read_text(), offset))
-    run = make_run(folder, corner, netlist)
+    offset_netlist = folder / "iref_offset.spice"
+    offset_netlist.write_text(iref.offset_pair(Path(netlist).read_text(), offset))
+    run = make_run(folder, corner, offset_netlist)
     with die.session(run) as session:
         result = trim.search(die.Die(session, run.vdd))
         counts = {"simulations": result.simulations, "analyses": session.analyses, "points": session.points}
@@ -63,14 +63,95 @@ def trim_case(root, corner, name, offset):
             "met": met(result.error, result.tc)}
 
 
-def coverage(root, offsets, jobs):
+def coverage(root, offsets, jobs, netlist=NETLIST):
     cases = [(corner, name) for corner in conditions() for name in DIES]
     with ThreadPoolExecutor(jobs) as pool:
-        found = list(pool.map(lambda case: trim_case(root, case[0], case[1], offsets[case[1]]), cases))
+        found = list(pool.map(lambda case: trim_case(root, case[0], case[1], offsets[case[1]], netlist), cases))
     table = {}
     for (corner, name), row in zip(cases, found):
         table.setdefault(corner.name, {})[name] = row
     return table
+
+
+# A die at four sigma of offset needs about two R1 codes and one or two k codes beyond the three-sigma dies of
+# the table, where three sigma moves the code by 4 to 7 R1 codes and 3 to 4 k codes. One more R1 code is kept
+# for the laid-out R1, which the schematic table cannot show.
+SPARE_R1 = 3
+SPARE_K = 2
+
+
+def spare(code, bits):
+    return min(code, 2 ** bits - 1 - code)
+
+
+def case_codes(row, where):
+    """The R1 and k codes of one case, which must be whole codes within their ranges."""
+    if not isinstance(row, dict):
+        raise trim.TrimError(f"the coverage case {where} is {row!r}, not a row")
+    codes = {}
+    for key, bits in (("r1_code", trim.R1_BITS), ("k_code", trim.K_BITS)):
+        code = row.get(key)
+        if code is None:
+            raise trim.TrimError(f"the coverage case {where} has no {key}")
+        if type(code) is not int:
+            raise trim.TrimError(f"the coverage case {where} has {key} {code!r}, not a code")
+        if not 0 <= code < 2 ** bits:
+            raise trim.TrimError(f"the coverage case {where} has {key} {code}, outside 0 to {2 ** bits - 1}")
+        codes[key] = code
+    if "code" in row and row["code"] != trim.word(codes["k_code"], codes["r1_code"]):
+        raise trim.TrimError(f"the coverage case {where} has code {row['code']!r}, not the word of k code "
+                             f"{codes['k_code']} and R1 code {codes['r1_code']}")
+    return codes["r1_code"], codes["k_code"]
+
+
+def spare_range(table, r1_limit=SPARE_R1, k_limit=SPARE_K):
+    """The distance of each case's R1 and k codes from the ends of their ranges, the least of each with the
+    cases where it occurs, and whether both keep their limits."""
+    if not isinstance(table, dict):
+        raise trim.TrimError("the coverage table is not a table of conditions")
+    expected = [(corner.name, name) for corner in conditions() for name in DIES]
+    missing = [f"{name} {die_name}" for name, die_name in expected
+               if not isinstance(table.get(name), dict) or die_name not in table[name]]
+    if missing:
+        raise trim.TrimError(f"the coverage table lacks {', '.join(missing)}")
+    unknown = sorted(set(table) - {name for name, _ in expected})
+    if unknown:
+        raise trim.TrimError(f"the coverage table holds unknown conditions {', '.join(unknown)}")
+
+    cases = {}
+    for name, die_name in expected:
+        r1_code, k_code = case_codes(table[name][die_name], f"{name} {die_name}")
+        cases.setdefault(name, {})[die_name] = {"r1": spare(r1_code, trim.R1_BITS), "k": spare(k_code, trim.K_BITS)}
+
+    least = {}
+    for part, limit in (("r1", r1_limit), ("k", k_limit)):
+        value = min(cases[name][die_name][part] for name, die_name in expected)
+        at = [f"{name} {die_name}" for name, die_name in expected if cases[name][die_name][part] == value]
+        least[part] = {"spare": value, "at": at, "limit": limit, "met": value >= limit}
+    return {"cases": cases, "least": least, "met": least["r1"]["met"] and least["k"]["met"]}
+
+
+def spare_range_of(path):
+    """The spare range of a saved coverage table, as written to doc/iref_trim.json."""
+    try:
+        figures = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise trim.TrimError(f"no coverage table at {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise trim.TrimError(f"{path} is not a coverage table: {error}") from None
+    if not isinstance(figures, dict) or "coverage" not in figures:
+        raise trim.TrimError(f"{path} holds no coverage table")
+    return spare_range(figures["coverage"])
+
+
+def spare_text(found):
+    def part(name, key):
+        least = found["least"][key]
+        return f"{least['spare']} codes for {name} ({', '.join(least['at'])}) against a limit of {least['limit']}"
+
+    verdict = "keeps both limits" if found["met"] else "misses the spare-range limit"
+    return (f"The spare range is the distance of the chosen codes from the ends of their ranges. Its least is "
+            f"{part('R1', 'r1')}, and {part('k', 'k')}, so the table {verdict}.")
 
 
 def kopt(root, predicted):
@@ -155,15 +236,17 @@ def rst(figures, provenance):
              f"The targets are a current within {study.LIMIT_CURRENT:.1%} of 100 nA and a box coefficient of at most "
              f"{study.LIMIT_TC:g} ppm/K.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - case", "     - die", "     - code (k, R1)",
-             "     - current (nA)", "     - error", "     - box coefficient (ppm/K)", "     - met"]
+             "     - current (nA)", "     - error", "     - box coefficient (ppm/K)", "     - met",
+             "     - spare (k, R1)"]
     for name, dies in figures["coverage"].items():
         for die_name, row in dies.items():
+            spares = figures["spare"]["cases"][name][die_name]
             lines += [f"   * - {name}", f"     - {die_name}", f"     - {row['code']} ({row['k_code']}, {row['r1_code']})",
                       f"     - {row['current'] * 1e9:.2f}", f"     - {row['error']:+.2%}", f"     - {row['tc']:.1f}",
-                      f"     - {'yes' if row['met'] else 'no'}"]
+                      f"     - {'yes' if row['met'] else 'no'}", f"     - {spares['k']}, {spares['r1']}"]
     scan = figures["kopt"]
     best = min(scan["coefficients"].values())
-    lines += ["", f"Full k scan at tt and R1 code {scan['r1_code']}: the smallest box coefficient is {best:.1f} ppm/K "
+    lines += ["", spare_text(figures["spare"]), "", f"Full k scan at tt and R1 code {scan['r1_code']}: the smallest box coefficient is {best:.1f} ppm/K "
               f"at k code {scan['k_code']}, where M1 carries {scan['k']:.4f} times the current of M2. Equation 12 "
               f"predicts (S3/S4)opt = {scan['predicted']:.4f}, a factor of {scan['factor']:.3f} from it (the test "
               f"allows {KOPT_FACTOR:g}).", "",
@@ -181,14 +264,24 @@ def main():
     from mesabias.sizing.__main__ import provenance
     parser = argparse.ArgumentParser(description="trim coverage and search benchmark on the iref schematic")
     parser.add_argument("--runs", default="build/coverage")
+    parser.add_argument("--spare", metavar="TABLE", help="check the spare range of a saved table and exit")
     args = parser.parse_args()
+    if args.spare:
+        try:
+            found = spare_range_of(args.spare)
+        except trim.TrimError as error:
+            print(f"spare range: {error}", file=sys.stderr)
+            return 1
+        print(spare_text(found))
+        return 0 if found["met"] else 1
     sizing = json.loads((ROOT / "doc" / "sizing.json").read_text())
     offsets = sizing["chosen"]["offsets"]
     root = ROOT / args.runs
     jobs = len(os.sched_getaffinity(0))
     try:
         pdk.kit_root()
-        figures = {"offsets": offsets, "coverage": coverage(root, offsets, jobs),
+        table = coverage(root, offsets, jobs)
+        figures = {"offsets": offsets, "coverage": table, "spare": spare_range(table),
                    "kopt": kopt(root, sizing["predictions"]["tt"]["kopt"]), "map": code_map(root, jobs),
                    "benchmark": benchmark(root)}
     except (SpiceError, trim.TrimError, iref.BenchError, pdk.KitError) as error:
@@ -202,6 +295,7 @@ def main():
     missed = [f"{name} {die_name}" for name, dies in figures["coverage"].items() for die_name, row in dies.items()
               if not row["met"]]
     print(f"coverage: {21 - len(missed)} of 21 cases met" + (f", missed {', '.join(missed)}" if missed else ""))
+    print(spare_text(figures["spare"]))
     return 0
 
 

@@ -112,7 +112,14 @@ def test_missing_or_unreadable_layout_fails(tmp_path):
     garbled.write_bytes(b"not a layout")
     with pytest.raises(centroid.CentroidError, match="cannot read"):
         centroid.check(str(garbled))
-    assert centroid.main.__name__ == "main"
+
+
+def test_command_fails_on_a_garbled_file(tmp_path, capsys, monkeypatch):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    monkeypatch.setattr("sys.argv", ["centroid", str(garbled)])
+    assert centroid.main() == 1
+    assert f"centroid {garbled}: FAIL cannot read" in capsys.readouterr().out
 
 
 def test_command_fails_on_a_missing_file(tmp_path, capsys, monkeypatch):

@@ -69,36 +69,6 @@ def test_live_check_just_inside_and_outside():
             iref.check_live(current, gate, 3.3, "run")
 
 
-# the start-up figure
-def test_startup_error_takes_the_larger_side_in_either_order():
-    a = startup.judge(99e-9, 101.5e-9, 100e-9, 100e-9, 3.3, 3.3)
-    b = startup.judge(98.5e-9, 101e-9, 100e-9, 100e-9, 3.3, 3.3)
-    assert a.error_pct == pytest.approx(1.5) and b.error_pct == pytest.approx(1.5)
-
-
-def test_startup_band_just_inside_and_outside():
-    inside = startup.judge(109.9e-9, 109.9e-9, 109.9e-9, 100e-9, 3.3, 3.3)
-    assert inside.in_band and inside.error_pct == pytest.approx(0)
-    outside = startup.judge(110.1e-9, 110.1e-9, 110.1e-9, 100e-9, 3.3, 3.3)
-    assert not outside.in_band and outside.error_pct == pytest.approx(10.1)
-    # the zero state: the DC value and the output both near zero
-    zero = startup.judge(1e-12, 2e-12, 1e-12, 100e-9, 0.01, 3.3)
-    assert zero.error_pct == pytest.approx(100, abs=0.01)
-
-
-def test_startup_gate_left_low_or_no_dc_value_fails():
-    low_gate = startup.judge(80e-9, 80e-9, 80e-9, 100e-9, 3.3 - 0.21, 3.3)
-    assert not low_gate.started and low_gate.error_pct == pytest.approx(20)
-    assert startup.judge(100e-9, 100e-9, None, 100e-9, 3.3, 3.3).error_pct == startup.NO_DC_ERROR
-    with pytest.raises(iref.BenchError):
-        startup.judge(100e-9, 100e-9, 100e-9, 0.0, 3.3, 3.3)
-
-
-def test_stated_currents_are_those_of_the_operating_table():
-    for corner, current in startup.LIVE.items():
-        assert current == pytest.approx(OP[corner]["iout"], rel=1e-3), corner
-
-
 # operating-point table
 SHOW = """ Capacitor: Fixed capacitor
      device        c.xdut.xcsu.c1
@@ -113,6 +83,7 @@ SHOW = """ Capacitor: Fixed capacitor
         vth                 0.66                 0.7
         vgt                -0.13                -0.7
        vdss                 0.08                0.05
+      sdint                    1                   1
 """
 
 
@@ -136,13 +107,51 @@ def test_equation7_by_hand():
     assert drop == pytest.approx(0.02 + 1.3 * 0.025865, rel=1e-3)
 
 
+def stress_row(**volts):
+    return {quantity: volts.get(quantity, 0.0) for quantity in operating.QUANTITIES}
+
+
 def test_worst_stress_in_either_order():
-    figures = {"tt": {"stress": {"m": {"vgs": 3.3, "vds": 1.0, "vgb": 2.0}}},
-               "ff": {"stress": {"m": {"vgs": 3.6, "vds": 0.5, "vgb": 2.0}}}}
-    worst = operating.worst_stress(figures)
-    assert worst["m"]["vgs"] == (3.6, "ff") and worst["m"]["vds"] == (1.0, "tt")
-    reverse = operating.worst_stress(dict(reversed(list(figures.items()))))
-    assert reverse["m"]["vgs"] == (3.6, "ff") and reverse["m"]["vds"] == (1.0, "tt")
+    figures = {"tt": {"stress": {"m": stress_row(vgs=3.3, vds=1.0, vdb=1.7)}},
+               "ff": {"stress": {"m": stress_row(vgs=3.6, vds=0.5, vdb=1.5)}}}
+    for order in (figures, dict(reversed(list(figures.items())))):
+        worst = operating.worst_stress(order)
+        assert worst["m"]["vgs"] == (3.6, "ff") and worst["m"]["vds"] == (1.0, "tt")
+        assert worst["m"]["vdb"] == (1.7, "tt")
+
+
+def test_worst_stress_fails_on_a_missing_device_or_voltage():
+    whole = {"m": stress_row(vgs=1.0), "n": stress_row(vgs=2.0)}
+    with pytest.raises(SpiceError, match="other devices"):
+        operating.worst_stress({"tt": {"stress": whole}, "ff": {"stress": {"m": whole["m"]}}})
+    short = {"m": {quantity: 1.0 for quantity in operating.QUANTITIES if quantity != "vdb"}}
+    with pytest.raises(SpiceError, match="vdb"):
+        operating.worst_stress({"tt": {"stress": short}})
+    with pytest.raises(SpiceError):
+        operating.worst_stress({})
+
+
+def test_stress_in_the_netlist_terminals_either_way_round():
+    # NMOS with d at 0.5 V, g at 2.0 V, s at 1.5 V and b at 0, as PSP prints it with source and drain swapped
+    swapped = {"m": {"vgs": 1.5, "vds": 1.0, "vsb": 0.5, "sdint": -1}}
+    volts = operating.stress(swapped)["m"]
+    assert volts == pytest.approx({"vgs": 0.5, "vgd": 1.5, "vgb": 2.0, "vds": 1.0, "vdb": 0.5, "vsb": 1.5})
+    straight = operating.stress({"m": {"vgs": 0.5, "vds": -1.0, "vsb": 1.5, "sdint": 1}})["m"]
+    assert straight == pytest.approx(volts)
+    with pytest.raises(SpiceError, match="sdint"):
+        operating.stress({"m": {"vgs": 0.5, "vds": 1.0, "vsb": 1.5, "sdint": 0}})
+
+
+def test_voltages_marked_against_the_card_and_the_rating():
+    assert operating.mark("vgs", 2.999) == "2.999"
+    assert operating.mark("vds", 3.001) == "3.001 over 3.0"
+    assert operating.mark("vgd", 3.301) == "3.301 over 3.0 and 3.3"
+    assert operating.mark("vdb", 1.599) == "1.599"
+    assert operating.mark("vdb", 1.601) == "1.601 over 1.6"
+    assert operating.mark("vsb", 1.601) == "1.601 over 1.6"
+    assert operating.mark("vsb", 3.301) == "3.301 over 1.6 and 3.3"
+    with pytest.raises(KeyError):
+        operating.mark("vgx", 1.0)
 
 
 @pytest.fixture(scope="module")
@@ -159,16 +168,26 @@ def test_operating_point_against_committed_table(runner):
         assert OP[corner]["drop_eq7"] == pytest.approx(OP[corner]["drop"], rel=operating.EQUATION_LIMIT), corner
 
 
-# loop-breaking DC sweep: vg driven, the current that the OTA returns into vg
-def sweep_deck(corner, temp, step=0.0025):
-    netlist = iref.break_at_vg(NETLIST.read_text()).replace("Vprobe vg vgo dc 0 ac 1",
-                                                           "Vprobe vg vgo dc 0 ac 1\nVforce vg vss dc 0")
+# loop-breaking sweep: vg driven, the current that the OTA returns into vg
+RAMP_TIME = 1e4
+POINTS = 481
+LEAKAGE = 1e-12
+
+
+def sweep_deck(corner, temp, ramp_time=RAMP_TIME):
+    # A DC sweep lost convergence where the start-up gate swings (vg near 0.2 V), and the transient operating
+    # point that ngspice fell back on there was no solution (iout near -1.5 uA). A ramp of 1.2 V over 1e4 s
+    # is slow enough to stand for the DC curve: its crossings matched those of the DC sweep within 0.1 mV, and a
+    # ramp ten times faster moved them by up to 1.7 mV.
+    netlist = iref.break_at_vg(NETLIST.read_text()).replace(
+        "Vprobe vg vgo dc 0 ac 1", f"Vprobe vg vgo dc 0 ac 1\nVforce vg vss pwl(0 1.2 {ramp_time:g} 0)")
+    step = ramp_time / (POINTS - 1)
     lines = [f"* iref loop broken at vg, {corner.name} {temp}", *devices.header(corner),
              f".lib cornerCAP.lib cap_{corner.res}", netlist, *iref.cell_lines(corner.vdd, iref.POWER_ON), ".control",
              f"option temp = {temp:g}",
              # downwards from a strongly on loop, because the first point converges there and not at zero
-             f"dc v.xdut.vforce 1.2 0 {-step:g}", "let back = i(v.xdut.vprobe)", "let iout = i(vload)",
-             "let drive = v(xdut.vg)", "let index = 0", "while index < length(drive)",
+             f"tran {step:g} {ramp_time:g} 0 {step:g}", "linearize", "let back = i(v.xdut.vprobe)",
+             "let iout = i(vload)", "let drive = v(xdut.vg)", "let index = 0", "while index < length(drive)",
              "let gate = drive[index]", "let current = back[index]", "let out = iout[index]",
              'echo "s $&gate $&current $&out"', "let index = index + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -177,9 +196,11 @@ def sweep_deck(corner, temp, step=0.0025):
 def crossings(points, floor=0.05, quiet=1e-10):
     """Gate voltages above floor where the returned current changes sign, with the output current there.
     Points whose current is below quiet are the zero state's leakage and are left out."""
+    sinking = [point for point in points if point[2] < -LEAKAGE]
+    if sinking:
+        raise ValueError(f"{len(sinking)} points give a negative output current, first at vg {sinking[0][0]:g} V")
     found = []
-    # a sinking output cannot give a negative iout: such a sweep point is not a solution
-    points = [point for point in points if point[0] > floor and abs(point[1]) >= quiet and point[2] >= 0]
+    points = [point for point in points if point[0] > floor and abs(point[1]) >= quiet]
     for (gate, current, out), (gate_next, current_next, out_next) in zip(points, points[1:]):
         if (current > 0) != (current_next > 0):
             share = current / (current - current_next)
@@ -193,29 +214,34 @@ def test_crossings_by_hand_in_either_sense():
     assert crossings([(0.1, -1.0, 1.0), (0.2, 1.0, 4.0)]) == [pytest.approx((0.15, 2.0))]
     assert crossings([(0.1, 1.0, 1.0), (0.2, -3.0, 16.0)]) == [pytest.approx((0.125, 2.0))]
     assert crossings([(0.01, -1.0, 0.0), (0.03, 1.0, 0.0)]) == []
-    assert crossings([(0.1, -1.0, 0.0), (0.2, 1.0, -1e-6), (0.3, -1.0, 0.0)]) == []
     # leakage that flips sign near zero current is not an operating point
     assert crossings([(0.1, -1e-11, 0.0), (0.2, 2e-11, 0.0), (0.3, 1e-9, 0.0)]) == []
 
 
-SWEEP_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at tt and -40 C the sweep stops on ngspice's singular "
-                                                   "matrix at an rhigh node of R1 while it steps gmin")
+def test_crossings_fail_on_a_sinking_output():
+    assert crossings([(0.1, -1.0, 0.0), (0.2, 1.0, -0.9e-12)]) == [pytest.approx((0.15, 0.0))]
+    with pytest.raises(ValueError, match="1 points give a negative output current, first at vg 0.2"):
+        crossings([(0.1, -1.0, 0.0), (0.2, 1.0, -1.1e-12), (0.3, -1.0, 0.0)])
 
 
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=SWEEP_MISS), "ss", "ff", "sf", "fs"])
-def test_one_operating_point_besides_zero(runner, corner):
-    for temp in (-40, 27, 125):
-        name = f"sweep_{corner}_{temp}".replace("-", "m")
-        log = runner.run(name, sweep_deck(CORNERS[corner], temp))
-        points = rows(log, "s", 3, 481, runner.folder(name))
-        found = crossings(points)
-        assert len(found) == 1, (corner, temp, found)
-        gate, current = found[0]
-        assert 0.25 < gate < 0.75 and 30e-9 < current < 300e-9, (corner, temp, found)
-        if temp == 27:
-            # the same point as the operating-point table, which equation 7 holds within 10 %
-            assert gate == pytest.approx(OP[corner]["nodes"]["vg"], abs=2e-3)
-            assert current == pytest.approx(OP[corner]["iout"], rel=0.03)
+SWEEPS = [(corner, temp) for corner in CORNERS for temp in (-40, 27, 125)]
+
+
+@pytest.mark.parametrize("corner,temp", SWEEPS, ids=[f"{corner}_{temp}" for corner, temp in SWEEPS])
+def test_one_operating_point_besides_zero(runner, corner, temp):
+    name = f"sweep_{corner}_{temp}".replace("-", "m")
+    log = runner.run(name, sweep_deck(CORNERS[corner], temp))
+    # a start that ngspice could only reach by its transient fallback is not taken as a solution
+    assert "transient op" not in log.lower()
+    points = rows(log, "s", 3, POINTS, runner.folder(name))
+    found = crossings(points)
+    assert len(found) == 1, (corner, temp, found)
+    gate, current = found[0]
+    assert 0.25 < gate < 0.75 and 30e-9 < current < 300e-9, (corner, temp, found)
+    if temp == 27:
+        # the same point as the operating-point table, which equation 7 holds within 10 %
+        assert gate == pytest.approx(OP[corner]["nodes"]["vg"], abs=2e-3)
+        assert current == pytest.approx(OP[corner]["iout"], rel=0.03)
 
 
 # loop probe against the hand calculation and the sizing study
@@ -232,40 +258,128 @@ def gm_deck():
     return "\n".join(lines) + "\n", names
 
 
-def test_loop_probe_against_hand_poles_and_the_study(runner, tmp_path):
+# cap_cmim of the kit's typical card: 1.5 fF/um2 and 0.04 fF/um of perimeter
+MIM_AREA = 1.5e-15
+MIM_EDGE = 0.04e-15
+# the hand figures leave out the signal that reaches the OTA's other input through x and the current of M2 into
+# y, which take about 13 % off the crossover at tt; a Cc off by a factor of 2 moves the ratio by about 1.8
+CROSSOVER_WINDOW = 0.25
+MARGIN_WINDOW = 10.0
+
+
+def mim(text, name):
+    """Capacitance of a cap_cmim instance of the netlist, from its drawn width and length in um."""
+    fields = dict(field.split("=") for field in next(line for line in text.splitlines()
+                                                      if line.startswith(f"{name} ")).split()[3:] if "=" in field)
+    width, length = (float(fields[key].rstrip("u")) for key in ("w", "l"))
+    return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
+
+
+def hand_loop(small, cc, cx):
+    """Crossover and margin of the OTA's gm into Cc, with the poles at x and at the OTA's mirror node."""
+    unity = small["xmb"][0] / (2 * math.pi * cc)
+    pole_x = small["xm1"][0] / (2 * math.pi * (cx + small["xm1"][1] + small["xmb"][1]))
+    pole_mirror = small["xmpa"][0] / (2 * math.pi * 2 * small["xmpa"][1])
+    low, high = unity / 10, unity
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        gain = unity / middle / math.hypot(1, middle / pole_x) / math.hypot(1, middle / pole_mirror)
+        low, high = (middle, high) if gain > 1 else (low, middle)
+    crossover = math.sqrt(low * high)
+    margin = 90 - math.degrees(math.atan(crossover / pole_x)) - math.degrees(math.atan(crossover / pole_mirror))
+    return crossover, margin
+
+
+def hand_misses(crossover, margin, hand):
+    expected_crossover, expected_margin = hand
+    misses = []
+    if abs(crossover / expected_crossover - 1) > CROSSOVER_WINDOW:
+        misses.append(f"crossover {crossover / 1e3:.1f} kHz against {expected_crossover / 1e3:.1f} kHz by hand")
+    if abs(margin - expected_margin) > MARGIN_WINDOW:
+        misses.append(f"margin {margin:.1f} against {expected_margin:.1f} degrees by hand")
+    return misses
+
+
+def test_hand_comparison_just_inside_and_outside_each_window():
+    hand = (10e3, 60.0)
+    assert hand_misses(12.49e3, 60.0, hand) == [] and hand_misses(7.51e3, 60.0, hand) == []
+    assert hand_misses(12.51e3, 60.0, hand) and hand_misses(7.49e3, 60.0, hand)
+    assert hand_misses(10e3, 69.9, hand) == [] and hand_misses(10e3, 50.1, hand) == []
+    assert hand_misses(10e3, 70.1, hand) and hand_misses(10e3, 49.9, hand)
+
+
+def test_hand_loop_by_hand():
+    # gm 2 pi uS into 1 pF: 1 MHz; poles far away leave 90 degrees, a pole at the unity frequency takes 45 and
+    # moves the crossover to 1 MHz / sqrt(golden ratio)
+    far = (1.0, 1e-18)
+    assert hand_loop({"xmb": (2 * math.pi * 1e-6, 0), "xm1": far, "xmpa": far}, 1e-12, 1e-12)[1] == (
+        pytest.approx(90, abs=1e-3))
+    crossover, margin = hand_loop({"xmb": (2 * math.pi * 1e-6, 0), "xm1": (2 * math.pi * 5e-6, 0), "xmpa": far},
+                                  1e-12, 5e-12)
+    assert crossover == pytest.approx(1e6 / math.sqrt((1 + math.sqrt(5)) / 2), rel=1e-6)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(crossover / 1e6)), abs=1e-3)
+
+
+def test_mim_of_the_netlist():
+    text = NETLIST.read_text()
+    assert mim(text, "XCC") == pytest.approx(1.5e-15 * 25.8 ** 2 + 0.04e-15 * 4 * 25.8)
+    assert 0.99e-12 < mim(text, "XCC") < 1.01e-12 and 4.99e-12 < mim(text, "XCX") < 5.02e-12
+
+
+@pytest.fixture(scope="module")
+def small_signal(runner):
     deck, names = gm_deck()
     log = runner.run("gm_tt", deck)
     found = values(log, [f"v{index}" for index in range(2 * len(names))], runner.folder("gm_tt"))
-    small = {name: (found[f"v{2 * index}"], found[f"v{2 * index + 1}"]) for index, name in enumerate(names)}
-    cc, cx = 1.0e-12, 5.0e-12
+    return {name: (found[f"v{2 * index}"], found[f"v{2 * index + 1}"]) for index, name in enumerate(names)}
 
-    # dominant pole by the Miller capacitor: the OTA's gm over Cc; the poles at x (1/gm of M1 against Cx and
-    # the gates of M1, M2 and the OTA input) and at the OTA's mirror node take phase at the crossover
-    crossover = small["xmb"][0] / (2 * math.pi * cc)
-    pole_x = small["xm1"][0] / (2 * math.pi * (cx + small["xm1"][1] + small["xmb"][1]))
-    pole_mirror = small["xmpa"][0] / (2 * math.pi * 2 * small["xmpa"][1])
-    hand = 90 - math.degrees(math.atan(crossover / pole_x)) - math.degrees(math.atan(crossover / pole_mirror))
 
-    run = make_run(tmp_path, CORNERS["tt"], 3.3, 27)
-    results = loop_bench.measure(run, codes=(iref.POWER_ON,))
-    _, margin = results[iref.POWER_ON]
-    assert 0.5 < margin.crossover / crossover < 2
-    assert margin.phase_margin == pytest.approx(hand, abs=20)
+def probe(folder, scale=1.0):
+    """The loop bench at tt, 27 C and 3.3 V with Cc's area scaled, and its crossover and margin."""
+    text = NETLIST.read_text()
+    if scale != 1.0:
+        side = 25.8 * math.sqrt(scale)
+        text = text.replace("XCC vg y cap_cmim w=25.8u l=25.8u", f"XCC vg y cap_cmim w={side:.4f}u l={side:.4f}u")
+        assert text != NETLIST.read_text()
+    netlist = folder / "iref.spice"
+    netlist.write_text(text)
+    _, margin = loop_bench.measure(make_run(folder, CORNERS["tt"], 3.3, 27, netlist=netlist),
+                                   codes=(iref.POWER_ON,))[iref.POWER_ON]
+    return margin.crossover, margin.phase_margin
+
+
+def test_loop_probe_against_hand_poles_and_the_study(small_signal, tmp_path):
+    text = NETLIST.read_text()
+    hand = hand_loop(small_signal, mim(text, "XCC"), mim(text, "XCX"))
+    crossover, margin = probe(tmp_path)
+    assert hand_misses(crossover, margin, hand) == []
     study = SIZING["loop"]["chosen"]["tt_27"]["phase_margin"]
-    assert margin.phase_margin == pytest.approx(study, abs=15)
+    assert margin == pytest.approx(study, abs=15)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_hand_comparison_fails_with_cc_off_by_two(small_signal, tmp_path, scale):
+    text = NETLIST.read_text()
+    hand = hand_loop(small_signal, mim(text, "XCC"), mim(text, "XCX"))
+    crossover, margin = probe(tmp_path, scale)
+    assert any(miss.startswith("crossover") for miss in hand_misses(crossover, margin, hand))
+
+
+def patched(folder, patch):
+    """A copy of the schematic and its netlist with a patch applied, and the copy's netlist."""
+    work = folder / "work"
+    (work / "cells" / "iref").mkdir(parents=True)
+    for name in ("iref.spice", "iref.sch"):
+        (work / "cells" / "iref" / name).write_text((NETLIST.parent / name).read_text())
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=work, check=True)
+    return work / "cells" / "iref" / "iref.spice"
 
 
 # listed miss: the capacitor cut does not make the start-up settle late
 @pytest.mark.xfail(strict=True, reason="the loop stays stable with Cc, Cx and C1 at 0.1 pF (22 to 55 degrees), so "
                                        "the output settles within 1 ms and the start-up row cannot catch the cut")
 def test_compensation_cut_fails_the_startup_figure(tmp_path):
-    work = tmp_path / "work"
-    (work / "cells" / "iref").mkdir(parents=True)
-    netlist = work / "cells" / "iref" / "iref.spice"
-    netlist.write_text(NETLIST.read_text())
-    (work / "cells" / "iref" / "iref.sch").write_text((NETLIST.parent / "iref.sch").read_text())
-    patch = ROOT / "tests" / "faults" / "compensation_cut.patch"
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=work, check=True)
+    netlist = patched(tmp_path, ROOT / "tests" / "faults" / "compensation_cut.patch")
     run = make_run(tmp_path, CORNERS["ff"], 2.5, -40, netlist=netlist)
     assert startup.measure(run).error_pct > 2.0
 

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from mesabias import pdk
-from mesabias.spice import Runner, Session, SpiceError, rows, values
+from mesabias.spice import FAILURE, Runner, Session, SpiceError, completed, rows, values
+
+CASES = Path(__file__).parent / "cases"
 
 DIVIDER = """* divider
 V1 a 0 1
@@ -97,6 +101,38 @@ def test_failed_run_names_its_folder(runner, tmp_path, deck, message):
     with pytest.raises(SpiceError, match=message) as caught:
         runner.run("broken", deck)
     assert str(tmp_path / "broken") in str(caught.value)
+
+
+# the loop bench's log with one k device held off, at fs, -40 C and 2.5 V, with the AC rows left out
+def test_singular_matrix_that_gmin_stepping_recovers_is_no_failure():
+    log = (CASES / "loop_singular_recovered.txt").read_text()
+    assert log.count("Warning: singular matrix") == 3
+    assert FAILURE.search(log) is None
+    completed(log, (1, 321, 321), "recovered")
+
+
+def test_aborted_operating_point_fails(runner):
+    with pytest.raises(SpiceError, match="aborted|timestep too small"):
+        runner.run("aborted", DIVIDER.replace("V1 a 0 1", "V1 a 0 1\nV9 a 0 2"))
+
+
+ROWS = "No. of Data Rows : {}\n"
+
+
+@pytest.mark.parametrize("log", [
+    ROWS.format(1) + ROWS.format(321),
+    ROWS.format(1) + ROWS.format(321) + ROWS.format(320),
+    ROWS.format(1) + ROWS.format(321) + ROWS.format(321) + ROWS.format(1),
+    ROWS.format(1) + ROWS.format(321) + "No. of Data Rows : 3x21\n",
+    "",
+])
+def test_short_missing_or_garbled_analyses_fail(log):
+    with pytest.raises(SpiceError, match="expected \\[1, 321, 321\\]"):
+        completed(log, (1, 321, 321), "short")
+
+
+def test_complete_analyses_pass():
+    completed(ROWS.format(1) + ROWS.format(321) + ROWS.format(321), (1, 321, 321), "complete")
 
 
 def test_missing_output_names_its_folder(runner, tmp_path):

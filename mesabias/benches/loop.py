@@ -1,6 +1,6 @@
 from mesabias.benches import iref
 from mesabias.sizing import loop
-from mesabias.spice import values
+from mesabias.spice import completed, values
 
 CODES = (0, 2 ** iref.BITS - 1)
 
@@ -31,6 +31,7 @@ def measure(run, codes=CODES):
         name = f"loop_{code}"
         log = runner.run(name, deck(run, netlist, code), seed=run.seed)
         where = runner.folder(name)
+        completed(log, (1, loop.frequency_count(), loop.frequency_count()), where)
         point = values(log, ["iout_op", "start_gate"], where)
         iref.check_live(point["iout_op"], point["start_gate"], run.vdd, where)
         results[code] = (point["iout_op"], loop.margin(loop.response_of(log, where)))

@@ -7,14 +7,14 @@ from mesabias.spice import SpiceError, values
 RAMP = 1e-3
 WINDOW = (2.0e-3, 2.2e-3)
 MAX_STEP = 5e-6
-# the DC value must lie within BAND of the current of the power-on code at the corner, its supply and 27 C
-# (the operating-point table of doc/iref.rst, which tests/test_iref.py simulates again); the zero state
-# and a start-up device left on both lie far outside
 BAND = 0.10
 LIVE_TEMP = 27
-# a DC value that cannot be solved leaves no reference, which counts as a full-scale error
+# The 27 C current of the power-on code ran from 69.5 nA (ss, 3.6 V) to 148.1 nA (ff, 2.5 V) over the five corners
+# and the crossings ss_bcs and ff_wcs at 2.5 and 3.6 V (schematic at commit 2d0aa17). The range holds that with
+# 7 % to spare at the top, and the zero state and a start-up device left on both lie far outside it.
+RANGE = (60e-9, 160e-9)
+# a start-up figure without a live reference counts as a full-scale error
 NO_DC_ERROR = 100.0
-LIVE = {"tt": 99.22e-9, "ss": 69.67e-9, "ff": 147.84e-9, "sf": 105.90e-9, "fs": 92.81e-9}
 
 
 @dataclass(frozen=True)
@@ -24,11 +24,17 @@ class Result:
     live: float
     start_gate: float
     in_band: bool
+    in_range: bool
     started: bool
+
+    @property
+    def valid(self):
+        return self.in_band and self.in_range and self.started
 
 
 def dc_deck(run, netlist, code):
-    control = ["op", "let iout_dc = i(vload)", "let start_gate = v(xdut.su)", "print iout_dc start_gate"]
+    control = ["op", "let iout_dc = i(vload)", "let start_gate = v(xdut.su)", "print iout_dc start_gate",
+               f"option temp = {LIVE_TEMP}", "op", "let iout_live = i(vload)", "print iout_live"]
     lines = [f"* iref dc with a nodeset on vg, code {code}", *iref.dut_lines(run, netlist, code), iref.NODESET,
              ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -49,36 +55,57 @@ def ramp_deck(run, netlist, code):
     return "\n".join(lines) + "\n"
 
 
-def judge(low, high, dc, live, start_gate, vdd, band=BAND):
-    """The error over the window against the DC value. A DC value outside band of the stated live current, or
-    a start-up gate that has not reached vdd, gives no live reference, so the error is then taken against
-    the stated live current; a DC value that could not be solved (None) counts as NO_DC_ERROR."""
-    if live <= 0:
-        raise iref.BenchError(f"the stated current at {LIVE_TEMP} C is {live:g} A")
-    if dc is None:
-        return Result(NO_DC_ERROR, math.nan, live, start_gate, False, start_gate >= vdd - iref.STARTUP_OFF)
-    in_band = abs(dc / live - 1) <= band
+def read_dc(log, where):
+    # Reject an operating point that ngspice reached only by its transient fallback. With the start-up gate tied
+    # to vdd that fallback gave iout of -0.9 to 1.2 uA, which is no solution of the cell.
+    if "transient op" in log.lower():
+        raise SpiceError(f"{where}: the operating point was reached only by the transient fallback")
+    found = values(log, ["iout_dc", "start_gate", "iout_live"], where)
+    return found["iout_dc"], found["iout_live"]
+
+
+def read_ramp(log, where):
+    found = values(log, ["iout_low", "iout_high", "start_gate_end"], where)
+    return found["iout_low"], found["iout_high"], found["start_gate_end"]
+
+
+def judge(low, high, dc, live, start_gate, vdd, band=BAND, span=RANGE):
+    """The error over the window against the DC value when the DC value is live: within band of the 27 C
+    current, that current within span, and the start-up gate at vdd. Otherwise the error is taken against the
+    27 C current clamped into span and counts as at least NO_DC_ERROR, as does a DC value that was not solved
+    (dc and live None)."""
     started = start_gate >= vdd - iref.STARTUP_OFF
-    reference = dc if in_band and started else live
+    if dc is None:
+        return Result(NO_DC_ERROR, math.nan, math.nan, start_gate, False, False, started)
+    if live is None or not all(math.isfinite(value) for value in (low, high, dc, live, start_gate)):
+        raise iref.BenchError(f"the start-up figures are not all numbers: {low}, {high}, {dc}, {live}, {start_gate}")
+
+    in_range = span[0] <= live <= span[1]
+    in_band = live > 0 and abs(dc / live - 1) <= band
+    valid = in_band and in_range and started
+    reference = dc if valid else min(max(live, span[0]), span[1])
     error = max(abs(high - reference), abs(low - reference)) / reference * 100
-    return Result(error, dc, live, start_gate, in_band, started)
+    if not valid:
+        error = max(error, NO_DC_ERROR)
+    return Result(error, dc, live, start_gate, in_band, in_range, started)
 
 
-def measure(run, code=iref.POWER_ON, live=LIVE):
-    if run.corner not in live:
-        raise iref.BenchError(f"no live current is stated for corner {run.corner}")
+def measure(run, code=iref.POWER_ON):
     runner = run.runner()
     try:
         log = runner.run("dc", dc_deck(run, run.netlist, code), seed=run.seed)
-        dc = values(log, ["iout_dc", "start_gate"], runner.folder("dc"))["iout_dc"]
+        dc, live = read_dc(log, runner.folder("dc"))
     except SpiceError as error:
         print(f"no DC value: {error}".splitlines()[0])
-        dc = None
+        dc, live = None, None
 
     log = runner.run("ramp", ramp_deck(run, run.netlist, code), seed=run.seed)
-    ramp = values(log, ["iout_high", "iout_low", "start_gate_end"], runner.folder("ramp"))
-    return judge(ramp["iout_low"], ramp["iout_high"], dc, live[run.corner], ramp["start_gate_end"],
-                 run.vdd)
+    low, high, start_gate = read_ramp(log, runner.folder("ramp"))
+    return judge(low, high, dc, live, start_gate, run.vdd)
+
+
+def held(flag):
+    return "yes" if flag else "no"
 
 
 def main():
@@ -86,13 +113,17 @@ def main():
         result = measure(iref.Run.from_environment())
     except iref.spice_errors() as error:
         iref.fail(error)
-    print(f"dc {result.dc * 1e9:.2f} nA (nan: not solved) against {result.live * 1e9:.2f} nA stated for the corner at {LIVE_TEMP} C, "
-          f"{'within' if result.in_band else 'outside'} {BAND:.0%}; start-up device "
-          f"{'off' if result.started else 'on'} at the end of the window")
+    low, high = RANGE
+    print(f"dc {result.dc * 1e9:.2f} nA, {LIVE_TEMP} C {result.live * 1e9:.2f} nA (nan: not solved)")
+    print(f"dc within {BAND:.0%} of the {LIVE_TEMP} C current: {held(result.in_band)}")
+    print(f"{LIVE_TEMP} C current within {low * 1e9:g} to {high * 1e9:g} nA: {held(result.in_range)}")
+    print(f"start-up device off at the end of the window: {held(result.started)}")
     iref.report("error_pct", result.error_pct)
     iref.report("startup_gate_v", result.start_gate)
     if not math.isnan(result.dc):
         iref.report("iout_dc_na", result.dc * 1e9)
+    if not math.isnan(result.live):
+        iref.report("iout_live_na", result.live * 1e9)
 
 
 if __name__ == "__main__":

@@ -143,9 +143,9 @@ def sweep_deck(corner, devices, temps=TEMPS):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def sweep(runner, corner, devices, temps=TEMPS):
+def sweep(runner, corner, devices, temps=TEMPS, name=None):
     """{(device, temp): [vgs at each current multiple]} from one run."""
-    name = f"vgs_{corner.name}"
+    name = name or f"vgs_{corner.name}"
     log = runner.run(name, sweep_deck(corner, devices, temps))
     table = rows(log, "vgs", 2 + len(CURRENTS), len(devices) * len(temps), runner.folder(name))
     result = {}
@@ -163,13 +163,50 @@ class Threshold:
     slope_factor: float
 
 
+def curve(table, device, temps=TEMPS):
+    """VTH of a device at each temperature, from a sweep table."""
+    return [table[device, temp][1] for temp in temps]
+
+
 def extract(table, device, temps=TEMPS):
     """VTH at 27 C, K_T (positive when VTH falls with temperature) and n at 27 C from a sweep table."""
-    vth = [table[device, temp][1] for temp in temps]
-    slope, _ = linear_fit(list(temps), vth)
+    slope, _ = linear_fit(list(temps), curve(table, device, temps))
     low, _, high = table[device, 27]
     slope_factor = (high - low) / (thermal_voltage(27) * math.log(10))
     return Threshold(table[device, 27][1], -slope, slope_factor)
+
+
+@dataclass(frozen=True)
+class Bend:
+    deviations: dict
+    line_slope: float
+    local_slope: float
+    curvature: float
+
+
+def bend(temps, values, centre=27):
+    """How far a threshold curve departs from its least-squares line.
+
+    deviations maps each temperature to the value less the line, in V. local_slope and curvature are c1
+    and c2 of the parabola c0 + c1 (T - centre) + c2 (T - centre)^2, so local_slope is the tangent at centre.
+    """
+    temps = list(temps)
+    values = [float(value) for value in values]
+    if len(values) != len(temps):
+        raise ValueError(f"{len(values)} values for {len(temps)} temperatures")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a threshold of the curve is not a finite number")
+    slope, intercept = linear_fit(temps, values)
+    deviations = {temp: value - (slope * temp + intercept) for temp, value in zip(temps, values)}
+    _, local_slope, curvature = quadratic_fit([temp - centre for temp in temps], values)
+    return Bend(deviations, slope, local_slope, curvature)
+
+
+def largest(deviations):
+    """The deviation of greatest magnitude, with its sign."""
+    if not deviations:
+        raise ValueError("no deviations to compare")
+    return max(deviations.values(), key=abs)
 
 
 def thresholds(runner, corner, kinds=("nmos", "pmos"), lengths=LENGTHS, vds=(VDS_LOOP, VDS_SATURATED)):

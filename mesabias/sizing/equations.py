@@ -13,7 +13,8 @@ class Pair:
 
     dvth is |VTH1| - |VTH2| of the long M1 and the short M2 at 27 C, and dkt21 is K_T2 - K_T1, with
     K_T positive when the threshold magnitude falls with temperature. tc1 and tc2 are the coefficients
-    of R1 about 27 C.
+    of R1 about 27 C. curvature is the second-order coefficient of dvth about 27 C in V/K^2, and with it
+    dkt21 must be the tangent at 27 C rather than the slope of a line fitted over the range.
     """
 
     dvth: float
@@ -21,9 +22,11 @@ class Pair:
     slope_factor: float
     tc1: float
     tc2: float
+    curvature: float = 0.0
 
     def dvth_at(self, temp):
-        return self.dvth + self.dkt21 * (temp - T0)
+        delta = temp - T0
+        return self.dvth + self.dkt21 * delta + self.curvature * delta ** 2
 
     def resistance_at(self, resistance, temp):
         delta = temp - T0

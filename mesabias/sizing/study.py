@@ -1,6 +1,6 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
+from dataclasses import asdict, replace
 
 from mesabias.sizing import core, devices, equations, held_coverage
 from mesabias.sizing.devices import VDS_LOOP, VDS_SATURATED
@@ -147,6 +147,58 @@ def kopt_ratio(row):
     return max(ratio, 1 / ratio)
 
 
+def gap_share(simulated, linear, local):
+    """Share of ln(simulated / linear) that the prediction local removes; above 1 when it overshoots."""
+    if simulated is None:
+        raise ValueError("the k sweep found no optimum inside its range")
+    if linear == simulated:
+        raise ValueError("equation 12 meets the simulated k, so there is no gap to share out")
+    return 1 - math.log(simulated / local) / math.log(simulated / linear)
+
+
+def shape(bend):
+    return {"deviation": {str(temp): value for temp, value in bend.deviations.items()},
+            "largest": devices.largest(bend.deviations), "line_slope": bend.line_slope,
+            "local_slope": bend.local_slope, "curvature": bend.curvature}
+
+
+def bend_figures(runner, corners, thresholds, resistors, predictions, baseline, vds=VDS_LOOP):
+    """Bend of the thresholds of the baseline pair over temperature, and equation 12 with the tangent of dVTH.
+
+    The pair is swept again in a deck of its own, because the threshold figures keep only the fitted line.
+    """
+    l1, l2 = (float(part) for part in baseline.split("_"))
+    pair_devices = [devices.Device("pmos", l1, vds), devices.Device("pmos", l2, vds)]
+
+    def one(corner):
+        table = devices.sweep(runner, corner, pair_devices, name=f"bend_{corner.name}")
+        for device in pair_devices:
+            again = devices.extract(table, device)
+            extracted = thresholds[corner.name][key(device.kind, device.length, device.vds)]
+            if abs(again.vth - extracted["vth"]) > 1e-6 or abs(again.kt - extracted["kt"]) > 1e-8:
+                raise ValueError(f"{corner.name}: the pair sweep does not repeat the threshold of L = "
+                                 f"{device.length:g} um")
+        first, second = (devices.curve(table, device) for device in pair_devices)
+        difference = [high - low for high, low in zip(first, second)]
+        curves = {name: devices.bend(devices.TEMPS, values)
+                  for name, values in (("m1", first), ("m2", second), ("dvth", difference))}
+
+        pair = pair_model(thresholds, corner.name, resistors[corner.res], l1, l2, vds)
+        bent = replace(pair, dkt21=curves["dvth"].local_slope, curvature=curves["dvth"].curvature)
+        kopt = equations.kopt(bent)
+        row = predictions[corner.name]
+        best = model_best(bent)
+        return corner.name, {**{name: shape(value) for name, value in curves.items()},
+                             "kopt_local": kopt,
+                             "factor": kopt_ratio(row),
+                             "factor_local": kopt_ratio({"kopt": kopt, "k_sim": row["k_sim"]}),
+                             "share": gap_share(row["k_sim"], row["kopt"], kopt),
+                             "k_eq7_best_bent": best["k_eq7_best"], "tc_eq7_best_bent": best["tc_eq7_best"]}
+
+    with ThreadPoolExecutor(runner.jobs) as pool:
+        return dict(pool.map(one, corners))
+
+
 def run(runner, corners, lengths=devices.LENGTHS, candidates=CANDIDATES, ks=KS):
     """Every figure of the sizing report, as plain data."""
     thresholds = threshold_figures(runner, corners, lengths=lengths)
@@ -155,9 +207,10 @@ def run(runner, corners, lengths=devices.LENGTHS, candidates=CANDIDATES, ks=KS):
     core_table = core_figures(runner, corners, resistors, candidates, ks)
     chosen = choose_baseline(core_table)
     predictions = prediction_figures(thresholds, resistors, core_table, corners, chosen)
+    bend = bend_figures(runner, corners, thresholds, resistors, predictions, chosen)
     figures = {"thresholds": thresholds, "resistors": resistors, "mismatch": mismatch, "core": core_table,
                "baseline": chosen, "predictions": predictions}
-    return {**figures, **held_coverage.run(runner, corners, figures, resistors),
+    return {**figures, "bend": bend, **held_coverage.run(runner, corners, figures, resistors),
             "settings": {"aspect": devices.ASPECT, "square_current": devices.SQUARE_CURRENT,
                          "vds_loop": VDS_LOOP, "vds_saturated": VDS_SATURATED, "temps": list(devices.TEMPS),
                          "samples": devices.SAMPLES, "pair_seeds": devices.PAIR_SEEDS,

@@ -1,0 +1,40 @@
+import re
+
+import pytest
+
+from mesabias import trim_report
+from mesabias.benches import loop
+from mesabias.sizing import devices
+
+NETLIST = devices.ROOT / "cells" / "iref" / "iref.spice"
+CORNERS = {corner.name: corner for corner in devices.corners()}
+
+
+def k_device_held_off(text):
+    held = text.replace("XMK3 x kg[3] vss vss", "XMK3 x vss vss vss")
+    assert held != text
+    return held
+
+
+def r1_fixed_part_of_40_units(text):
+    lines = [line for line in text.splitlines() if not re.match(r"XRF\[4[0-5]\] ", line)]
+    shortened = "\n".join(line.replace("XRF[39] f[6] f[7]", "XRF[39] r6 f[7]") for line in lines) + "\n"
+    assert shortened.count("\nXRF[") == 40 and "XRF[39] r6 f[7]" in shortened
+    return shortened
+
+
+# Both changes leave the loop alone, and ngspice warns of a singular matrix at a node of R1 while it solves
+# the operating point, then recovers by gmin stepping. The margins are those recomputed
+# from the complete output when the bench still failed on the warning.
+@pytest.mark.parametrize("edit, corner, temp, vdd, margin", [
+    (k_device_held_off, "fs", -40, 2.5, 58.41),
+    (r1_fixed_part_of_40_units, "sf", 125, 3.6, 58.22),
+], ids=["k_device_held_off", "r1_fixed_40_units"])
+def test_loop_bench_completes_through_a_recovered_singular_matrix(tmp_path, edit, corner, temp, vdd, margin):
+    netlist = tmp_path / "iref.spice"
+    netlist.write_text(edit(NETLIST.read_text()))
+    run = trim_report.make_run(tmp_path, CORNERS[corner], netlist, temp, vdd=vdd)
+    results = loop.measure(run, codes=(2047,))
+    log = (tmp_path / "runs" / "loop_2047" / "run.log").read_text()
+    assert "Warning: singular matrix" in log and "gmin stepping completed" in log
+    assert results[2047][1].phase_margin == pytest.approx(margin, abs=0.05)

@@ -1,0 +1,174 @@
+from dataclasses import replace
+
+import pytest
+
+from mesabias import trim_report
+from mesabias.benches import iref, startup
+from mesabias.sizing import devices
+from mesabias.spice import SpiceError
+from test_iref import patched
+
+ROOT = devices.ROOT
+NETLIST = ROOT / "cells" / "iref" / "iref.spice"
+CORNERS = {corner.name: corner for corner in devices.corners()}
+CONDITIONS = {corner.name: corner for corner in trim_report.conditions()}
+NA = 1e-9
+LOW, HIGH = startup.RANGE
+
+
+def judge(dc, live, gate=3.3, low=None, high=None):
+    low = dc if low is None else low
+    high = dc if high is None else high
+    return startup.judge(low, high, dc, live, gate, 3.3)
+
+
+# the judge
+def test_error_takes_the_larger_side_in_either_order():
+    a = judge(100 * NA, 100 * NA, low=99 * NA, high=101.5 * NA)
+    b = judge(100 * NA, 100 * NA, low=98.5 * NA, high=101 * NA)
+    assert a.valid and b.valid
+    assert a.error_pct == pytest.approx(1.5) and b.error_pct == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("ratio, inside", [(0.899, False), (0.901, True), (1.099, True), (1.101, False)])
+def test_band_edges(ratio, inside):
+    result = judge(ratio * 100 * NA, 100 * NA)
+    assert result.in_band is inside and result.in_range and result.started
+    if inside:
+        assert result.error_pct == pytest.approx(0)
+    else:
+        assert result.error_pct >= startup.NO_DC_ERROR
+
+
+@pytest.mark.parametrize("live, inside", [(LOW * 0.999, False), (LOW * 1.001, True), (HIGH * 0.999, True),
+                                          (HIGH * 1.001, False)])
+def test_range_edges(live, inside):
+    # output and DC value equal to the 27 C current, so the range alone decides
+    result = judge(live, live)
+    assert result.in_range is inside and result.in_band and result.started
+    if inside:
+        assert result.error_pct == pytest.approx(0)
+    else:
+        assert result.error_pct >= startup.NO_DC_ERROR
+
+
+def test_error_against_the_clamped_current_beyond_full_scale():
+    # a start-up device left on: 27 C current far above the range, output three times its top
+    result = judge(3 * HIGH, 3 * HIGH)
+    assert not result.in_range and result.error_pct == pytest.approx(200)
+
+
+def test_zero_state():
+    result = judge(1e-12, 1e-12, gate=0.01, high=2e-12)
+    assert not (result.in_range or result.started) and result.in_band
+    assert result.error_pct == pytest.approx(100, abs=0.01)
+
+
+def test_start_up_gate_left_low():
+    just_on = judge(100 * NA, 100 * NA, gate=3.3 - 0.201)
+    assert not just_on.started and just_on.error_pct >= startup.NO_DC_ERROR
+    just_off = judge(100 * NA, 100 * NA, gate=3.3 - 0.199)
+    assert just_off.started and just_off.error_pct == pytest.approx(0)
+
+
+def test_no_dc_value_is_full_scale():
+    result = startup.judge(100 * NA, 100 * NA, None, None, 3.3, 3.3)
+    assert result.error_pct == startup.NO_DC_ERROR and not result.valid
+
+
+def test_missing_27c_current_or_a_value_not_a_number_fails():
+    with pytest.raises(iref.BenchError):
+        startup.judge(100 * NA, 100 * NA, 100 * NA, None, 3.3, 3.3)
+    with pytest.raises(iref.BenchError):
+        startup.judge(float("nan"), 100 * NA, 100 * NA, 100 * NA, 3.3, 3.3)
+
+
+# reading the logs
+DC_LOG = "iout_dc = 9.9e-08\nstart_gate = 3.3\niout_live = 1.0e-07\n"
+RAMP_LOG = "iout_high = 9.91e-08\niout_low = 9.89e-08\nstart_gate_end = 3.299\n"
+
+
+class CannedRunner:
+    def __init__(self, logs):
+        self.logs = logs
+
+    def folder(self, name):
+        return name
+
+    def run(self, name, deck, seed=None):
+        log = self.logs[name]
+        if isinstance(log, Exception):
+            raise log
+        return log
+
+
+class CannedRun:
+    corner, vdd, netlist, header, seed = "tt", 3.3, "iref.spice", "header.spice", 1
+
+    def __init__(self, **logs):
+        self.logs = {"dc": DC_LOG, "ramp": RAMP_LOG, **logs}
+
+    def runner(self):
+        return CannedRunner(self.logs)
+
+
+def test_measure_reads_both_runs():
+    result = startup.measure(CannedRun())
+    assert result.valid and result.dc == 99e-9 and result.live == 100e-9
+    assert result.error_pct == pytest.approx(0.1 / 99 * 100)
+
+
+@pytest.mark.parametrize("log", [DC_LOG.replace("1.0e-07", "1.0e-O7"), DC_LOG.replace("iout_live", "iout_lve"),
+                                 DC_LOG + "iout_live = 1e-07\n", ""])
+def test_garbled_or_missing_dc_value_counts_as_full_scale(log):
+    assert startup.measure(CannedRun(dc=log)).error_pct == startup.NO_DC_ERROR
+
+
+def test_transient_fallback_is_no_dc_value():
+    log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n" + DC_LOG
+    assert startup.measure(CannedRun(dc=log)).error_pct == startup.NO_DC_ERROR
+
+
+def test_failed_dc_run_counts_as_full_scale():
+    assert startup.measure(CannedRun(dc=SpiceError("singular"))).error_pct == startup.NO_DC_ERROR
+
+
+@pytest.mark.parametrize("log", [RAMP_LOG.replace("3.299", "nan"), RAMP_LOG.replace("iout_low", "iout_lo"), ""])
+def test_garbled_or_missing_ramp_value_fails(log):
+    with pytest.raises(SpiceError):
+        startup.measure(CannedRun(ramp=log))
+
+
+# the bench on the schematic
+def bench(tmp_path, corner, temp, vdd, netlist=NETLIST):
+    run = trim_report.make_run(tmp_path / "run", corner, netlist, temp, vdd=vdd)
+    return startup.measure(run)
+
+
+@pytest.mark.parametrize("name", sorted(CORNERS))
+def test_bench_at_every_corner(tmp_path, name):
+    result = bench(tmp_path, CORNERS[name], -40, 2.5)
+    assert result.valid and result.error_pct < 2, result
+
+
+def test_bench_at_a_corner_that_no_table_names(tmp_path):
+    result = bench(tmp_path, replace(CORNERS["ss"], name="slow_cold"), -40, 2.5)
+    assert result.valid and result.error_pct < 2, result
+
+
+# the least and greatest 27 C current over corners, crossings and supplies; a move of either toward the
+# range edges means the sizes have changed and RANGE needs a new run
+@pytest.mark.parametrize("name, vdd", [("ss", 3.6), ("ff", 2.5)])
+def test_27c_current_at_the_extremes_inside_the_range(tmp_path, name, vdd):
+    run = trim_report.make_run(tmp_path, CONDITIONS[name], NETLIST, startup.LIVE_TEMP, vdd=vdd)
+    runner = run.runner()
+    log = runner.run("dc", startup.dc_deck(run, NETLIST, iref.POWER_ON))
+    _, live = startup.read_dc(log, runner.folder("dc"))
+    assert LOW * 1.05 <= live <= HIGH * 0.95, live
+
+
+@pytest.mark.parametrize("fault", ["startup_gate_vdd", "startup_gate_vss"])
+def test_startup_faults_fail_the_figure(tmp_path, fault):
+    netlist = patched(tmp_path, ROOT / "tests" / "faults" / f"{fault}.patch")
+    result = bench(tmp_path, CORNERS["tt"], -40, 3.6, netlist=netlist)
+    assert not result.valid and result.error_pct > 2

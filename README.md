@@ -15,7 +15,7 @@ On a fresh machine, from the root of a clone:
 | command | does |
 |---|---|
 | `make` | builds every layout, netlist and view from source into `build/`, including the netlist of each xschem schematic |
-| `make test` | runs the tests, the ring check on every sample cell and `signoff run` on every configuration |
+| `make test` | runs the tests, the ring check on the MOS sample cells, the centroid check on the pairs and arrays and `signoff run` on every configuration |
 
 `make` creates the virtual environment `.venv` when it is missing, installs the package with its test extras into it, and runs every Python step of the flow through it. No other set-up is needed.
 

@@ -255,7 +255,7 @@ The spare range of a case is the distance of its R1 code from 0 and 63 and of it
 
 The design misses the R1 limit. The die at minus three sigma at ss takes R1 code 63 and has no code to spare, while the die at plus three sigma at ff keeps 7 R1 codes and every case keeps at least 7 k codes. The run of the report with the fixed part of R1 at 43 units instead of 46, outside CI on 2026-12-24 on the schematic netlist of commit 2d0aa17, trimmed all 21 cases within 0.80 % of 100 nA and at most 109.3 ppm/K and left 3 R1 codes at ss minus and 4 at ff plus, which keeps both limits. The fixed part is not changed before the layout, and the miss is listed in ``signoff/pending``. With the fixed part shortened to 40 units (``tests/cases/r1_fixed_40_units.patch``), ``tests/test_spare_range.py`` runs the report's 21 cases and requires the die at plus three sigma at ff to fall below 3 spare R1 codes, where the design keeps 7. The check alone cannot tell that case from the design, because both miss the limit at present.
 
-A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC points, and 2.0 to 3.5 s on one core on the schematic (``python -m mesabias.trim_report`` at commit f035c74), of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
+A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC points, and 1.9 to 3.2 s on one core on the schematic (``python -m mesabias.trim_report`` at commit a9ff4c2), of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
 
 Run times
 ---------

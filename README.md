@@ -39,13 +39,13 @@ The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `
 | module | does |
 |---|---|
 | `mesabias/benches/loop.py` | bench `loop`: the loop broken at vg by Middlebrook's double injection, `phase_margin_deg` for codes 0 and 2047 |
-| `mesabias/benches/startup.py` | bench `startup`: a 1 ms supply ramp with the power-on code, `error_pct` against the live DC value |
+| `mesabias/benches/startup.py` | bench `startup`: a 1 ms supply ramp with the power-on code, `error_pct` against the DC value, which counts only within 10 % of the 27 °C current of the same run and with that current within 60 to 160 nA |
 | `mesabias/benches/trim.py` | bench `trim`: the trim search, then `iref_na`, `tc_ppm` and the chosen `code` |
 | `mesabias/benches/supply.py` | bench `supply`: the trim search, then `line_pct_per_v` from 2.5 to 3.6 V and `idd_na`, the current of the cell's vdd pin |
 | `mesabias/benches/die.py` | one die in one ngspice session: the trim pins on sources that follow vdd, operating points, temperature and supply sweeps, the code map |
 | `mesabias/trim.py` | the trim search on the eleven-bit word (R1 code by bisection, k code by golden-section bracketing and a window, R1 code again, confirming sweep) and the order check of the code map |
-| `mesabias/operating.py` | the operating-point table of the schematic at the five corners with equation 7 and the largest device voltages at 3.6 V (`doc/iref_op.rst`, `doc/iref_op.json`, `make operating`) |
-| `mesabias/trim_report.py` | the coverage table of the sizing study repeated on the schematic, the full k scan against (S3/S4)opt, the code map at tt and the search benchmark (`doc/iref_trim.rst`, `doc/iref_trim.json`, `make trim_report`) |
+| `mesabias/operating.py` | the operating-point table of the schematic at the five corners with equation 7 and the largest terminal voltages of each device at 3.6 V against the model card and the rating (`doc/iref_op.rst`, `doc/iref_op.json`, `make operating`) |
+| `mesabias/trim_report.py` | the coverage table of the sizing study repeated on the schematic, the full k scan against (S3/S4)opt, the code map at tt, the search benchmark and the spare range of the chosen codes (`doc/iref_trim.rst`, `doc/iref_trim.json`, `make trim_report`) |
 
 `signoff/iref.toml` holds the reference's rows on the schematic until the layout exists, and its faults are the patches `tests/faults/compensation_cut.patch`, `startup_gate_vss.patch`, `startup_gate_vdd.patch`, `s3s4_times_four.patch` and `r1_half_width.patch`.
 
@@ -55,9 +55,9 @@ The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `
 |---|---|
 | `mesabias/spice.py` | runs ngspice decks in batch mode, each in a run folder of its own, with one thread and a fixed seed, and raises an error naming the folder when a run fails or its output is missing or unparsed. `Session` keeps one ngspice process in pipe mode for a search on one mismatch sample, limited by a count of analyses |
 | `mesabias/measure.py` | box temperature coefficient (equation 9) and line sensitivity (equation 15) of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology" |
-| `mesabias/sizing/` | threshold, K_T, slope factor and A_VT of both thick-oxide devices, the coefficients of rhigh, equations 7, 9 and 12 for the PMOS pair over rhigh, and a k sweep of the core with x and y held equal; the mismatch budget of the pair and the mirror, the loop probe of the held core with a stand-in OTA and its hand calculation, the trim plan of six R1 bits and five k bits with its quantisation check, the coverage table over corners, crossings and three sigma of offset, and a trimmed Monte Carlo of 40 dies |
+| `mesabias/sizing/` | threshold, K_T, slope factor and A_VT of both thick-oxide devices, the coefficients of rhigh, equations 7, 9 and 12 for the PMOS pair over rhigh, and a k sweep of the core with x and y held equal; the mismatch budget of the pair and the mirror, the loop probe of the held core with a stand-in OTA and its hand calculation, the trim plan of six R1 bits and five k bits with its quantisation check, the coverage table over corners, crossings and three sigma of offset, a trimmed Monte Carlo of 40 dies, and the curvature of the thresholds over temperature against equation 12 |
 
-`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures, and `tests/test_held_coverage.py`, `tests/test_trimplan.py` and `tests/test_loop.py` repeat the budget's Monte Carlo, the trim of the typical die and of one mismatch die, the quantisation check and the loop probe at tt against them. The study took 187 s on eight cores at commit 79f878a, and gave the committed figures again unchanged (they were made at commit 06f34a9).
+`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures, and `tests/test_held_coverage.py`, `tests/test_trimplan.py` and `tests/test_loop.py` repeat the budget's Monte Carlo, the trim of the typical die and of one mismatch die, the quantisation check and the loop probe at tt against them. The committed figures were made at commit a9ff4c2, where the study took 308 s on four cores (`taskset -c 0-3`). Apart from the section on the curvature of the thresholds they equal those made at commit 06f34a9.
 
 ## CI
 

@@ -41,7 +41,7 @@ The plan's review
      - CI does not close in 60 minutes. The runs counted per row, combination, sample and fault come to 84 to 93 minutes on one core.
      - risks the CI limit
      - A count table in the plan, binary trim searches and one thread for each ngspice run. Finding 18 adds the fault entries to the count.
-     - The ngspice runner (``mesabias/spice.py`` with ``tests/test_spice.py``, step 2) sets one thread for every run. ``.ci/run`` on a clean clone on two cores took CITIME (``README.md``), with every row and fault entry of ``signoff/iref.toml`` on the schematic. CI timed on two cores after the reference layout (planned, step 7).
+     - The ngspice runner (``mesabias/spice.py`` with ``tests/test_spice.py``, step 2) sets one thread for every run. ``.ci/run`` on a clean clone on two cores took 13.1 minutes at commit 2506278 (``README.md``), with every row and fault entry of ``signoff/iref.toml`` on the schematic. CI timed on two cores after the reference layout (planned, step 7).
    * - 6
      - The trim polarity and the monotonic check were wrong. The plan had each R1 bit lowering the current, while the paper's bit shorts a segment and raises it, and a check bit by bit passes two shorted bits that resolve high.
      - risks the monotonic row and its fault
@@ -150,7 +150,7 @@ The third review ran short ngspice decks of the core with x and y held equal by 
      - The CI count left out the plan's own fault entries. ``signoff`` simulates a row again for each ``[[fault]]`` entry, and the capacitor cut (stability and startup) and the start-up gate at vss and at vdd add about 23 minutes, for about 110 minutes on one core.
      - risks the CI limit
      - A count table with every entry. Each run must beat its estimate by about a factor of two, and a trim search must take at most 15 s on one core.
-     - The capacitor cut has one entry, ``compensation_cut_stability``, on the stability row, because the start-up row does not catch the cut (finding 8). ``.ci/run`` on a clean clone on two cores took CITIME (``README.md``) with the six fault entries of ``signoff/iref.toml``. CI timed on two cores after the layout (planned, step 7). Search benchmark of ``python -m mesabias.trim_report`` at commit a9ff4c2 on one core: 17 to 23 simulations and 1.9 to 3.2 s a search on the schematic (``doc/iref.rst``), against 15 s on the extracted netlist. Measured run times of every bench in ``doc/iref.rst``.
+     - The capacitor cut has one entry, ``compensation_cut_stability``, on the stability row, because the start-up row does not catch the cut (finding 8). ``.ci/run`` on a clean clone on two cores took 13.1 minutes at commit 2506278 (``README.md``) with the six fault entries of ``signoff/iref.toml``. CI timed on two cores after the layout (planned, step 7). Search benchmark of ``python -m mesabias.trim_report`` at commit a9ff4c2 on one core: 17 to 23 simulations and 1.9 to 3.2 s a search on the schematic (``doc/iref.rst``), against 15 s on the extracted netlist. Measured run times of every bench in ``doc/iref.rst``.
    * - 19
      - The smallest k devices are not binary. With M4 of 40 um the least significant k device of 0.48 um carries only 56 % of its drawn share at 27 °C (41 % at -40 °C, 74 % at 125 °C) because of narrow-channel effects, and a 10 um M4 would need a 0.12 um device, below the kit's minimum of 0.3 um.
      - minor

@@ -63,4 +63,4 @@ The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `
 
 `.ci/run` checks the tools and the kit, requires a clone without `.venv`, runs `make` and `make test`, and prints `signoff/pending` at the end. It fails when a tool or the kit is missing, when a test fails and when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
-On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 11.7 minutes (700 s) at commit fa05e93 on 2026-12-24, with `make` setting up `.venv` from PyPI, 219 tests and two expected failures (217 s), `signoff run signoff/primitives.toml` ending in SIGNOFF PASS and `signoff run signoff/iref.toml` ending in SIGNOFF OPEN in that time.
+On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 13.1 minutes (788 s) at commit 2506278 on 2026-12-24, with `make` setting up `.venv` from PyPI, 327 tests and two expected failures (326 s), `signoff run signoff/primitives.toml` ending in SIGNOFF PASS and `signoff run signoff/iref.toml` ending in SIGNOFF OPEN in that time.

@@ -122,6 +122,17 @@ def test_short_study_matches_committed_figures(short):
     assert point["tc"] == pytest.approx(committed["tc"], abs=0.5)
 
 
+def test_short_bend_matches_committed_figures(short):
+    _, thresholds, _, _ = short
+    row = study.bend_figures([TYPICAL], thresholds, FIGURES["resistors"], FIGURES["predictions"],
+                             FIGURES["baseline"])["tt"]
+    committed = FIGURES["bend"]["tt"]
+    for name in ("m1", "m2", "dvth"):
+        assert row[name]["deviation"] == pytest.approx(committed[name]["deviation"], abs=1e-6), name
+        assert row[name]["local_slope"] == pytest.approx(committed[name]["local_slope"], abs=1e-8), name
+    assert row["kopt_local"] == pytest.approx(committed["kopt_local"], rel=1e-4)
+
+
 def test_kopt_prediction_within_factor_of_typical_simulation(short):
     _, thresholds, resistors, table = short
     row = study.prediction_figures(thresholds, resistors, table, [TYPICAL], FIGURES["baseline"])["tt"]

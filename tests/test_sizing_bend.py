@@ -1,12 +1,9 @@
 import json
 import math
-from pathlib import Path
 
 import pytest
 
-from mesabias import pdk
 from mesabias.sizing import devices, equations, study
-from mesabias.spice import Runner, SpiceError
 
 FIGURES = json.loads((devices.ROOT / "doc" / "sizing.json").read_text())
 TYPICAL = devices.corners()[0]
@@ -94,31 +91,7 @@ def test_bent_pair_by_hand():
     assert abs(slope / equations.current(pair, k, 1.0)) < 1e-7
 
 
-# the study step on a synthetic sweep
-class SweepLog:
-    """Stands in for the runner and prints the parabolas of M1 and M2 as the sweep deck would."""
-
-    jobs = 1
-
-    def __init__(self, curves, slope_factor=1.5, drop=None):
-        self.curves = curves
-        self.spread = slope_factor * devices.thermal_voltage(27) * math.log(10) / 2
-        self.drop = drop
-
-    def folder(self, name):
-        return Path(name)
-
-    def run(self, name, deck):
-        lines = []
-        for temp in devices.TEMPS:
-            for index, curve in enumerate(self.curves):
-                if (index, temp) == self.drop:
-                    continue
-                vth = curve(temp - 27)
-                lines.append(f"vgs {index} {temp} {vth - self.spread:.12e} {vth:.12e} {vth + self.spread:.12e}")
-        return "\n".join(lines) + "\n"
-
-
+# the study step on synthetic curves
 def long_curve(u):
     return 0.600 - 1.800e-3 * u - 1.900e-6 * u ** 2
 
@@ -127,12 +100,13 @@ def short_curve(u):
     return 0.575 - 1.730e-3 * u - 1.895e-6 * u ** 2
 
 
-def synthetic_inputs(vth_error=0.0, kt_error=0.0):
+def synthetic_inputs():
     thresholds = {}
     for length, curve in ((5.0, long_curve), (0.8, short_curve)):
-        slope, _ = devices.linear_fit(list(devices.TEMPS), [curve(temp - 27) for temp in devices.TEMPS])
-        thresholds[study.key("pmos", length, devices.VDS_LOOP)] = {"vth": curve(0) + vth_error,
-                                                                    "kt": -slope + kt_error, "n": 1.5}
+        values = [curve(temp - 27) for temp in devices.TEMPS]
+        slope, _ = devices.linear_fit(list(devices.TEMPS), values)
+        thresholds[study.key("pmos", length, devices.VDS_LOOP)] = {"vth": curve(0), "kt": -slope, "n": 1.5,
+                                                                    "curve": values}
     resistors = {"typ": {"tc1": -2300e-6, "tc2": 0.0}}
     predictions = {"tt": {"kopt": 1.04, "k_sim": 1.12}}
     return {"tt": thresholds}, resistors, predictions
@@ -141,8 +115,7 @@ def synthetic_inputs(vth_error=0.0, kt_error=0.0):
 def test_bend_figures_by_hand():
     # dVTH is 25 mV - 70 uV/K u - 5 nV/K^2 u^2, so the tangent is the pair of the hand check of equation 12
     thresholds, resistors, predictions = synthetic_inputs()
-    row = study.bend_figures(SweepLog([long_curve, short_curve]), [TYPICAL], thresholds, resistors,
-                             predictions, "5_0.8")["tt"]
+    row = study.bend_figures([TYPICAL], thresholds, resistors, predictions, "5_0.8")["tt"]
     assert row["dvth"]["local_slope"] == pytest.approx(-70e-6, rel=1e-6)
     assert row["dvth"]["curvature"] == pytest.approx(-5e-9, rel=1e-4)
     assert row["m1"]["curvature"] == pytest.approx(-1.9e-6, rel=1e-6)
@@ -156,23 +129,14 @@ def test_bend_figures_by_hand():
     assert row["m1"]["largest"] == max(row["m1"]["deviation"].values(), key=abs)
 
 
-@pytest.mark.parametrize("vth_error, kt_error, fails", [(0.9e-6, 0, False), (1.1e-6, 0, True),
-                                                        (0, 0.9e-8, False), (0, 1.1e-8, True)])
-def test_bend_sweep_must_repeat_the_extraction(vth_error, kt_error, fails):
-    thresholds, resistors, predictions = synthetic_inputs(vth_error, kt_error)
-    runner = SweepLog([long_curve, short_curve])
-    if fails:
-        with pytest.raises(ValueError, match="does not repeat"):
-            study.bend_figures(runner, [TYPICAL], thresholds, resistors, predictions, "5_0.8")
-    else:
-        study.bend_figures(runner, [TYPICAL], thresholds, resistors, predictions, "5_0.8")
-
-
-def test_bend_figures_fail_on_a_missing_line():
+@pytest.mark.parametrize("change", [lambda row: row.pop("curve"), lambda row: row["curve"].pop(),
+                                    lambda row: row["curve"].__setitem__(3, math.nan)],
+                         ids=["no_curve", "short_curve", "not_a_number"])
+def test_bend_figures_fail_on_a_missing_or_garbled_curve(change):
     thresholds, resistors, predictions = synthetic_inputs()
-    with pytest.raises(SpiceError):
-        study.bend_figures(SweepLog([long_curve, short_curve], drop=(1, 125)), [TYPICAL], thresholds, resistors,
-                           predictions, "5_0.8")
+    change(thresholds["tt"][study.key("pmos", 0.8, devices.VDS_LOOP)])
+    with pytest.raises(ValueError):
+        study.bend_figures([TYPICAL], thresholds, resistors, predictions, "5_0.8")
 
 
 # committed figures
@@ -189,12 +153,11 @@ def test_committed_bend_agrees_with_the_predictions():
         assert row["kopt_local"] == pytest.approx(equations.kopt(tangent), rel=1e-9), corner
 
 
-def test_short_bend_run_matches_committed_figures(tmp_path):
-    runner = Runner(tmp_path, pdk.spiceinit(), jobs=1)
-    row = study.bend_figures(runner, [TYPICAL], FIGURES["thresholds"], FIGURES["resistors"], FIGURES["predictions"],
-                             FIGURES["baseline"])["tt"]
-    committed = FIGURES["bend"]["tt"]
-    for name in ("m1", "m2", "dvth"):
-        assert row[name]["deviation"] == pytest.approx(committed[name]["deviation"], abs=1e-6), name
-        assert row[name]["local_slope"] == pytest.approx(committed[name]["local_slope"], abs=1e-8), name
-    assert row["kopt_local"] == pytest.approx(committed["kopt_local"], rel=1e-4)
+def test_committed_curves_give_the_committed_thresholds():
+    middle = list(devices.TEMPS).index(27)
+    for corner, table in FIGURES["thresholds"].items():
+        for name, row in table.items():
+            assert len(row["curve"]) == len(devices.TEMPS), (corner, name)
+            slope, _ = devices.linear_fit(list(devices.TEMPS), row["curve"])
+            assert -slope == pytest.approx(row["kt"], abs=1e-12), (corner, name)
+            assert row["curve"][middle] == row["vth"], (corner, name)

@@ -143,9 +143,9 @@ def sweep_deck(corner, devices, temps=TEMPS):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def sweep(runner, corner, devices, temps=TEMPS, name=None):
+def sweep(runner, corner, devices, temps=TEMPS):
     """{(device, temp): [vgs at each current multiple]} from one run."""
-    name = name or f"vgs_{corner.name}"
+    name = f"vgs_{corner.name}"
     log = runner.run(name, sweep_deck(corner, devices, temps))
     table = rows(log, "vgs", 2 + len(CURRENTS), len(devices) * len(temps), runner.folder(name))
     result = {}
@@ -161,6 +161,7 @@ class Threshold:
     vth: float
     kt: float
     slope_factor: float
+    curve: tuple
 
 
 def curve(table, device, temps=TEMPS):
@@ -169,11 +170,13 @@ def curve(table, device, temps=TEMPS):
 
 
 def extract(table, device, temps=TEMPS):
-    """VTH at 27 C, K_T (positive when VTH falls with temperature) and n at 27 C from a sweep table."""
-    slope, _ = linear_fit(list(temps), curve(table, device, temps))
+    """VTH at 27 C, K_T (positive when VTH falls with temperature), n at 27 C and VTH at each temperature
+    from a sweep table."""
+    vth = curve(table, device, temps)
+    slope, _ = linear_fit(list(temps), vth)
     low, _, high = table[device, 27]
     slope_factor = (high - low) / (thermal_voltage(27) * math.log(10))
-    return Threshold(table[device, 27][1], -slope, slope_factor)
+    return Threshold(table[device, 27][1], -slope, slope_factor, tuple(vth))
 
 
 @dataclass(frozen=True)

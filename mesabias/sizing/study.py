@@ -23,11 +23,12 @@ def key(*parts):
 
 
 def threshold_figures(runner, corners, kinds=("nmos", "pmos"), lengths=devices.LENGTHS):
-    """{corner: {kind_length_vds: {vth, kt, n}}} at the loop drain voltage and a saturated one."""
+    """{corner: {kind_length_vds: {vth, kt, n, curve}}} at the loop drain voltage and a saturated one, with
+    curve the threshold at each temperature of the sweep."""
     def one(corner):
         table = devices.thresholds(runner, corner, kinds, lengths)
         return corner.name, {key(device.kind, device.length, device.vds):
-                             {"vth": value.vth, "kt": value.kt, "n": value.slope_factor}
+                             {"vth": value.vth, "kt": value.kt, "n": value.slope_factor, "curve": list(value.curve)}
                              for device, value in table.items()}
     with ThreadPoolExecutor(runner.jobs) as pool:
         return dict(pool.map(one, corners))
@@ -162,23 +163,14 @@ def shape(bend):
             "local_slope": bend.local_slope, "curvature": bend.curvature}
 
 
-def bend_figures(runner, corners, thresholds, resistors, predictions, baseline, vds=VDS_LOOP):
-    """Bend of the thresholds of the baseline pair over temperature, and equation 12 with the tangent of dVTH.
-
-    The pair is swept again in a deck of its own, because the threshold figures keep only the fitted line.
-    """
+def bend_figures(corners, thresholds, resistors, predictions, baseline, vds=VDS_LOOP):
+    """Bend of the thresholds of the baseline pair over temperature, and equation 12 with the tangent of dVTH."""
     l1, l2 = (float(part) for part in baseline.split("_"))
-    pair_devices = [devices.Device("pmos", l1, vds), devices.Device("pmos", l2, vds)]
-
-    def one(corner):
-        table = devices.sweep(runner, corner, pair_devices, name=f"bend_{corner.name}")
-        for device in pair_devices:
-            again = devices.extract(table, device)
-            extracted = thresholds[corner.name][key(device.kind, device.length, device.vds)]
-            if abs(again.vth - extracted["vth"]) > 1e-6 or abs(again.kt - extracted["kt"]) > 1e-8:
-                raise ValueError(f"{corner.name}: the pair sweep does not repeat the threshold of L = "
-                                 f"{device.length:g} um")
-        first, second = (devices.curve(table, device) for device in pair_devices)
+    result = {}
+    for corner in corners:
+        first, second = (thresholds[corner.name][key("pmos", length, vds)].get("curve") for length in (l1, l2))
+        if first is None or second is None:
+            raise ValueError(f"{corner.name}: the threshold figures hold no curve of the baseline pair")
         difference = [high - low for high, low in zip(first, second)]
         curves = {name: devices.bend(devices.TEMPS, values)
                   for name, values in (("m1", first), ("m2", second), ("dvth", difference))}
@@ -188,15 +180,13 @@ def bend_figures(runner, corners, thresholds, resistors, predictions, baseline, 
         kopt = equations.kopt(bent)
         row = predictions[corner.name]
         best = model_best(bent)
-        return corner.name, {**{name: shape(value) for name, value in curves.items()},
-                             "kopt_local": kopt,
-                             "factor": kopt_ratio(row),
-                             "factor_local": kopt_ratio({"kopt": kopt, "k_sim": row["k_sim"]}),
-                             "share": gap_share(row["k_sim"], row["kopt"], kopt),
-                             "k_eq7_best_bent": best["k_eq7_best"], "tc_eq7_best_bent": best["tc_eq7_best"]}
-
-    with ThreadPoolExecutor(runner.jobs) as pool:
-        return dict(pool.map(one, corners))
+        result[corner.name] = {**{name: shape(value) for name, value in curves.items()},
+                               "kopt_local": kopt,
+                               "factor": kopt_ratio(row),
+                               "factor_local": kopt_ratio({"kopt": kopt, "k_sim": row["k_sim"]}),
+                               "share": gap_share(row["k_sim"], row["kopt"], kopt),
+                               "k_eq7_best_bent": best["k_eq7_best"], "tc_eq7_best_bent": best["tc_eq7_best"]}
+    return result
 
 
 def run(runner, corners, lengths=devices.LENGTHS, candidates=CANDIDATES, ks=KS):
@@ -207,7 +197,7 @@ def run(runner, corners, lengths=devices.LENGTHS, candidates=CANDIDATES, ks=KS):
     core_table = core_figures(runner, corners, resistors, candidates, ks)
     chosen = choose_baseline(core_table)
     predictions = prediction_figures(thresholds, resistors, core_table, corners, chosen)
-    bend = bend_figures(runner, corners, thresholds, resistors, predictions, chosen)
+    bend = bend_figures(corners, thresholds, resistors, predictions, chosen)
     figures = {"thresholds": thresholds, "resistors": resistors, "mismatch": mismatch, "core": core_table,
                "baseline": chosen, "predictions": predictions}
     return {**figures, "bend": bend, **held_coverage.run(runner, corners, figures, resistors),

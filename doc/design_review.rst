@@ -21,12 +21,12 @@ The plan's review
      - Four R1 bits cannot hold 2 % at every corner. At one code ss with rhigh wcs and ff with rhigh bcs differ by 2.1 to 1, and 16 levels leave at best an error of 2.6 % against the 98 to 102 nA of the search row.
      - blocks the search row
      - Six R1 bits and five k bits (findings 13 and 15). The search keeps only a code within 2 % of 100 nA and fails the row when there is none.
-     - Coverage table of the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Coverage table with the drawn OTA ``python -m mesabias.trim_report`` at commit a9ff4c2 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K. Bench ``trim``, row search, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 99.08 to 100.73 nA at the five corners. At the crossings in the crossing runs (planned, step 10).
+     - Coverage table of the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Coverage table with the drawn OTA ``python -m mesabias.trim_report`` at commit a9ff4c2 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K. Bench ``trim``, row search, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 99.08 to 100.73 nA at the five corners. At the crossings in the crossing runs (planned, step 10).
    * - 2
      - Two k bits on an M4 of eight units cannot reach the best k. With M2 at 0.5 um, ss needs k of 1.15 to 1.18 and ff 0.90 to 0.93, while the grid offers 0.875, 1.0, 1.125 and 1.25, which leaves 210 to 280 ppm/K.
      - blocks the tc row
      - M2 at 0.8 um, which narrows the spread of the best k over the corners. Five k devices built from fingers of one width (findings 15 and 19).
-     - Delta-VGS tables over L and the predicted (S3/S4)opt against a fine k sweep of the held core at each corner in the sizing study ``python -m mesabias.sizing`` (step 2). Coverage table of the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Bench ``trim``, row tc, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 89.6 to 102.4 ppm/K at the five corners, with k codes 11 to 20 of 0 to 31. Coverage table with the drawn OTA ``python -m mesabias.trim_report`` at commit a9ff4c2 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K.
+     - Delta-VGS tables over L and the predicted (S3/S4)opt against a fine k sweep of the held core at each corner in the sizing study ``python -m mesabias.sizing`` (step 2). Coverage table of the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Bench ``trim``, row tc, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 89.6 to 102.4 ppm/K at the five corners, with k codes 11 to 20 of 0 to 31. Coverage table with the drawn OTA ``python -m mesabias.trim_report`` at commit a9ff4c2 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K.
    * - 3
      - C1 on vg does not make a dominant pole. Node y is a second high-impedance node (20 to 300 MΩ, 30 to 50 fF), so 1 to 2 pF on vg leaves a phase margin of 0 to 25 degrees, and the DC benches cannot see an oscillation.
      - risks every row
@@ -36,7 +36,7 @@ The plan's review
      - The starting size of R1 cannot reach 100 nA. The study core gave 51 nA with 565 squares at tt, so 500 squares give at most 59 nA with every segment shorted.
      - blocks the iref_typical row
      - The R1 span is set by the coverage table from the held core with three sigma of offset (about 144 squares at tt).
-     - The second review study trimmed the bare core at k = 1 to 100 nA with 117.8 squares at ss with rhigh wcs, 167.2 at tt and 250.3 at ff with rhigh bcs. The schematic carries 99.2 nA at tt with the power-on code and 69.7 to 147.8 nA over the five corners, and equation 7 lies within 5 % of I R1 at each (``doc/iref.rst``, ``python -m mesabias.operating``). Coverage table of the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K, with R1 of 46 fixed units and six binary segments of 1.89 um units of 1 um wide rhigh, R1 codes 7 to 63 in use. The sizing study compares the current of equation 7, with the body effect of M2, with the 100 nA of the held core at its best k at the five corners, and ``tests/test_sizing.py`` requires them within 10 % (step 2, figures in ``doc/sizing.rst``).
+     - The second review study trimmed the bare core at k = 1 to 100 nA with 117.8 squares at ss with rhigh wcs, 167.2 at tt and 250.3 at ff with rhigh bcs. The schematic carries 99.2 nA at tt with the power-on code and 69.7 to 147.8 nA over the five corners, and equation 7 lies within 5 % of I R1 at each (``doc/iref.rst``, ``python -m mesabias.operating``). Coverage table of the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K, with R1 of 46 fixed units and six binary segments of 1.89 um units of 1 um wide rhigh, R1 codes 7 to 63 in use. The sizing study compares the current of equation 7, with the body effect of M2, with the 100 nA of the held core at its best k at the five corners, and ``tests/test_sizing.py`` requires them within 10 % (step 2, figures in ``doc/sizing.rst``).
    * - 5
      - CI does not close in 60 minutes. The runs counted per row, combination, sample and fault come to 84 to 93 minutes on one core.
      - risks the CI limit
@@ -97,14 +97,14 @@ Each of these findings keeps a row of its own on ``signoff/pending`` until the p
      - An offset source in series with the gate of M2 at tt with rhigh typ, R1 trimmed to 100 nA at every k. With the two k values 0.935 and 0.975, an offset that raises the threshold of M2 by 5.4 mV keeps at least 244 ppm/K, and the opposite offset 134 ppm/K. The best k moves by +0.05 and -0.04, less than the 0.07 of the case.
      - holds partly
      - Five k bits over about 1.0 to 1.25 (finding 15). M2, M3 and M4 are sized from the mismatch budget (finding 16), and the k trim and the areas are set from the box coefficient of mismatch samples after trim. The locked row tc_mismatch, the coverage table and an own row hold 200 ppm/°C on those samples. Met on the schematic, and the own row ``mesabias:review:tc_after_trim_mismatch`` is closed.
-     - Coverage table of the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Trimmed Monte Carlo of the held core in the same run, section Trimmed Monte Carlo: 40 dies at tt (seeds 1 to 40), each trimmed with the plan's codes, from 82.9 to 105.9 ppm/K with the largest current error 0.80 %. ``tests/test_held_coverage.py`` trims the typical die and seed 1 again in CI and compares them with the committed rows. Bench ``trim``, row tc_mismatch, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): the 40 samples at tt, each trimmed by the search, from 79.3 to 114.0 ppm/K. Coverage table with the drawn OTA ``python -m mesabias.trim_report`` at commit a9ff4c2 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K.
+     - Coverage table of the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Trimmed Monte Carlo of the held core in the same run, section Trimmed Monte Carlo: 40 dies at tt (seeds 1 to 40), each trimmed with the plan's codes, from 82.9 to 105.9 ppm/K with the largest current error 0.80 %. ``tests/test_held_coverage.py`` trims the typical die and seed 1 again in CI and compares them with the committed rows. Bench ``trim``, row tc_mismatch, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): the 40 samples at tt, each trimmed by the search, from 79.3 to 114.0 ppm/K. Coverage table with the drawn OTA ``python -m mesabias.trim_report`` at commit a9ff4c2 (step 5, ``doc/iref.rst``): all 21 cases within 0.92 % of 100 nA and at most 109.2 ppm/K.
    * - 13 (case 2)
      - Five R1 bits are too coarse for the R1 span of 90 to 290 squares.
      - blocks the search row on real dies
      - R1 trimmed to 100 nA at k = 1 needs 117.8 squares at ss with rhigh wcs. There two five-bit codes differ by 5.75 % in current, and for a die whose R1 lies within 10 % of that value the nearest code can be 2.96 % off. Six bits keep it at 1.48 %.
      - holds
      - Six R1 bits over a span of about 2.6 to 1, which gives a step of 2.5 % at the low end and a worst error of 1.3 %. For any die whose R1 lies within 10 % of a corner's value, the nearest code must be within 2 % of 100 nA. Met in the sizing study (step 3), and the own row ``mesabias:review:r1_code_step`` is closed.
-     - Quantisation check of the eleven-bit trim (``mesabias/sizing/trimplan.py`` with ``tests/test_trimplan.py``) over the whole R1 range that the corners, the crossings and three sigma of offset need, in the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Trim plan: the worst current error to the nearest code is 1.06 % (rhigh wcs), within 1.5 %, so the own row is closed. Coverage table of the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Bench ``trim``, rows search and mismatch, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 99.08 to 100.73 nA at the corners and 99.21 to 100.79 nA on the 40 samples. The code map gives R1 steps of 0.90 to 2.17 % at tt, so the nearest code lies within 1.09 %.
+     - Quantisation check of the eleven-bit trim (``mesabias/sizing/trimplan.py`` with ``tests/test_trimplan.py``) over the whole R1 range that the corners, the crossings and three sigma of offset need, in the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Trim plan: the worst current error to the nearest code is 1.06 % (rhigh wcs), within 1.5 %, so the own row is closed. Coverage table of the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Bench ``trim``, rows search and mismatch, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 99.08 to 100.73 nA at the corners and 99.21 to 100.79 nA on the 40 samples. The code map gives R1 steps of 0.90 to 2.17 % at tt, so the nearest code lies within 1.09 %.
    * - 14 (case 3)
      - The start-up row can pass when the reference never starts, because its DC value can be the zero state.
      - risks the startup row
@@ -135,17 +135,17 @@ The third review ran short ngspice decks of the core with x and y held equal by 
      - The k trim range came from a core without the OTA. With M4 diode connected, y sits near 0.5 V and x near vdd - 0.65 V. With x and y held equal (M1 400/10 um, M2 32/0.8 um, M3 and M4 20 um long) the best k is 1.125 at tt, 1.175 at ss with rhigh wcs and 1.075 at ff with rhigh bcs, while the top k code gave 1.04, where the coefficient at tt is 665 to 917 ppm/K.
      - blocks the tc and tc_mismatch rows at every corner
      - Every core study holds x and y equal, k spans about 1.0 to 1.25, and thresholds are extracted at the drain voltages of the loop.
-     - The reviewer's deck was run again before the plan was changed, and the held-core study reported with the review gives a best k of 1.10 to 1.175 at every corner and crossing with M2 at 0.8 um. The (S3/S4)opt test in ``tests/test_sizing.py`` requires the predicted k within a factor of 1.5 of the best k of a 0.01-step sweep of the held core at tt (step 2). VTH(L) at the loop's drain voltage and the fine k sweep at each corner in the sizing study, which finds the best k of the project's own held core inside 1.05 to 1.20 at every corner with its baseline lengths (step 2, ``doc/sizing.rst``). Coverage table of the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K, at k codes 7 to 25 of a span of 1.0 to 1.242. Bench ``trim`` in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): k codes 11 to 20 at the five corners, and 7 to 24 over the 21 cases of the coverage table with the drawn OTA. The (S3/S4)opt test is repeated on the drawn core in ``tests/test_iref_trim.py``: the full k scan at tt finds its smallest box coefficient where M1 carries 1.1250 times the current of M2, a factor of 1.077 from the predicted 1.0445.
+     - The reviewer's deck was run again before the plan was changed, and the held-core study reported with the review gives a best k of 1.10 to 1.175 at every corner and crossing with M2 at 0.8 um. The (S3/S4)opt test in ``tests/test_sizing.py`` requires the predicted k within a factor of 1.5 of the best k of a 0.01-step sweep of the held core at tt (step 2). VTH(L) at the loop's drain voltage and the fine k sweep at each corner in the sizing study, which finds the best k of the project's own held core inside 1.05 to 1.20 at every corner with its baseline lengths (step 2, ``doc/sizing.rst``). Coverage table of the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K, at k codes 7 to 25 of a span of 1.0 to 1.242. Bench ``trim`` in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): k codes 11 to 20 at the five corners, and 7 to 24 over the 21 cases of the coverage table with the drawn OTA. The (S3/S4)opt test is repeated on the drawn core in ``tests/test_iref_trim.py``: the full k scan at tt finds its smallest box coefficient where M1 carries 1.1250 times the current of M2, a factor of 1.077 from the predicted 1.0445.
    * - 16
      - The mismatch budget was set against 27 mV. In the held core I·R1 is about 21 mV at tt. M2 at 32/0.8 um gives 1.0 mV and the mirror about 0.4 mV, so three sigma is about 15 % of I·R1 rather than 12 %, and at a W/L of 20 the total of 1.27 mV exceeds the plan's 1.1 mV.
      - risks the coverage table and the mismatch and tc_mismatch rows
      - A budget of 0.85 mV sigma against I·R1 of the held core. M2 at about twice that area (W/L of 40 or more). The mirror in strong inversion, with units near 10 um long (finding 17).
-     - A_VT against a two-device Monte Carlo in ``tests/test_sizing.py``, and A_VT in the sizing study (step 2). The mismatch budget of the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Mismatch budget: W/L 40, M1 200 um by 5 um, M2 32 um by 0.8 um and M4 of two units of 20 um by 10 um give a predicted sigma of I R1 of 0.698 mV (three sigma 10.3 % of I R1), against 0.661 mV from a 40-sample Monte Carlo of the held core at tt. Coverage table of the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Bench ``trim``, rows mismatch and tc_mismatch, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 99.21 to 100.79 nA and 79.3 to 114.0 ppm/K on the 40 samples. The spread of mirror units so far is that of the mirror bench and ``studies/mirror_matching`` (second review).
+     - A_VT against a two-device Monte Carlo in ``tests/test_sizing.py``, and A_VT in the sizing study (step 2). The mismatch budget of the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Mismatch budget: W/L 40, M1 200 um by 5 um, M2 32 um by 0.8 um and M4 of two units of 20 um by 10 um give a predicted sigma of I R1 of 0.698 mV (three sigma 10.3 % of I R1), against 0.661 mV from a 40-sample Monte Carlo of the held core at tt. Coverage table of the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Coverage, with the stand-in OTA: all 21 cases (the five corners and the crossings ss with rhigh bcs and ff with rhigh wcs, each for the nominal die and at plus and minus three sigma of offset) within 0.83 % of 100 nA and at most 110.8 ppm/K. Bench ``trim``, rows mismatch and tc_mismatch, in ``signoff run signoff/iref.toml`` on the schematic at commit c469f5d (step 5, ``doc/iref.rst``): 99.21 to 100.79 nA and 79.3 to 114.0 ppm/K on the 40 samples. The spread of mirror units so far is that of the mirror bench and ``studies/mirror_matching`` (second review).
    * - 17
      - Mismatch-sized devices cost the loop 15 to 20 degrees. With the ideal OTA at tt the margin falls from 61 degrees (earlier sizes, Cc 0.3 pF) to 37 to 46 degrees with M1 200 to 400 um wide and mirror units of 10 by 20 um, to 34 to 40 at ss, 2.5 V and -40 °C, and to 18 degrees in one sizing. More Cc or C1 does not restore it.
      - risks the stability row
      - The loop has a positive-feedback path through x, into the inverting input of the OTA and through the gate of M2 into y. A cap_cmim Cx of about 5 pF from x to vdd filters it, which gave 61 to 62 degrees at tt, ss cold and ff hot in the held-core loop study against 17 to 48 without it. Mirror units stay near 10 um long, and the areas and Cx are chosen with the stability row in view.
-     - Loop probe of the held core with the stand-in OTA in the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Loop of the sized core: with Cx of 5 pF and Cc of 1 pF, 58.3 degrees at tt, 59.1 at ss cold at 2.5 V and 58.1 at ff hot at 3.6 V, against 24.6 to 44.2 without Cx; the hand calculation of the poles gives 59.5 degrees at 41.9 kHz against the probe's 58.3 at 40.9 kHz. Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``): 54.3 to 70.8 degrees with the drawn OTA, whose tail carries 12.5 nA, half the plan's, because 25 nA left 43 degrees at ff, -40 °C and code 2047. On the extracted netlist (planned, step 7). The fault ``compensation_cut_stability`` fails the row.
+     - Loop probe of the held core with the stand-in OTA in the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Loop of the sized core: with Cx of 5 pF and Cc of 1 pF, 58.3 degrees at tt, 59.1 at ss cold at 2.5 V and 58.1 at ff hot at 3.6 V, against 24.6 to 44.2 without Cx; the hand calculation of the poles gives 59.5 degrees at 41.9 kHz against the probe's 58.3 at 40.9 kHz. Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``): 54.3 to 70.8 degrees with the drawn OTA, whose tail carries 12.5 nA, half the plan's, because 25 nA left 43 degrees at ff, -40 °C and code 2047. On the extracted netlist (planned, step 7). The fault ``compensation_cut_stability`` fails the row.
    * - 18
      - The CI count left out the plan's own fault entries. ``signoff`` simulates a row again for each ``[[fault]]`` entry, and the capacitor cut (stability and startup) and the start-up gate at vss and at vdd add about 23 minutes, for about 110 minutes on one core.
      - risks the CI limit
@@ -155,7 +155,7 @@ The third review ran short ngspice decks of the core with x and y held equal by 
      - The smallest k devices are not binary. With M4 of 40 um the least significant k device of 0.48 um carries only 56 % of its drawn share at 27 °C (41 % at -40 °C, 74 % at 125 °C) because of narrow-channel effects, and a 10 um M4 would need a 0.12 um device, below the kit's minimum of 0.3 um.
      - minor
      - The k devices are built from fingers of one width, with the smaller bits as series stacks. The k of every code is taken from simulation.
-     - The k of every code at -40, 27 and 125 °C in the sizing study ``python -m mesabias.sizing`` at commit a9ff4c2 (step 3, ``doc/sizing.rst``), section Trim plan, with the smaller bits as series stacks of 2.5 um by 10 um fingers; ``tests/test_held_coverage.py`` requires each within a quarter step (0.002) of the plan and in strict order at each temperature. Code map of all 2048 codes on the schematic at tt in strict order (``tests/test_iref_trim.py``, step 5).
+     - The k of every code at -40, 27 and 125 °C in the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Trim plan, with the smaller bits as series stacks of 2.5 um by 10 um fingers; ``tests/test_held_coverage.py`` requires each within a quarter step (0.002) of the plan and in strict order at each temperature. Code map of all 2048 codes on the schematic at tt in strict order (``tests/test_iref_trim.py``, step 5).
 
 Trim on the schematic
 ---------------------

@@ -57,7 +57,7 @@ The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `
 | `mesabias/measure.py` | box temperature coefficient (equation 9) and line sensitivity (equation 15) of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology" |
 | `mesabias/sizing/` | threshold, K_T, slope factor and A_VT of both thick-oxide devices, the coefficients of rhigh, equations 7, 9 and 12 for the PMOS pair over rhigh, and a k sweep of the core with x and y held equal; the mismatch budget of the pair and the mirror, the loop probe of the held core with a stand-in OTA and its hand calculation, the trim plan of six R1 bits and five k bits with its quantisation check, the coverage table over corners, crossings and three sigma of offset, a trimmed Monte Carlo of 40 dies, and the curvature of the thresholds over temperature against equation 12 |
 
-`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures, and `tests/test_held_coverage.py`, `tests/test_trimplan.py` and `tests/test_loop.py` repeat the budget's Monte Carlo, the trim of the typical die and of one mismatch die, the quantisation check and the loop probe at tt against them. The committed figures were made at commit a9ff4c2, where the study took 308 s on four cores (`taskset -c 0-3`). Apart from the section on the curvature of the thresholds they equal those made at commit 06f34a9.
+`make sizing` (or `python -m mesabias.sizing`) runs the whole sizing study and writes `doc/sizing.json` and `doc/sizing.rst`, which are committed. `tests/test_sizing.py` repeats a short form of it at the typical corner and compares it with the committed figures, and `tests/test_held_coverage.py`, `tests/test_trimplan.py` and `tests/test_loop.py` repeat the budget's Monte Carlo, the trim of the typical die and of one mismatch die, the quantisation check and the loop probe at tt against them. The committed figures were made at commit f232500, where the study took 250 s on six cores (`taskset -c 0-5`). Apart from the thresholds at each temperature and the section on the curvature of the thresholds they equal those made at commit 06f34a9.
 
 ## CI
 

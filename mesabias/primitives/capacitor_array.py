@@ -116,3 +116,68 @@ def capacitor_array(layout, name, size, pattern, rows, bottom="bot"):
     top.shapes(pdk.layer(layout, "Metal1.text")).insert(db.Text("vss", db.Trans(ring_metal.center())))
     units = {letter: pattern.count(letter) * rows for letter in letters}
     return Array(top, pattern, rows, units)
+
+
+@dataclass
+class Block:
+    cell: object
+    columns: int
+    rows: int
+    pins: dict
+
+
+def capacitor_block(layout, name, size, columns, rows, top="top", bottom="bot"):
+    """One capacitor of columns by rows unit cap_cmim cells of size by size um, with no dummies and no ring, for
+    values that need no matching.
+
+    The bottom plates share one Metal5 sheet and the top plates are joined by TopMetal1 straps across the gaps.
+    Both plates come out on Metal5 left of the sheet: the sheet through a tab of its own, the top plate through a
+    TopMetal1 tab and TopVia1 onto a Metal5 pad apart from the sheet.
+    """
+    if columns < 1 or rows < 1:
+        raise ValueError("the block needs at least one unit")
+    minimum = pdk.tech_value("cmim_minLW")
+    if size < minimum:
+        raise ValueError(f"a cap_cmim unit of {size} um is below the kit's minimum of {minimum} um")
+    unit = pdk.pcell(layout, "cmim", w=f"{size}u", l=f"{size}u")
+    mim = unit.bbox_per_layer(pdk.layer(layout, "MIM"))
+    pitch = pdk.snap(mim.width() * layout.dbu + GAP)
+    top_cell = layout.create_cell(name)
+    for row in range(rows):
+        for column in range(columns):
+            top_cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(pdk.um(column * pitch), pdk.um(row * pitch))))
+
+    extent = (columns - 1) * pitch + size, (rows - 1) * pitch + size
+    rectangle(top_cell, layout, "Metal5", -0.6, -0.6, extent[0] + 0.6, extent[1] + 0.6)
+
+    # top plates joined along rows and columns
+    strap = min(TAB, size / 2)
+    for row in range(rows):
+        for column in range(columns):
+            x, y = column * pitch, row * pitch
+            if column + 1 < columns:
+                rectangle(top_cell, layout, "TopMetal1", x + size / 2, y + size / 2 - strap / 2,
+                          x + pitch + size / 2, y + size / 2 + strap / 2)
+            if row + 1 < rows:
+                rectangle(top_cell, layout, "TopMetal1", x + size / 2 - strap / 2, y + size / 2,
+                          x + size / 2 + strap / 2, y + pitch + size / 2)
+
+    # pins left of the sheet, the top plate's in the lower half and the sheet's in the upper
+    middle = extent[1] / 2
+    low = min(size / 2, middle) - TAB / 2
+    pad = (-0.6 - 1.0 - TAB - 0.6, low, -0.6 - 1.0, low + TAB)
+    rectangle(top_cell, layout, "TopMetal1", pad[0], pad[1], size / 2, pad[3])
+    pad_box = rectangle(top_cell, layout, "Metal5", *pad)
+    centre = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
+    rectangle(top_cell, layout, "TopVia1", centre[0] - VIA1 / 2, centre[1] - VIA1 / 2, centre[0] + VIA1 / 2,
+              centre[1] + VIA1 / 2)
+    pin(top_cell, layout, "Metal5", top, pad_box)
+    high = max(extent[1] - size / 2, middle) - TAB / 2
+    if rows == 1:
+        high = extent[1] + 0.6 - TAB
+    tab_box = rectangle(top_cell, layout, "Metal5", pad[0], high, -0.6, high + TAB)
+    if high < pad[3] + 1.0:
+        raise ValueError(f"a unit of {size} um leaves no room for both pins beside the block")
+    pin(top_cell, layout, "Metal5", bottom, tab_box)
+    return Block(top_cell, columns, rows, {top: pad_box, bottom: tab_box})
+

@@ -89,7 +89,7 @@ Capacitor array
 Centroid check
 --------------
 
-``python3 -m mesabias.checks.centroid FILE.gds ...`` extracts the devices of each cell with KLayout's netlist extractor: MOS gates (GatPoly over Activ under ThickGateOx), rhigh bodies (PolyRes between GatPoly heads) and MIM plates over Metal5. Nets are named by the Metal1, Metal5 and TopMetal2 labels. Devices with every terminal on one net are dummies and are left out. The others form groups by kind and terminal nets, and units that share a net without a label, such as the units of a resistor in series, form one group. Each group's centroid is the area-weighted mean of its units' positions (gate centres, body centres, plate centres), computed exactly in database units, and every group must lie on the centroid of the first. A missing or unreadable GDS, a cell with fewer than two groups and any difference of centroids fail the check. ``make check`` runs it on ``pair_ota``, ``pair_core``, ``res_ratio`` and ``cap_ratio``, and ``tests/test_centroid.py`` compares it with a centroid computed by hand on a drawn layout.
+``python3 -m mesabias.checks.centroid FILE.gds ...`` extracts the devices of each cell with KLayout's netlist extractor: MOS gates (GatPoly over Activ under ThickGateOx), rhigh bodies (PolyRes between GatPoly heads) and MIM plates over Metal5. Nets are named by the Metal1, Metal5 and TopMetal2 labels. Devices with every terminal on one net are dummies and are left out. The others form groups by kind and terminal nets, and units in series through a net without a label form one group: resistor units that share such a net, and MOS units that share it on their drain or source and have one gate net, such as the units of a stack. A diode load whose gate and drain sit on the unlabelled drain of a pair unit therefore stays a group of its own. Each group's centroid is the area-weighted mean of its units' positions (gate centres, body centres, plate centres), computed exactly in database units, and every group must lie on the centroid of the first. With ``--groups`` only the named groups are held, each named by the nets that it carries (``x+vg,y+vg,iout+vg`` holds M3, M4 and MO of the mirror group and leaves its k devices out), and a selector that names no group, more than one group or a group that another selector names fails the check. A missing or unreadable GDS, a cell with fewer than two groups and any difference of centroids fail the check. ``make check`` runs it on ``pair_ota``, ``pair_core``, ``res_ratio`` and ``cap_ratio``, and ``tests/test_centroid.py`` compares it with a centroid computed by hand on a drawn layout.
 
 The ring check counts gates inside each ring, so ``make check`` runs it on the cells of MOS devices alone. The rings of the resistor and capacitor arrays are checked by DRC and LVS only.
 

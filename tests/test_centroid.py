@@ -133,3 +133,56 @@ def test_command_fails_on_a_missing_file(tmp_path, capsys, monkeypatch):
 def test_sample_pairs_share_a_centroid(tmp_path, name):
     result = centroid.check(str(samples.write(name, tmp_path)))
     assert result.ok, result.summary()
+
+
+def test_load_on_an_unlabelled_drain_stays_apart_from_the_pair(tmp_path):
+    # the pair's drain net a carries no label and is also the gate and drain of a diode load
+    units = [(0, 0, ("a", "x", "t")), (4, 0, ("b", "y", "t")), (8, 0, ("b", "y", "t")), (12, 0, ("a", "x", "t")),
+             (0, 6, ("a", "a", "vdd"))]
+    path = write(tmp_path, units)
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cells()[0]
+    texts = top.shapes(layout.layer(*LAYERS["Metal1.text"]))
+    for shape in list(texts.each()):
+        if shape.text.string == "a":
+            texts.erase(shape)
+    box(top, layout, "Metal1", -0.9, -3.1, -0.7, 7.6)
+    box(top, layout, "Metal1", 11.1, -3.1, 11.3, 0)
+    box(top, layout, "Metal1", -0.9, -3.1, 11.3, -2.9)
+    box(top, layout, "Metal1", -0.9, 7.4, 0.1, 7.6)
+    layout.write(path)
+    result = centroid.check(path, selectors=["x+t", "y+t"])
+    assert [group.units for group in result.groups] == [2, 2]
+    assert result.ok
+
+
+@pytest.mark.parametrize("selectors, message", [
+    (["g"], "names 2 device groups"),
+    (["nothing"], "names 0 device groups"),
+    (["a+", "b"], "garbled"),
+    (["a", "a+g"], "another selector"),
+])
+def test_selectors_must_name_one_group_each(tmp_path, selectors, message):
+    with pytest.raises(centroid.CentroidError, match=message):
+        centroid.check(write(tmp_path, ABBA), selectors=selectors)
+
+
+@pytest.mark.parametrize("first, second", [("a", "c"), ("c", "a")])
+def test_selected_groups_alone_are_held(tmp_path, first, second):
+    # c sits off the centroid of a and b, which share one
+    units = ABBA + [(20, 0, ("c", "g", "s"))]
+    assert not centroid.check(write(tmp_path, units)).ok
+    held = centroid.check(write(tmp_path, units), selectors=["a", "b"])
+    assert held.ok and len(held.groups) == 2
+    apart = centroid.check(write(tmp_path, units), selectors=[first, second])
+    assert not apart.ok and apart.worst[0] == 14000
+
+
+def test_command_takes_selectors(tmp_path, capsys, monkeypatch):
+    units = ABBA + [(20, 0, ("c", "g", "s"))]
+    monkeypatch.setattr("sys.argv", ["centroid", "--groups", "a,b", write(tmp_path, units)])
+    assert centroid.main() == 0
+    monkeypatch.setattr("sys.argv", ["centroid", "--groups", "a,zz", write(tmp_path, units)])
+    assert centroid.main() == 1
+    assert "FAIL selector zz names 0" in capsys.readouterr().out

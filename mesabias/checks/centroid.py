@@ -131,7 +131,7 @@ def area_of(device, dbu):
 
 
 def groups_of(circuit, dbu):
-    """Devices grouped by kind and terminal nets; units that share a net without a name are one group (a series
+    """Devices grouped by kind and terminal nets; units in series through a net without a name are one group (a
     stack). Devices with every terminal on one net are dummies and left out."""
     devices = []
     for device in circuit.each_device():
@@ -158,10 +158,17 @@ def groups_of(circuit, dbu):
             return kind, (drain_source[0], names[1], drain_source[1])
         return kind, tuple(sorted(names))
 
+    def links(device, nets):
+        # units in series share an unlabelled net on their channel and, when they are MOS, one gate net
+        if device.device_class().name == "mos":
+            gate = nets[1].name or f"#{nets[1].cluster_id}"
+            return [("net", net.cluster_id, gate) for net in (nets[0], nets[2]) if not net.name]
+        return [("net", net.cluster_id) for net in nets if not net.name]
+
     first_by_signature = {}
     first_by_net = {}
     for index, (device, nets) in enumerate(devices):
-        for key in [signature(device, nets)] + [("net", net.cluster_id) for net in nets if not net.name]:
+        for key in [signature(device, nets)] + links(device, nets):
             table = first_by_signature if key[0] != "net" else first_by_net
             if key in table:
                 parent[find(index)] = find(table[key])
@@ -179,7 +186,23 @@ def groups_of(circuit, dbu):
     return sorted(groups.values(), key=lambda group: (group.kind, group.nets))
 
 
-def check(path, cell=None):
+def select(groups, selectors):
+    """The group that each selector names, a selector being the nets that its group carries (such as x+vg)."""
+    chosen = []
+    for selector in selectors:
+        wanted = set(selector.split("+"))
+        if not selector or "" in wanted:
+            raise CentroidError(f"garbled group selector '{selector}'")
+        found = [group for group in groups if wanted <= set(group.nets)]
+        if len(found) != 1:
+            raise CentroidError(f"selector {selector} names {len(found)} device groups, expected one")
+        if found[0] in chosen:
+            raise CentroidError(f"selector {selector} names a group that another selector names")
+        chosen.append(found[0])
+    return chosen
+
+
+def check(path, cell=None, selectors=None):
     layout, top = read(path)
     if cell is not None and top.name != cell:
         raise CentroidError(f"{path} holds {top.name}, not {cell}")
@@ -187,6 +210,8 @@ def check(path, cell=None):
     l2n, circuit = extract(layout, top)
     result.groups = groups_of(circuit, layout.dbu)
     del l2n
+    if selectors is not None:
+        result.groups = select(result.groups, selectors)
     if len(result.groups) >= 2:
         reference = result.groups[0].centroid
         result.worst = max(((abs(group.centroid[0] - reference[0]) + abs(group.centroid[1] - reference[1]), group)
@@ -197,11 +222,13 @@ def check(path, cell=None):
 def main():
     parser = argparse.ArgumentParser(description="area-weighted centroids of the device groups of each cell")
     parser.add_argument("gds", nargs="+")
+    parser.add_argument("--groups", help="hold only these groups, each named by its nets, such as x+vg,y+vg")
     args = parser.parse_args()
+    selectors = args.groups.split(",") if args.groups is not None else None
     failed = False
     for path in args.gds:
         try:
-            result = check(path)
+            result = check(path, selectors=selectors)
         except CentroidError as error:
             print(f"centroid {path}: FAIL {error}")
             failed = True

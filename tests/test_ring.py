@@ -238,3 +238,64 @@ def test_cli_exit_codes(tmp_path):
     assert run.stdout.startswith("ring bad: FAIL open ring on Activ (no hole)")
 
     assert run_cli(good, bad).returncode == 1
+
+
+# cells of several rings
+
+def build_two_rings(tmp_path, devices=INSIDE + ((35, 5),), open_second=False):
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell("iref_switches")
+    second = ring_sides(30, 0, 45, 14, 1.5)
+    for index, (sides, implant) in enumerate(((ring_sides(0, 0, 20, 14, 1.5), PSD), (second, NWELL))):
+        ring = layout.create_cell(f"guard_ring_{index}")
+        if open_second and index == 1:
+            sides = sides[:3]
+        for layer in (ACTIV, implant, METAL1):
+            for box in sides:
+                ring.shapes(layout.layer(*layer)).insert(box)
+        top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+    for x, y in devices:
+        draw_device(layout, top, x, y)
+    path = tmp_path / "iref_switches.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_each_ring_of_two_kinds_passes(tmp_path):
+    result = check_ring(build_two_rings(tmp_path), each=True)
+    assert result.ok, result.errors
+    assert result.kind == "ptap+ntap"
+    assert result.devices == 3
+    # 17 x 11 and 12 x 11
+    assert result.hole_area_um2 == pytest.approx(319.0, abs=1e-6)
+
+
+def test_two_rings_fail_without_each(tmp_path):
+    result = check_ring(build_two_rings(tmp_path))
+    assert not result.ok
+    assert "ring holds both pSD and NWell" in result.errors
+
+
+def test_each_open_second_ring_fails(tmp_path):
+    result = check_ring(build_two_rings(tmp_path, open_second=True), each=True)
+    assert not result.ok
+    assert result.errors == ["guard_ring_1: open ring on Activ (no hole)", "guard_ring_1: open ring on Metal1 (no hole)",
+                             "guard_ring_1: open ring on NWell (no hole)",
+                             "device (35.800, 5.000; 36.200, 6.000) um lies outside the ring"]
+
+
+@pytest.mark.parametrize("x, reason", [(24, "outside"), (42.5, "crosses")])
+def test_each_device_between_rings_fails(tmp_path, x, reason):
+    result = check_ring(build_two_rings(tmp_path, devices=INSIDE + ((x, 5),)), each=True)
+    assert not result.ok
+    assert len(result.errors) == 1
+    assert reason in result.errors[0]
+
+
+def test_cli_each(tmp_path):
+    path = build_two_rings(tmp_path)
+    assert run_cli(path).returncode == 1
+    run = run_cli("--each", path)
+    assert run.returncode == 0
+    assert run.stdout.startswith("ring iref_switches: ptap+ntap closed")

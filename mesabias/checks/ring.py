@@ -25,6 +25,8 @@ class RingResult:
     hole_area_um2: float = 0.0
     devices: int = 0
     errors: list[str] = field(default_factory=list)
+    ring: int | None = None
+    hole: object = None
 
     def summary(self):
         if self.ok:
@@ -108,10 +110,10 @@ def _box_um(polygon, dbu):
     return f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
 
 
-def check_ring(gds_path, cell=None):
+def check_ring(gds_path, cell=None, each=False):
+    """With each, every ring cell must close on its own, and every device must lie inside one of them."""
     layout = _read_layout(os.fspath(gds_path))
     top = _top_cell(layout, cell)
-    dbu = layout.dbu
 
     ring_cells = [
         index for index in top.called_cells()
@@ -119,8 +121,24 @@ def check_ring(gds_path, cell=None):
     ]
     if not ring_cells:
         raise RingCheckError(f"no {RING_PREFIX}* subcell under {top.name}")
+    if not each:
+        return _check(layout, top, ring_cells, os.fspath(gds_path))
 
-    result = RingResult(path=os.fspath(gds_path), cell=top.name)
+    ordered = sorted(ring_cells, key=lambda index: layout.cell(index).name)
+    results = [_check(layout, top, [index], os.fspath(gds_path), devices=False) for index in ordered]
+    result = RingResult(path=os.fspath(gds_path), cell=top.name, kind="+".join(item.kind or "?" for item in results),
+                        hole_area_um2=sum(item.hole_area_um2 for item in results))
+    for item in results:
+        result.errors += [f"{layout.cell(item.ring).name}: {error}" for error in item.errors]
+    _place_devices(layout, top, ring_cells, [item.hole for item in results], result)
+    result.ok = not result.errors
+    return result
+
+
+def _check(layout, top, ring_cells, path, devices=True):
+    dbu = layout.dbu
+    result = RingResult(path=path, cell=top.name)
+    result.ring = ring_cells[0]
     errors = result.errors
 
     # ring kind
@@ -150,8 +168,17 @@ def check_ring(gds_path, cell=None):
     if activ_ring is not None:
         hole = db.Polygon(list(activ_ring.each_point_hole(0)))
         result.hole_area_um2 = hole.area() * dbu * dbu
+    result.hole = hole
+    if devices:
+        _place_devices(layout, top, ring_cells, [hole], result)
 
-    # devices
+    result.ok = not errors
+    return result
+
+
+def _place_devices(layout, top, ring_cells, holes, result):
+    dbu = layout.dbu
+    errors = result.errors
     gates = _region(layout, top, GATPOLY, ring_cells, False) & _region(
         layout, top, ACTIV, ring_cells, False
     )
@@ -160,20 +187,18 @@ def check_ring(gds_path, cell=None):
     if not devices:
         errors.append("no device inside the ring")
 
-    # devices inside the hole
-    if hole is not None:
-        hole_region = db.Region(hole)
-        for device in devices:
-            device_region = db.Region(device)
-            if (device_region - hole_region).is_empty():
-                continue
-            if (device_region & hole_region).is_empty():
-                errors.append(f"device {_box_um(device, dbu)} lies outside the ring")
-            else:
-                errors.append(f"device {_box_um(device, dbu)} crosses the ring's inner edge")
-
-    result.ok = not errors
-    return result
+    # devices inside a hole
+    holes = [hole for hole in holes if hole is not None]
+    if not holes:
+        return
+    for device in devices:
+        device_region = db.Region(device)
+        if any((device_region - db.Region(hole)).is_empty() for hole in holes):
+            continue
+        if all((device_region & db.Region(hole)).is_empty() for hole in holes):
+            errors.append(f"device {_box_um(device, dbu)} lies outside the ring")
+        else:
+            errors.append(f"device {_box_um(device, dbu)} crosses the ring's inner edge")
 
 
 def main(argv=None):
@@ -183,12 +208,13 @@ def main(argv=None):
     )
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     parser.add_argument("--cell", help="cell to check, default the single top cell")
+    parser.add_argument("--each", action="store_true", help="close each ring cell on its own, for cells of several rings")
     args = parser.parse_args(argv)
 
     failed = False
     for path in args.files:
         try:
-            result = check_ring(path, args.cell)
+            result = check_ring(path, args.cell, each=args.each)
         except RingCheckError as error:
             print(f"ring {path}: ERROR {error}")
             failed = True

@@ -32,18 +32,22 @@ class Row:
     dummies: int
     buses: dict = None
     rail: object = None
+    terminals: list = None
 
     def units(self, letter):
         return self.pattern.count(letter)
 
 
-def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, sizes=None):
+def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, sizes=None, pack=False, reach=None):
     """Units of one finger each, in the order of pattern, with dummies at both ends.
 
     nets maps each letter of the pattern to its (drain, gate, source) nets, and sizes may give
     a letter its own unit (w, l).  Terminals on the rail (vss for nmos, vdd for pmos) go down
     to the rail under the row, and every other net rises in Metal2 to a Metal1 bus of its own
     above the row.  Each dummy takes the size of its neighbour.
+
+    With pack, buses whose spans keep BUS_SPACE apart share a track.  reach maps a bus net to
+    more x positions that its bus must cover, where wires from outside the row land.
     """
     if kind not in KINDS:
         raise ValueError(f"device kind must be nmos or pmos, not {kind}")
@@ -80,7 +84,8 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
     # drain and source vias sit low enough to clear the gate pads, which
     # narrow devices push further up
     terminals = []
-    for letter, x, shape in units:
+    placed = []
+    for index, (letter, x, shape) in enumerate(units):
         drain, gate, source = (rail, rail, rail) if letter == DUMMY else nets[letter]
         height = shape["activ"].height() * layout.dbu
         via_y = height - PAD / 2 - 0.3 if height >= 0.9 else height / 2
@@ -89,6 +94,8 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
         terminals.append((source, x + left, via_y, None))
         terminals.append((drain, x + right, via_y, None))
         terminals.append((gate, x + shape["gate"], gate_y, shape))
+        placed += [(index, role, net, position, level) for role, (net, position, level, _)
+                   in zip(("source", "drain", "gate"), terminals[-3:])]
     tallest = max(shape["activ"].height() for _, _, shape in units) * layout.dbu
 
     # bus heights, in order of first use
@@ -96,8 +103,33 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
     for net, _, _, _ in terminals:
         if net != rail and net not in buses:
             buses.append(net)
+    reach = dict(reach or {})
+    strays = sorted(set(reach) - set(buses))
+    if strays:
+        raise ValueError(f"reach names nets without a bus in this row: {' '.join(strays)}")
+    spans = {}
+    for net in buses:
+        xs = [x for terminal, x, _, _ in terminals if terminal == net] + list(reach.get(net, ()))
+        left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
+        if right - left < 1.0:
+            left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
+        spans[net] = (left, right)
+    tracks = {}
+    if pack:
+        taken = []
+        for net in buses:
+            left, right = spans[net]
+            track = next((index for index, used in enumerate(taken)
+                          if all(right + BUS_SPACE <= start or left >= end + BUS_SPACE for start, end in used)),
+                         len(taken))
+            if track == len(taken):
+                taken.append([])
+            taken[track].append(spans[net])
+            tracks[net] = track
+    else:
+        tracks = {net: index for index, net in enumerate(buses)}
     first_bus = max(y for _, _, y, _ in terminals) + PAD / 2 + 0.5 + BUS / 2
-    bus_y = {net: pdk.snap(first_bus + index * (BUS + BUS_SPACE)) for index, net in enumerate(buses)}
+    bus_y = {net: pdk.snap(first_bus + tracks[net] * (BUS + BUS_SPACE)) for net in buses}
 
     # terminals
     for net, x, y, gate in terminals:
@@ -117,10 +149,7 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
     span_right = row_right + PAD
     bus_boxes = {}
     for net in buses:
-        xs = [x for terminal, x, _, _ in terminals if terminal == net]
-        left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
-        if right - left < 1.0:
-            left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
+        left, right = spans[net]
         box = rectangle(top, layout, "Metal1", left, bus_y[net] - BUS / 2, right, bus_y[net] + BUS / 2)
         label(top, layout, net, box)
         bus_boxes[net] = box
@@ -147,7 +176,7 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
             outer = ring_cell.bbox()
             top.shapes(pdk.layer(layout, "NWell")).insert(outer)
 
-    return Row(top, kind, sizes, pattern, dict(nets), dummies, bus_boxes, rail_box)
+    return Row(top, kind, sizes, pattern, dict(nets), dummies, bus_boxes, rail_box, placed)
 
 
 def mirror(layout, name, kind, w, l, pattern, outputs=None, gate="gate", dummies=1, ring=True):

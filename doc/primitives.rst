@@ -86,6 +86,49 @@ Capacitor array
 
 ``mesabias/primitives/capacitor_array.py`` draws square cap_cmim units in a grid. Every row follows one pattern string, one letter for each column and one or two capacitors, and a ring of dummy units surrounds the grid. The bottom plates share one Metal5 sheet (``bot``). The top plate of each active unit rises through TopVia2 to a TopMetal2 strap along its column, and the straps of the first capacitor end on a TopMetal2 bus above the array (``ca``) and those of the second on a bus below it (``cb``). The straps cross the dummy rows in TopMetal2, clear of the dummies' top plates, and each dummy's top plate is tied to the sheet by a tab outside the array. A ptap ring (``vss``) surrounds the whole.
 
+Capacitor block
+---------------
+
+``capacitor_block`` in the same file draws one capacitor that needs no matching as a grid of equal square units, with no dummies and no ring. The bottom plates share one Metal5 sheet and the top plates are joined by TopMetal1 straps across the gaps. Both plates come out as Metal5 pins left of the sheet. A single row of units needs a side of more than 6.8 um to leave room for both pins, and units under 3.28 um would narrow the straps below the 1.64 um of TM1.a.
+
+Reference capacitors
+--------------------
+
+``mesabias/blocks/iref_capacitors.py`` draws the layout group ``iref_capacitors`` (Cx, Cc and C1 of ``cells/iref_capacitors.spice``) as three capacitor blocks. The nets and plate areas are read from ``cells/iref/iref.spice``, and each capacitor is split into equal units whose total area must lie within 1 % of the schematic's, which is what LVS allows after it merges the parallel units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - top / bottom plate
+     - schematic (um)
+     - units
+     - drawn area (um2)
+   * - Cx (XCX)
+     - x / vdd
+     - 57.7 by 57.7
+     - 2 by 1 of 40.8
+     - 3329.28
+   * - Cc (XCC)
+     - vg / y
+     - 25.8 by 25.8
+     - 5 by 1 of 11.54
+     - 665.86
+   * - C1 (XC1)
+     - vg / vss
+     - 10 by 10
+     - 1 of 10
+     - 100
+
+Cx lies along the bottom, and Cc and C1 share a row above it, so that the group is 88.4 um wide and 55.34 um high (4892 um2). Estimated from the block outlines, a square Cx of one unit of 57.7 um with Cc and C1 stacked beside it takes about 5100 um2, and Cx as 2 by 2 units of 28.85 um about 5400 um2, because Cc and C1 fill the strip beside a square Cx only in part. Cc is cut into five units, so that its row is hardly higher than C1. The top plates of Cc and C1 (vg) are joined by a TopMetal1 strap from the last Cc unit to C1. Blocks side by side keep 1 um of Metal5 between a sheet and the next block's pins, so that their TopMetal1 stays 1.64 um apart, and the two rows keep 0.6 um between the wide Metal5 sheets (M5.f).
+
+A unit below the kit's minimum side (1.14 um), a unit above the largest (73.03 um, the PCell's 8 pF at 1.5 fF/um2, which is below the deck's 5625 um2 of MIM.g), a split more than 1 % off the schematic's area and a device name that is not a cap_cmim of ``cells/iref/iref.spice`` raise ``ValueError``. The extraction uses ``parasitics = "c"``.
+
+MIM over devices
+----------------
+
+The kit's DRC deck has no rule between MIM and the front-end layers, apart from the recognition of an RF MIM (cap_rfcmim) by its own PWell block. The MIM rules (MIM.a to MIM.h and Slt.g) refer only to Metal5, TopMetal1, TopVia1 and Vmim. ``studies/mim_over_row/mim_over_row.py`` places one capacitor block over a row of four NMOS switches of 1 um by 0.45 um with its ptap ring, in four variants, and every variant passes the deck (see ``studies/mim_over_row/README.md``). The variant over the whole cell is the sample ``cap_over_row``, so that CI keeps checking it. A MIM over the devices couples its Metal5 bottom plate to the wiring below. In the extraction of ``cap_over_row`` this is 0.04 fF to 0.1 fF to each drain and gate net of the switches and 4.3 fF to vss.
+
 Centroid check
 --------------
 
@@ -169,8 +212,20 @@ Sample cells
      - ``BABBAB`` in two rows
      - ptap
      - 3129.9
+   * - ``iref_capacitors``
+     - Cx, Cc and C1 of the reference as capacitor blocks
+     - 40.8, 11.54 and 10
+     - see above
+     - none
+     - 4892.1
+   * - ``cap_over_row``
+     - a cap_cmim of 15 um by 15 um over four NMOS switches and two dummies
+     - 1 / 0.45 and 15 / 15
+     - ``ABCE``
+     - ptap
+     - 320.76
 
-The schematics in ``cells/`` are written apart from the layout. The first four sample cells passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, and all nine at commit de51d24, which also gave the areas above. Each extracted netlist carries wire resistance (``parasitics = "rc"``).
+The schematics in ``cells/`` are written apart from the layout. The first four sample cells passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, and all nine at commit de51d24, which also gave the areas above. ``iref_capacitors`` and ``cap_over_row`` passed drc, lvs and pex in a run outside CI that listed them alone, which gave their areas. Each extracted netlist carries wire resistance (``parasitics = "rc"``) except that of ``iref_capacitors``.
 
 The pictures are made from the GDS of each new sample cell by ``make pictures`` (``mesabias/pictures.py`` with the kit's layer properties).
 
@@ -193,6 +248,14 @@ The pictures are made from the GDS of each new sample cell by ``make pictures`` 
 .. figure:: pictures/cap_ratio.png
 
    ``cap_ratio``: twelve active units inside twenty dummies, with the TopMetal2 buses of ca above and cb below.
+
+.. figure:: pictures/iref_capacitors.png
+
+   ``iref_capacitors``: Cx in two units below, Cc in five units and C1 above, with the pins of each block on its left.
+
+.. figure:: pictures/cap_over_row.png
+
+   ``cap_over_row``: one MIM over the whole row and its ring, with its pins on the left.
 
 Mirror bench
 ------------

@@ -1,8 +1,12 @@
 import argparse
+import math
 from pathlib import Path
 
+import klayout.db as db
+
 from mesabias import pdk
-from mesabias.primitives.capacitor_array import capacitor_array
+from mesabias.blocks.iref_capacitors import iref_capacitors
+from mesabias.primitives.capacitor_array import capacitor_array, capacitor_block
 from mesabias.primitives.centroid_pair import centroid_pair
 from mesabias.primitives.mirror import device_row, mirror
 from mesabias.primitives.resistor_array import resistor_array
@@ -81,9 +85,61 @@ def cap_ratio(layout):
     return capacitor_array(layout, "cap_ratio", 5.0, "BABBAB", 2)
 
 
+COVERS = ("whole", "devices", "wiring", "ring")
+
+# a single unit of capacitor_block needs more than 6.8 um to leave room for both pins
+PART = 7.0
+
+
+def cap_over_row(layout, cover="whole", name="cap_over_row"):
+    """One cap_cmim over four switches of 1 um by 0.45 um and their ptap ring.
+
+    cover places the MIM over the whole cell, from the lower left corner of the devices across their active and
+    gates, over the buses above the devices, or over the right side of the ring alone.
+    """
+    if cover not in COVERS:
+        raise ValueError(f"cover must be one of {', '.join(COVERS)}, not {cover}")
+    nets = {letter: (f"d{index}", f"g{index}", "vss") for index, letter in enumerate("ABCE")}
+    row = device_row(layout, f"{name}_row", "nmos", 1.0, 0.45, "ABCE", nets)
+    outline = row.cell.dbbox()
+    devices = row.cell.dbbox_per_layer(pdk.layer(layout, "ThickGateOx"))
+    buses = db.DBox()
+    for box in row.buses.values():
+        buses += box.to_dtype(layout.dbu)
+
+    # lower left corner of the MIM
+    side, mirrored = PART, False
+    if cover == "whole":
+        side = float(math.ceil(max(outline.width(), outline.height())))
+        corner = outline.center().x - side / 2, outline.center().y - side / 2
+    elif cover == "devices":
+        corner = devices.left, devices.bottom
+    elif cover == "wiring":
+        corner = buses.center().x - side / 2, devices.top + 0.3
+    else:
+        # pins face outward, so that the MIM alone lies over the ring
+        corner, mirrored = (outline.right - 1.5, outline.center().y - side / 2), True
+    block = capacitor_block(layout, f"{name}_cap", side, 1, 1)
+    left, bottom = pdk.on_grid(corner[0]), pdk.on_grid(corner[1])
+    if mirrored:
+        trans = db.DTrans(db.DTrans.M90, db.DVector(left + side, bottom))
+    else:
+        trans = db.DTrans(db.DVector(left, bottom))
+
+    top = layout.create_cell(name)
+    top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(block.cell.cell_index(), trans))
+    top.flatten(1, False)
+    for part in (row.cell, block.cell):
+        layout.prune_cell(part.cell_index(), -1)
+    row.cell = top
+    return row
+
+
 SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2, "row_n3": row_n3,
            "pair_ota": pair_ota, "pair_core": pair_core, "mirror_k": mirror_k,
-           "res_ratio": res_ratio, "cap_ratio": cap_ratio}
+           "res_ratio": res_ratio, "cap_ratio": cap_ratio, "iref_capacitors": iref_capacitors,
+           "cap_over_row": cap_over_row}
 
 
 def write(name, folder):

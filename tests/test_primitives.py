@@ -20,7 +20,7 @@ def labels(layout, cell):
 
 # gates inside the ring of each sample of MOS devices, dummies counted
 RING_UNITS = {"mirror_n4": 7, "mirror_p2": 5, "row_p2": 5, "row_n3": 5, "pair_ota": 12, "pair_core": 28,
-              "mirror_k": 51}
+              "mirror_k": 51, "cap_over_row": 6}
 
 
 @pytest.mark.parametrize("name", sorted(RING_UNITS))

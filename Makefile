@@ -3,7 +3,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/iref.toml
-SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio cap_ratio iref_switches
+SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches iref_capacitors
 GDS = $(SAMPLES:%=build/gds/%.gds)
 SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py mesabias/blocks/*.py)
 PYTEST_ARGS ?=
@@ -38,7 +38,7 @@ build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 	$(PYTHON) -m mesabias.samples build/gds $*
 
 # the ring check counts gates inside each ring, so it runs on the cells of MOS devices
-RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k
+RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k cap_over_row
 # cells of several rings, each ring closed on its own
 RING_EACH = iref_switches
 CENTROID = pair_ota pair_core res_ratio cap_ratio
@@ -66,7 +66,7 @@ trim_report: venv
 	$(PYTHON) -m mesabias.trim_report
 
 # pictures of the sample cells for doc/primitives.rst
-PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio iref_switches
+PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches iref_capacitors
 pictures: gds
 	$(PYTHON) -m mesabias.pictures doc/pictures $(PICTURES:%=build/gds/%.gds)
 

@@ -81,6 +81,8 @@ Interdigitated rhigh array
 
 ``mesabias/primitives/resistor_array.py`` places rhigh PCells of one width and length (the PCell's ``l``) side by side, 0.6 um apart, in the order of a pattern string with one letter for each resistor. The units of a resistor are joined in series at their top and bottom ends in turn, by Metal2 risers and Metal1 tracks above and below the array, and overlapping links take separate tracks. Resistor ``X`` has the terminals ``x_1`` (the bottom end of its first unit) and ``x_2``. A dummy at each end has both ends on the rail, whose tracks run onto a ptap ring. The pSD, nSD, EXTBlock and SalBlock regions of the units are joined across the gaps, because the gaps of the single units are narrower than those layers' spacing rules.
 
+With the argument ``chain``, the letters form one series chain instead. The chain alternates nets and letters, such as ``("vdd", "A", "mid", "B", "out")``, and each letter runs from the net before it to the net after it. Each letter starts at whichever of its outer units lies nearer the end of the letter before, on the same side of the array, so the two ends of a junction share one Metal1 track. Every net of the chain is labelled on its track and leaves on a Metal2 pin, 0.3 um wide, that runs from the track across the ring to the edge of the cell. The pin runs in the gap to the right of the net's rightmost unit, where no riser is placed. The dummies are tied by short Metal1 straps to the sides of the ring, so no rail track is drawn and the links start on the first track. Without ``chain`` every existing cell is drawn exactly as before.
+
 Capacitor array
 ---------------
 
@@ -89,7 +91,7 @@ Capacitor array
 Centroid check
 --------------
 
-``python3 -m mesabias.checks.centroid FILE.gds ...`` extracts the devices of each cell with KLayout's netlist extractor: MOS gates (GatPoly over Activ under ThickGateOx), rhigh bodies (PolyRes between GatPoly heads) and MIM plates over Metal5. Nets are named by the Metal1, Metal5 and TopMetal2 labels. Devices with every terminal on one net are dummies and are left out. The others form groups by kind and terminal nets, and units that share a net without a label, such as the units of a resistor in series, form one group. Each group's centroid is the area-weighted mean of its units' positions (gate centres, body centres, plate centres), computed exactly in database units, and every group must lie on the centroid of the first. A missing or unreadable GDS, a cell with fewer than two groups and any difference of centroids fail the check. ``make check`` runs it on ``pair_ota``, ``pair_core``, ``res_ratio`` and ``cap_ratio``, and ``tests/test_centroid.py`` compares it with a centroid computed by hand on a drawn layout.
+``python3 -m mesabias.checks.centroid FILE.gds ...`` extracts the devices of each cell with KLayout's netlist extractor: MOS gates (GatPoly over Activ under ThickGateOx), rhigh bodies (PolyRes between GatPoly heads) and MIM plates over Metal5. Nets are named by the Metal1, Metal5 and TopMetal2 labels. Devices with every terminal on one net are dummies and are left out. The others form groups by kind and terminal nets, and units that share a net without a label, such as the units of a resistor in series, form one group. Each group's centroid is the area-weighted mean of its units' positions (gate centres, body centres, plate centres), computed exactly in database units, and every group must lie on the centroid of the first. A missing or unreadable GDS, a cell with fewer than two groups and any difference of centroids fail the check. ``make check`` runs it on ``pair_ota``, ``pair_core``, ``res_ratio``, ``cap_ratio`` and ``iref_resistor``, and ``tests/test_centroid.py`` compares it with a centroid computed by hand on a drawn layout.
 
 The ring check counts gates inside each ring, so ``make check`` runs it on the cells of MOS devices alone. The rings of the resistor and capacitor arrays are checked by DRC and LVS only.
 
@@ -169,8 +171,14 @@ Sample cells
      - ``BABBAB`` in two rows
      - ptap
      - 3129.9
+   * - ``iref_resistor``
+     - R1 of the reference, 109 rhigh units in series, see below
+     - 1 / 1.89
+     - ``HALF + "0" + HALF[::-1]``
+     - ptap
+     - 2489.6
 
-The schematics in ``cells/`` are written apart from the layout. The first four sample cells passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, and all nine at commit de51d24, which also gave the areas above. Each extracted netlist carries wire resistance (``parasitics = "rc"``).
+The schematics in ``cells/`` are written apart from the layout. The first four sample cells passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, and all nine at commit de51d24, which also gave the areas above. The area of ``iref_resistor`` comes from the run given under R1 array. Each extracted netlist carries wire resistance (``parasitics = "rc"``).
 
 The pictures are made from the GDS of each new sample cell by ``make pictures`` (``mesabias/pictures.py`` with the kit's layer properties).
 
@@ -193,6 +201,65 @@ The pictures are made from the GDS of each new sample cell by ``make pictures`` 
 .. figure:: pictures/cap_ratio.png
 
    ``cap_ratio``: twelve active units inside twenty dummies, with the TopMetal2 buses of ca above and cb below.
+
+.. figure:: pictures/iref_resistor.png
+
+   ``iref_resistor``: 109 rhigh units and two dummies in one row, with the Metal2 pins of the taps across the ring.
+
+R1 array
+--------
+
+``mesabias/blocks/iref_resistor.py`` draws R1 of the reference (``iref_resistor``) as one ``resistor_array`` with a chain. The unit size and the unit count of each segment are read from ``cells/iref/iref.spice``, and the schematic ``cells/iref_resistor.spice`` is written from the same netlist by ``python -m mesabias.blocks.iref_groups``. Each segment is one letter of the pattern.
+
+.. list-table::
+   :header-rows: 1
+
+   * - letter
+     - devices
+     - units
+     - from
+     - to
+   * - ``0``
+     - XRS0
+     - 1
+     - vdd
+     - r1
+   * - ``1``
+     - XRS1
+     - 2
+     - r1
+     - r2
+   * - ``2``
+     - XRS2
+     - 4
+     - r2
+     - r3
+   * - ``3``
+     - XRS3
+     - 8
+     - r3
+     - r4
+   * - ``4``
+     - XRS4
+     - 16
+     - r4
+     - r5
+   * - ``5``
+     - XRS5
+     - 32
+     - r5
+     - r6
+   * - ``F``
+     - XRF
+     - 46
+     - r6
+     - src
+
+The pattern is a palindrome of 109 letters with the single unit of segment 0 in the middle, so every segment has half of its units on each side and all seven segments share one centroid. The half ``HALF`` of the module was taken from an even spread of each segment over the half by swapping units. It needs five link tracks on each side of the row where the even spread needs six, and the mean square distance from the middle of segments 3, 4, 5 and F agrees within 0.4 %. The cell is 181.46 um wide and 13.72 um high including the ring (2489.6 um²), and the pins of r1 to r6, vdd and src end on the top and bottom edges of the ring in Metal2, where wiring on Metal3 can reach them. The strap that ties the left dummy to the ring carries the label of vss.
+
+``iref_resistor(layout)`` raises ``ValueError`` for a pattern that is not a palindrome or has an odd segment away from the middle, for a second segment of odd count when the pattern is spread from the counts (``pattern=None``), for a unit narrower than 0.5 um or shorter than 0.96 um (``rhigh_minW`` and ``rhigh_minL`` of the kit) and for a device name that is not in the netlist. The cases are in ``tests/test_iref_resistor.py``.
+
+``iref_resistor`` passed drc, lvs (109 devices and 9 ports) and pex in ``signoff run`` of a configuration holding ``res_ratio`` and ``iref_resistor`` with the resistor bench alone, on top of commit 7b9cffa. The extraction of the cell took 2.6 s to 3.3 s with ``parasitics = "rc"`` and 1.0 s to 1.1 s with ``"c"``.
 
 Mirror bench
 ------------
@@ -263,7 +330,7 @@ The schematic spread of the 2 um units (8.01 %) differs from the extracted one (
 Pair, resistor and capacitor benches
 ------------------------------------
 
-``benches/primitives/pair.sp`` biases ``pair_ota`` with a tail of 25 nA, holds both drains at 1.5 V and the common input at 1.0 V, and sweeps the differential input from -20 to 20 mV in steps of 20 uV. It prints ``offset_mv``, the magnitude of the input voltage at which the drain currents are equal. ``benches/primitives/resistors.sp`` applies 0.1 V across each resistor of ``res_ratio`` and prints ``ratio_error_pct``, the error of the resistance ratio against the drawn 2:1. ``benches/primitives/capacitors.sp`` drives the bottom plate of ``cap_ratio`` at 1 MHz with both top plates held at ground, so that the parasitic capacitance of the top plates to the substrate carries no current, and prints ``ratio_error_pct`` of cb against twice ca. The mirror bench also holds the drawn ratio of the reference's k devices. ``mirror_k`` is run with M4 as the diode-connected input, once with every k gate on vss (M3 alone, ratio 1) and once with every k gate on vg (k code 31, ratio 1.2421875).
+``benches/primitives/pair.sp`` biases ``pair_ota`` with a tail of 25 nA, holds both drains at 1.5 V and the common input at 1.0 V, and sweeps the differential input from -20 to 20 mV in steps of 20 uV. It prints ``offset_mv``, the magnitude of the input voltage at which the drain currents are equal. ``benches/primitives/resistors.sp`` applies 0.1 V across each resistor of ``res_ratio`` and prints ``ratio_signed_pct``, the error of the resistance ratio against the drawn 2:1. The same bench drives 1 uA from vdd to src through ``iref_resistor`` with every tap open, and takes the resistance of each segment from the voltages at its taps. ``seg5_signed_pct`` is the error of segment 5 (r5 to r6) against the fixed part (r6 to src) and the drawn 32:46, and ``seg0_signed_pct`` to ``seg4_signed_pct`` compare segments 0 to 4 with the fixed part in the same way. ``ratio_error_pct`` is the larger magnitude of ``ratio_signed_pct`` and ``seg5_signed_pct``. ``benches/primitives/capacitors.sp`` drives the bottom plate of ``cap_ratio`` at 1 MHz with both top plates held at ground, so that the parasitic capacitance of the top plates to the substrate carries no current, and prints ``ratio_error_pct`` of cb against twice ca. The mirror bench also holds the drawn ratio of the reference's k devices. ``mirror_k`` is run with M4 as the diode-connected input, once with every k gate on vss (M3 alone, ratio 1) and once with every k gate on vg (k code 31, ratio 1.2421875).
 
 The figures below come from ``signoff run signoff/primitives.toml`` at commit de51d24, on the extracted netlists.
 
@@ -296,6 +363,59 @@ The figures below come from ``signoff run signoff/primitives.toml`` at commit de
      - 0.467 %
      - 0.5 %
 
+The resistor_ratio row above was measured before the bench held the R1 array. The figures of the R1 array below come from ``signoff run`` of a configuration holding ``res_ratio`` and ``iref_resistor`` with the resistor bench, on top of commit 7b9cffa, on the extracted netlists with wire resistance. Segment 5 decides resistor_ratio at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 3.3 V, 27 °C
+     - ss, rhigh wcs, 2.5 V, 125 °C
+     - ff, rhigh bcs, 3.6 V, -40 °C
+     - limit
+   * - resistor_ratio (``ratio_error_pct``)
+     - 0.0283 %
+     - 0.0288 %
+     - 0.0318 %
+     - 0.5 %
+   * - ``ratio_signed_pct`` (res_ratio)
+     - -0.0173 %
+     - -0.0175 %
+     - -0.0194 %
+     - in resistor_ratio
+   * - ``seg5_signed_pct`` (32 units)
+     - 0.0283 %
+     - 0.0288 %
+     - 0.0318 %
+     - in resistor_ratio
+   * - ``seg4_signed_pct`` (16 units)
+     - 0.107 %
+     - 0.109 %
+     - 0.120 %
+     - not held
+   * - ``seg3_signed_pct`` (8 units)
+     - 0.227 %
+     - 0.231 %
+     - 0.255 %
+     - not held
+   * - ``seg2_signed_pct`` (4 units)
+     - 0.354 %
+     - 0.360 %
+     - 0.398 %
+     - not held
+   * - ``seg1_signed_pct`` (2 units)
+     - 0.801 %
+     - 0.815 %
+     - 0.901 %
+     - not held
+   * - ``seg0_signed_pct`` (1 unit)
+     - 0.287 %
+     - 0.292 %
+     - 0.323 %
+     - not held
+
+Each segment carries the wiring between its taps, which weighs more on a short segment. Segment 1 takes the longest junction tracks of the chain, 51.2 um of Metal1 from the middle unit to its first unit (r1) and 8 um to segment 2 (r2), and reads 0.8 % high. The figures of segments 0 to 4 are printed and held by no row.
+
 The stretch row pair_sigma gives 1.37 mV over 40 samples at tt (limit 2 mV), which is met. Its figure is the spread of a magnitude. The signed offset of a pair of 20 um² a side is expected at √2 times A_VT over the root of the area, 2.26 mV with the NMOS A_VT of 7.15 mV um in ``doc/sizing.rst``, and the spread of the magnitude of a normal variable is 0.60 times that, 1.36 mV.
 
-The absolute values were compared once with hand figures from the kit's model cards. ca is 160.3 fF at tt against 150 fF from four units of 25 um² at 1.5 fF/um², the rest being fringe. Resistor a is 47.9 kΩ at tt against 41.1 kΩ for 16 units of 1.89 squares at 1360 Ω/sq, the rest being the ends of the units. The capacitor ratio lies closest to its limit. Its error comes from the TopMetal2 straps over the Metal5 sheet, which add more to cb, whose four straps run down across the bottom dummy row, than to ca.
+The absolute values were compared once with hand figures from the kit's model cards. ca is 160.3 fF at tt against 150 fF from four units of 25 um² at 1.5 fF/um², the rest being fringe. Resistor a is 47.9 kΩ at tt against 41.1 kΩ for 16 units of 1.89 squares at 1360 Ω/sq, the rest being the ends of the units. Segment 5 of R1 is 95.8 kΩ at tt against 82.3 kΩ for 32 such units, larger by the same factor of 1.165. The capacitor ratio lies closest to its limit. Its error comes from the TopMetal2 straps over the Metal5 sheet, which add more to cb, whose four straps run down across the bottom dummy row, than to ca.

@@ -30,7 +30,7 @@ On a fresh machine, from the root of a clone:
 | `mesabias/primitives/capacitor_array.py` | unit cap_cmim cells in columns for one or two capacitors, inside a ring of dummies and a ptap ring |
 | `mesabias/checks/centroid.py` | the centroid check: area-weighted centroids of the device groups extracted from the GDS must coincide |
 
-The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, an NMOS row of short switches in a ptap ring, the OTA pair and the core pair of the reference as common-centroid grids, the reference's M3, M4 and k devices, a 2:1 rhigh array and a 2:1 cap_cmim array) are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their benches. `make check` runs the ring check on the MOS samples and the centroid check on the pairs and arrays, and `make pictures` draws the pictures of the manual. `doc/design_review.rst` holds the cases of the second review of the plan.
+The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, an NMOS row of short switches in a ptap ring, the OTA pair and the core pair of the reference as common-centroid grids, the reference's M3, M4 and k devices, a 2:1 rhigh array, a 2:1 cap_cmim array and R1 of the reference as one rhigh array, `iref_resistor` from `mesabias/blocks/iref_resistor.py`) are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their benches. `make check` runs the ring check on the MOS samples and the centroid check on the pairs and arrays, and `make pictures` draws the pictures of the manual. `doc/design_review.rst` holds the cases of the second review of the plan.
 
 ## Current reference
 

@@ -3,9 +3,10 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/iref.toml
-SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches iref_capacitors
+SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches \
+	iref_capacitors iref_resistor
 GDS = $(SAMPLES:%=build/gds/%.gds)
-SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py mesabias/blocks/*.py)
+SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py mesabias/blocks/*.py) cells/iref/iref.spice
 PYTEST_ARGS ?=
 
 # bench scripts that signoff starts as python3 take the environment's interpreter
@@ -41,7 +42,7 @@ build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k cap_over_row
 # cells of several rings, each ring closed on its own
 RING_EACH = iref_switches
-CENTROID = pair_ota pair_core res_ratio cap_ratio
+CENTROID = pair_ota pair_core res_ratio cap_ratio iref_resistor
 
 check: gds
 	$(PYTHON) -m mesabias.checks.ring $(RING:%=build/gds/%.gds)
@@ -66,7 +67,7 @@ trim_report: venv
 	$(PYTHON) -m mesabias.trim_report
 
 # pictures of the sample cells for doc/primitives.rst
-PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches iref_capacitors
+PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches iref_capacitors iref_resistor
 pictures: gds
 	$(PYTHON) -m mesabias.pictures doc/pictures $(PICTURES:%=build/gds/%.gds)
 

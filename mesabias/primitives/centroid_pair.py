@@ -18,6 +18,8 @@ class Grid:
     kind: str
     rows: tuple
     nets: dict
+    straps: dict = None
+    rails: list = None
 
 
 def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dummies=1, ring=True):
@@ -52,6 +54,7 @@ def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dum
         nets_used += [net for net in row.buses if net not in nets_used]
     left = min(row.cell.bbox().left for row, _ in placed) * layout.dbu
     straps = {net: pdk.on_grid(left - PAD - (index + 1) * STRAP_PITCH) for index, net in enumerate(nets_used)}
+    strap_boxes = {}
     for net, x in straps.items():
         levels = []
         for row, trans in placed:
@@ -64,8 +67,8 @@ def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dum
             rectangle(top, layout, "Via1", x - VIA / 2, level - VIA / 2, x + VIA / 2, level + VIA / 2)
             levels.append(level)
         if len(levels) > 1:
-            rectangle(top, layout, "Metal2", x - STRAP / 2, min(levels) - VIA / 2 - 0.05, x + STRAP / 2,
-                      max(levels) + VIA / 2 + 0.05)
+            strap_boxes[net] = rectangle(top, layout, "Metal2", x - STRAP / 2, min(levels) - VIA / 2 - 0.05,
+                                         x + STRAP / 2, max(levels) + VIA / 2 + 0.05)
 
     # one oxide region, and for pmos one implant region, over every row and the gaps between them
     devices = top.bbox()
@@ -92,4 +95,5 @@ def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dum
     for instance in list(top.each_inst()):
         if instance.cell.name.startswith(f"{name}_row"):
             instance.flatten()
-    return Grid(top, kind, tuple(rows), dict(nets))
+    rails = [row.rail.transformed(trans) for row, trans in placed]
+    return Grid(top, kind, tuple(rows), dict(nets), strap_boxes, rails)

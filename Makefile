@@ -4,7 +4,7 @@ PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/iref.toml
 SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches \
-	iref_capacitors iref_resistor
+	iref_capacitors iref_resistor iref_ota
 GDS = $(SAMPLES:%=build/gds/%.gds)
 SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py mesabias/blocks/*.py) cells/iref/iref.spice
 PYTEST_ARGS ?=
@@ -41,13 +41,14 @@ build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 # the ring check counts gates inside each ring, so it runs on the cells of MOS devices
 RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k cap_over_row
 # cells of several rings, each ring closed on its own
-RING_EACH = iref_switches
+RING_EACH = iref_switches iref_ota
 CENTROID = pair_ota pair_core res_ratio cap_ratio iref_resistor
 
 check: gds
 	$(PYTHON) -m mesabias.checks.ring $(RING:%=build/gds/%.gds)
 	$(PYTHON) -m mesabias.checks.ring --each $(RING_EACH:%=build/gds/%.gds)
 	$(PYTHON) -m mesabias.checks.centroid $(CENTROID:%=build/gds/%.gds)
+	$(PYTHON) -m mesabias.checks.centroid --groups x+tail,y+tail build/gds/iref_ota.gds
 
 pytest: venv
 	$(PYTHON) -m pytest -q $(PYTEST_ARGS)
@@ -67,7 +68,7 @@ trim_report: venv
 	$(PYTHON) -m mesabias.trim_report
 
 # pictures of the sample cells for doc/primitives.rst
-PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches iref_capacitors iref_resistor
+PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches iref_capacitors iref_resistor iref_ota
 pictures: gds
 	$(PYTHON) -m mesabias.pictures doc/pictures $(PICTURES:%=build/gds/%.gds)
 

@@ -6,6 +6,7 @@ import klayout.db as db
 
 from mesabias import pdk
 from mesabias.blocks.iref_capacitors import iref_capacitors
+from mesabias.blocks.iref_ota import iref_ota
 from mesabias.blocks.iref_resistor import iref_resistor
 from mesabias.blocks.iref_switches import iref_switches
 from mesabias.primitives.capacitor_array import capacitor_array, capacitor_block
@@ -142,7 +143,7 @@ SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2, "ro
            "pair_ota": pair_ota, "pair_core": pair_core, "mirror_k": mirror_k,
            "res_ratio": res_ratio, "cap_ratio": cap_ratio, "cap_over_row": cap_over_row,
            "iref_switches": iref_switches, "iref_capacitors": iref_capacitors,
-           "iref_resistor": iref_resistor}
+           "iref_resistor": iref_resistor, "iref_ota": iref_ota}
 
 
 def write(name, folder):

@@ -3,9 +3,9 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/iref.toml
-SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio cap_ratio
+SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio cap_ratio iref_mirror
 GDS = $(SAMPLES:%=build/gds/%.gds)
-SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py)
+SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py mesabias/blocks/*.py)
 PYTEST_ARGS ?=
 
 # bench scripts that signoff starts as python3 take the environment's interpreter
@@ -38,7 +38,7 @@ build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 	$(PYTHON) -m mesabias.samples build/gds $*
 
 # the ring check counts gates inside each ring, so it runs on the cells of MOS devices
-RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k
+RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k iref_mirror
 CENTROID = pair_ota pair_core res_ratio cap_ratio
 
 check: gds
@@ -63,7 +63,7 @@ trim_report: venv
 	$(PYTHON) -m mesabias.trim_report
 
 # pictures of the sample cells for doc/primitives.rst
-PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio
+PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio iref_mirror
 pictures: gds
 	$(PYTHON) -m mesabias.pictures doc/pictures $(PICTURES:%=build/gds/%.gds)
 

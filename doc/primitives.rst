@@ -56,6 +56,8 @@ Terminals on the rail (vss for NMOS, vdd for PMOS) run down in Metal1 to a rail 
      - dummies at each end, 1 by default
    * - ``ring``
      - draw the guard ring and tie it to the rail at both ends of the rail, true by default
+   * - ``pack``
+     - let buses share a track where their spans lie 0.35 um or more apart, lowest track first, false by default
 
 Rows of NMOS units from 0.3 um by 0.45 um to 10 um by 10 um and of PMOS units from 0.3 um by 0.45 um to 10 um by 0.8 um passed the kit's DRC deck in runs outside CI. CI checks the four sample cells. Multi-finger units are not drawn, so a wide device is made of several units.
 
@@ -75,6 +77,72 @@ Common-centroid pair
      - one pattern for each row, such as ``("ABBA", "BAAB")``; the rows must come out equally wide
    * - ``ring``
      - draw the guard ring around the grid, true by default
+
+Device array
+------------
+
+``mesabias/primitives/device_array.py`` stacks NMOS device rows of one unit size, each drawn by ``device_row`` from its own pattern and centred on the widest row. A ptap tie row lies between every two rows, 0.3 um above the buses of the lower row and 1 um below the active of the upper one, and its Metal1 reaches up over the upper row's rail. Every N+ region is therefore within a few um of a substrate tie, well inside the 20 um of LU.b, and the guard ring ties the bottom and top rows. The buses of each net that appears in more than one row are joined by a Metal2 strap left of the rows, which carries that net's pin on 10/2 with its text on 10/25. Each rail runs right onto the ring, and one ThickGateOx region covers the rows, the ties and the gaps between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``kind``, ``w``, ``l``, ``nets``, ``dummies``, ``pack``
+     - as for ``device_row``, with ``kind`` always ``nmos``
+   * - ``rows``
+     - one pattern for each row, bottom row first; a narrower row must be centred on the 5 nm grid
+   * - ``centroid``
+     - groups of letters whose units must share one centroid, computed exactly from the unit positions
+   * - ``ports``
+     - the nets whose labels stay, by default all; the labels of the other nets are removed, so that the inner nets of series stacks stay inner
+   * - ``ring``
+     - draw the guard ring around the array, true by default
+
+A unit below the kit's minimum (0.3 um wide or 0.45 um long for nmosHV), a row that cannot be centred on the grid, centroid groups that do not coincide and a strap that would cross another bus of its row raise ``ValueError``.
+
+Reference mirror group
+----------------------
+
+``mesabias/blocks/iref_mirror.py`` draws the layout group ``iref_mirror`` (schematic ``cells/iref_mirror.spice``) as one device array of 2.5 um by 10 um units. It reads the sizes from ``cells/iref/iref.spice`` through ``mesabias.blocks.iref_groups.read``, so every device is named as in the reference's netlist. M3, M4 and MO (16 units each) and the OTA tail MT (two units) fill the lower two rows. Each of M3, M4 and MO has eight units in each row, in mirrored halves, and MT has one unit in the middle of each row. The second row starts its interleave one device later, so no device keeps the same places.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - pattern
+     - devices
+   * - 2 (top)
+     - ``MNOPIJGFUFHKLQRST``
+     - k devices: bit 0 (``M`` to ``T``), bit 1 (``I`` to ``L``), bit 2 (``G``, ``H``), bit 3 (``U``), bit 4 (``F``)
+   * - 1
+     - ``BCAACBBCAACBEBCAACBBCAACB``
+     - M3 (``A``), M4 (``B``), MO (``C``), MT (``E``)
+   * - 0
+     - ``ABCCBAABCCBAEABCCBAABCCBA``
+     - as row 1
+
+The k devices take the top row, next to the switch group above. Bit 3 stands in the middle, and bits 4, 2, 1 and 0 follow outwards, each in two halves at equal distances from the middle. Each series stack runs from left to right, its first half left of the middle and its second half right of it, so that one inner net of each stack crosses the middle and the others join neighbouring units. Buses are packed, and the short inner nets share one track.
+
+The gate centroids of M3, M4, MO and MT coincide exactly on the database grid. Those of the k devices lie on the same vertical axis, 12.5 um higher. The centroid check compares every group with the first, so on this cell it fails on the k devices (12502.5 nm apart), and ``make check`` leaves the cell out of it. ``tests/test_iref_mirror.py`` holds M3, M4, MO and MT to one centroid from the same extraction. The group is 313.605 um wide and 30.425 um high (9541 um², against 12000 um² allowed), ring included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - ``x``, ``y``, ``iout``, ``vg``, ``tail``
+     - Metal2
+     - straps at the left edge
+   * - ``kg[0]`` to ``kg[4]``
+     - Metal1
+     - buses of the top row, below the top of the ring
+   * - ``vss``
+     - Metal1
+     - rails, joined to the ring at the right edge
+
+The inner nets of the stacks (``k0[1]`` to ``k0[7]``, ``k1[1]`` to ``k1[3]``, ``k2``) carry no label. A device name that is not in the netlist, a unit below the kit's minimum, a size that is no whole number of units, a count that does not split into mirrored halves over the two lower rows, a stack of odd length, and two devices that both need the middle of a row raise ``ValueError``, which ``tests/test_iref_mirror.py`` checks.
 
 Interdigitated rhigh array
 --------------------------
@@ -169,6 +237,12 @@ Sample cells
      - ``BABBAB`` in two rows
      - ptap
      - 3129.9
+   * - ``iref_mirror``
+     - M3, M4, MO, MT and the five k devices of the reference, in three rows with tie rows between them
+     - 2.5 / 10
+     - see the reference mirror group
+     - ptap
+     - 9541.4
 
 The schematics in ``cells/`` are written apart from the layout. The first four sample cells passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, and all nine at commit de51d24, which also gave the areas above. Each extracted netlist carries wire resistance (``parasitics = "rc"``).
 
@@ -193,6 +267,10 @@ The pictures are made from the GDS of each new sample cell by ``make pictures`` 
 .. figure:: pictures/cap_ratio.png
 
    ``cap_ratio``: twelve active units inside twenty dummies, with the TopMetal2 buses of ca above and cb below.
+
+.. figure:: pictures/iref_mirror.png
+
+   ``iref_mirror``: M3, M4, MO and MT in the two lower rows, the k devices in the top row, with tie rows between the rows.
 
 Mirror bench
 ------------
@@ -259,6 +337,91 @@ The stretch row mirror_sigma is missed. Its figure is the spread of a magnitude,
      - 0.812
 
 The schematic spread of the 2 um units (8.01 %) differs from the extracted one (9.90 %) with the same seeds, because the extracted netlist orders its devices differently and so draws other random values for them. With 40 samples the spread itself is uncertain by about 11 %.
+
+Mirror bench of the reference group
+-----------------------------------
+
+The mirror bench runs ``iref_mirror`` in seven copies, each with M4 as the diode-connected input at 100 nA and every output held at the input's drain voltage. One copy has every k gate on vss (k code 0), one has every k gate on vg (k code 31), and each of the other five has one k bit on vg. Three ratios are held by the row mirror_ratio, and six are only reported.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mirror
+     - output against M4
+     - drawn ratio
+     - row
+   * - ``im3``
+     - M3, k code 0
+     - 1
+     - held
+   * - ``imo``
+     - MO
+     - 1
+     - held
+   * - ``ik31``
+     - M3 with every k device, k code 31
+     - 1.2421875
+     - held
+   * - ``imt``
+     - MT
+     - 0.125
+     - reported
+   * - ``ik0`` to ``ik4``
+     - M3 with k bit 0 to 4 alone
+     - 1.0078125, 1.015625, 1.03125, 1.0625, 1.125
+     - reported
+
+``python3 -m mesabias.benches.mirror --report NAMES`` prints the signed error of the reported mirrors (``ratio_NAME_signed_pct``) and leaves them out of ``ratio_error_pct``. A reported mirror that the log lacks fails the run, as a held one does. The stacks are not exact fractions of a unit, so the single bits are reported only.
+
+The inner nodes of a stack that is off have no port, so they cannot be tied to vss as in ``mirror_k``. At ff they stopped the operating point. Gmin stepping and source stepping failed, and ngspice's transient fallback settled 35 % to 97 % away from the drawn ratios and also moved the other mirrors of the deck (n4 by -2.1 %). The deck therefore sets ``.option rshunt=1e14``, which puts 1e14 Ω from every node to ground. That draws at most 36 fA at 3.6 V, 4e-7 of the unit current, and every corner then converges by gmin stepping.
+
+The figures below are signed errors in percent, from ``signoff run`` of the mirror bench with ``mirror_n4``, ``mirror_p2``, ``mirror_k`` and ``iref_mirror`` on the working tree based on commit 7b9cffa, on the extracted netlists with wire resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mirror
+     - tt, 3.3 V, 27 °C
+     - ss, 2.5 V, 125 °C
+     - ff, 3.6 V, -40 °C
+   * - ``im3``
+     - -0.00042
+     - 0.0091
+     - -0.00047
+   * - ``imo``
+     - -0.00057
+     - -0.00046
+     - -0.00061
+   * - ``ik31``
+     - 0.0262
+     - 0.0424
+     - 0.0044
+   * - ``imt``
+     - 0.0028
+     - 0.0021
+     - 0.0035
+   * - ``ik0``
+     - 0.0071
+     - 0.0198
+     - 0.0022
+   * - ``ik1``
+     - 0.0118
+     - 0.0269
+     - 0.0030
+   * - ``ik2``
+     - 0.0141
+     - 0.0312
+     - 0.0016
+   * - ``ik3``
+     - -0.00091
+     - 0.0060
+     - -0.0011
+   * - ``ik4``
+     - -0.0014
+     - 0.0032
+     - -0.0016
+
+The worst held mirror of the deck stays ``k31`` of ``mirror_k`` (0.0277 % at tt, 0.0435 % at ss, 0.0062 % at ff). At ss the off k devices leak into x, which raises ``im3`` by 0.009 %. With M3 drawn 1 % wider (w=40.4u) in the schematic, ``im3`` reads 1.12 %, ``imo`` 0.00 % and ``ik31`` 0.93 % at tt, which ``tests/test_mirror_bench.py`` checks. Over the 40 mismatch samples at tt the signed errors spread by 1.23 % (``im3``), 0.95 % (``imo``) and 1.18 % (``ik31``).
 
 Pair, resistor and capacitor benches
 ------------------------------------

@@ -2,6 +2,7 @@ import argparse
 from pathlib import Path
 
 from mesabias import pdk
+from mesabias.blocks.iref_mirror import iref_mirror
 from mesabias.primitives.capacitor_array import capacitor_array
 from mesabias.primitives.centroid_pair import centroid_pair
 from mesabias.primitives.mirror import device_row, mirror
@@ -83,7 +84,7 @@ def cap_ratio(layout):
 
 SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2, "row_n3": row_n3,
            "pair_ota": pair_ota, "pair_core": pair_core, "mirror_k": mirror_k,
-           "res_ratio": res_ratio, "cap_ratio": cap_ratio}
+           "res_ratio": res_ratio, "cap_ratio": cap_ratio, "iref_mirror": iref_mirror}
 
 
 def write(name, folder):

@@ -45,6 +45,43 @@ def test_bad_logs_fail(text, message):
         mirror.figures(text, ["n4", "p2"])
 
 
+def k_log(k0_out, n4_out=4e-7, p2_out=2e-7):
+    return log(n4_out, p2_out) + f"k0_ratio = 1.0078125\nk0_i_in = 1e-07\nk0_i_out = {k0_out}\n"
+
+
+def test_reported_mirror_stays_out_of_the_worst():
+    # k0 reads 1 % high against n4 at 0.5 % and p2 at -0.25 %, and then 0.1 % low against the same
+    errors, worst = mirror.figures(k_log(1.0179e-7, 4.02e-7, 1.995e-7), ["n4", "p2"], ["k0"])
+    assert errors["k0"] == pytest.approx(1.0, abs=1e-3) and worst == "n4"
+    errors, worst = mirror.figures(k_log(1.00680e-7, 4.02e-7, 1.995e-7), ["n4", "p2"], ["k0"])
+    assert errors["k0"] == pytest.approx(-0.1, abs=1e-3) and worst == "n4"
+    errors, worst = mirror.figures(k_log(1.0179e-7, 4.001e-7, 1.99e-7), ["n4", "p2"], ["k0"])
+    assert worst == "p2" and errors["p2"] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("text, held, reported, message", [
+    (log(4e-7, 2e-7), ["n4", "p2"], ["k0"], "no currents for mirror k0"),
+    (k_log("1.0x7"), ["n4", "p2"], ["k0"], "unparsed"),
+    (k_log(1e-7), ["n4", "p2"], ["k0", "p2"], "both held and reported"),
+    (k_log(1e-7), [], ["n4", "p2", "k0"], "none is held"),
+])
+def test_bad_reports_fail(text, held, reported, message):
+    with pytest.raises(mirror.BenchError, match=message):
+        mirror.figures(text, held, reported)
+
+
+def test_command_reports_without_holding(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(k_log(1.0179e-7, 4.02e-7, 1.995e-7))
+    command = [sys.executable, "-m", "mesabias.benches.mirror", str(path), "--mirrors", "n4,p2", "--report", "k0"]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0
+    assert re.search(r"^ratio_k0_signed_pct = 1\.00", done.stdout, re.M)
+    assert "ratio_error_pct = 0.5\n" in done.stdout
+    done = subprocess.run(command[:-1] + ["k1"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1 and "k1" in done.stderr
+
+
 def test_command_prints_worst_and_fails_without_log(tmp_path):
     done = subprocess.run([sys.executable, "-m", "mesabias.benches.mirror", str(CASE)],
                           capture_output=True, text=True, cwd=ROOT)
@@ -65,13 +102,19 @@ def test_bench_against_a_drawn_error(ngspice):
     # the 2.5 um units gain a little more than 1 % of effective width (1.12 % at tt)
     text = (ROOT / "cells" / "mirror_k.spice").read_text()
     cells.append(re.sub(r"^(xm3_\d+ .*) w=2.5u", r"\1 w=2.525u", text, flags=re.M))
+    # the same for M3 of the reference group, whose MO is left as drawn
+    text = (ROOT / "cells" / "iref_mirror.spice").read_text()
+    cells.append(re.sub(r"^(XM3 .*) w=40u", r"\1 w=40.4u", text, flags=re.M))
     deck = (ROOT / "benches" / "primitives" / "mirror.sp").read_text().split("\n", 1)[1]
     output = ngspice("\n".join(cells) + "\n" + deck)
-    errors, _ = mirror.figures(output, ["n4", "p2", "m3", "k31"])
+    errors, _ = mirror.figures(output, ["n4", "p2", "m3", "k31", "im3", "imo", "ik31"])
     assert errors["n4"] == pytest.approx(1.0, abs=0.1)
     assert errors["p2"] == pytest.approx(1.0, abs=0.1)
     assert errors["m3"] == pytest.approx(1.0, abs=0.25)
     assert errors["k31"] == pytest.approx(100 * 0.16 / 19.875, abs=0.25)
+    assert errors["im3"] == pytest.approx(1.0, abs=0.25)
+    assert errors["imo"] == pytest.approx(0.0, abs=0.01)
+    assert errors["ik31"] == pytest.approx(100 * 0.16 / 19.875, abs=0.25)
 
 
 def write_samples(folder, values):

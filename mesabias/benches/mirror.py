@@ -50,13 +50,20 @@ def parse(text):
     return {name: tuple(values[field] for field in FIELDS) for name, values in mirrors.items()}
 
 
-def figures(text, expected):
+def figures(text, expected, reported=()):
+    """Signed error of every mirror, and the worst of those not merely reported."""
+    both = sorted(set(expected) & set(reported))
+    if both:
+        raise BenchError(f"mirror {', '.join(both)} is both held and reported")
     mirrors = parse(text)
-    missing = sorted(set(expected) - set(mirrors))
+    missing = sorted((set(expected) | set(reported)) - set(mirrors))
     if missing:
         raise BenchError(f"no currents for mirror {', '.join(missing)}")
     errors = {name: ratio_error_pct(i_in, i_out, ratio) for name, (ratio, i_in, i_out) in mirrors.items()}
-    worst = max(errors, key=lambda name: abs(errors[name]))
+    held = [name for name in errors if name not in reported]
+    if not held:
+        raise BenchError("every mirror is only reported, so none is held")
+    worst = max(held, key=lambda name: abs(errors[name]))
     return errors, worst
 
 
@@ -97,6 +104,8 @@ def main():
     parser = argparse.ArgumentParser(description="ratio error of the mirror bench, from its run log")
     parser.add_argument("log", nargs="?", help="default: run.log in SIGNOFF_DIR")
     parser.add_argument("--mirrors", default="n4,p2")
+    parser.add_argument("--report", default="", metavar="NAMES",
+                        help="mirrors printed with their signed error but left out of the worst")
     parser.add_argument("--spread", metavar="FOLDER", help="signed spread over the mismatch runs in FOLDER")
     args = parser.parse_args()
     if args.spread:
@@ -110,7 +119,8 @@ def main():
         return 0
     path = Path(args.log) if args.log else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
-        errors, worst = figures(path.read_text(), args.mirrors.split(","))
+        reported = [name for name in args.report.split(",") if name]
+        errors, worst = figures(path.read_text(), args.mirrors.split(","), reported)
     except (OSError, BenchError) as error:
         print(f"mirror bench: {error}", file=sys.stderr)
         return 1

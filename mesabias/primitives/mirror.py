@@ -37,13 +37,14 @@ class Row:
         return self.pattern.count(letter)
 
 
-def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, sizes=None):
+def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, sizes=None, pack=False):
     """Units of one finger each, in the order of pattern, with dummies at both ends.
 
     nets maps each letter of the pattern to its (drain, gate, source) nets, and sizes may give
     a letter its own unit (w, l).  Terminals on the rail (vss for nmos, vdd for pmos) go down
     to the rail under the row, and every other net rises in Metal2 to a Metal1 bus of its own
-    above the row.  Each dummy takes the size of its neighbour.
+    above the row.  Each dummy takes the size of its neighbour.  With pack, buses whose spans leave
+    room share a track, lowest first, as the inner nets of a series stack can.
     """
     if kind not in KINDS:
         raise ValueError(f"device kind must be nmos or pmos, not {kind}")
@@ -96,8 +97,16 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
     for net, _, _, _ in terminals:
         if net != rail and net not in buses:
             buses.append(net)
+    spans = {}
+    for net in buses:
+        xs = [x for terminal, x, _, _ in terminals if terminal == net]
+        left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
+        if right - left < 1.0:
+            left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
+        spans[net] = (left, right)
+    tracks = bus_tracks(buses, spans) if pack else {net: index for index, net in enumerate(buses)}
     first_bus = max(y for _, _, y, _ in terminals) + PAD / 2 + 0.5 + BUS / 2
-    bus_y = {net: pdk.snap(first_bus + index * (BUS + BUS_SPACE)) for index, net in enumerate(buses)}
+    bus_y = {net: pdk.snap(first_bus + tracks[net] * (BUS + BUS_SPACE)) for net in buses}
 
     # terminals
     for net, x, y, gate in terminals:
@@ -117,10 +126,7 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
     span_right = row_right + PAD
     bus_boxes = {}
     for net in buses:
-        xs = [x for terminal, x, _, _ in terminals if terminal == net]
-        left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
-        if right - left < 1.0:
-            left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
+        left, right = spans[net]
         box = rectangle(top, layout, "Metal1", left, bus_y[net] - BUS / 2, right, bus_y[net] + BUS / 2)
         label(top, layout, net, box)
         bus_boxes[net] = box
@@ -148,6 +154,23 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
             top.shapes(pdk.layer(layout, "NWell")).insert(outer)
 
     return Row(top, kind, sizes, pattern, dict(nets), dummies, bus_boxes, rail_box)
+
+
+def bus_tracks(buses, spans):
+    """The lowest track for each bus, in order, whose buses all lie BUS_SPACE or more apart from it."""
+    tracks = []
+    chosen = {}
+    for net in buses:
+        left, right = spans[net]
+        for index, taken in enumerate(tracks):
+            if all(right + BUS_SPACE <= start or end + BUS_SPACE <= left for start, end in taken):
+                break
+        else:
+            index = len(tracks)
+            tracks.append([])
+        tracks[index].append((left, right))
+        chosen[net] = index
+    return chosen
 
 
 def mirror(layout, name, kind, w, l, pattern, outputs=None, gate="gate", dummies=1, ring=True):

@@ -46,8 +46,9 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
     to the rail under the row, and every other net rises in Metal2 to a Metal1 bus of its own
     above the row.  Each dummy takes the size of its neighbour.
 
-    With pack, buses whose spans keep BUS_SPACE apart share a track.  reach maps a bus net to
-    more x positions that its bus must cover, where wires from outside the row land.
+    With pack, buses whose spans leave room share a track, lowest first, as the inner nets of a
+    series stack can.  reach maps a bus net to more x positions that its bus must cover, where
+    wires from outside the row land.
     """
     if kind not in KINDS:
         raise ValueError(f"device kind must be nmos or pmos, not {kind}")
@@ -114,20 +115,7 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
         if right - left < 1.0:
             left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
         spans[net] = (left, right)
-    tracks = {}
-    if pack:
-        taken = []
-        for net in buses:
-            left, right = spans[net]
-            track = next((index for index, used in enumerate(taken)
-                          if all(right + BUS_SPACE <= start or left >= end + BUS_SPACE for start, end in used)),
-                         len(taken))
-            if track == len(taken):
-                taken.append([])
-            taken[track].append(spans[net])
-            tracks[net] = track
-    else:
-        tracks = {net: index for index, net in enumerate(buses)}
+    tracks = bus_tracks(buses, spans) if pack else {net: index for index, net in enumerate(buses)}
     first_bus = max(y for _, _, y, _ in terminals) + PAD / 2 + 0.5 + BUS / 2
     bus_y = {net: pdk.snap(first_bus + tracks[net] * (BUS + BUS_SPACE)) for net in buses}
 
@@ -177,6 +165,23 @@ def device_row(layout, name, kind, w, l, pattern, nets, dummies=1, ring=True, si
             top.shapes(pdk.layer(layout, "NWell")).insert(outer)
 
     return Row(top, kind, sizes, pattern, dict(nets), dummies, bus_boxes, rail_box, placed)
+
+
+def bus_tracks(buses, spans):
+    """The lowest track for each bus, in order, whose buses all lie BUS_SPACE or more apart from it."""
+    tracks = []
+    chosen = {}
+    for net in buses:
+        left, right = spans[net]
+        for index, taken in enumerate(tracks):
+            if all(right + BUS_SPACE <= start or end + BUS_SPACE <= left for start, end in taken):
+                break
+        else:
+            index = len(tracks)
+            tracks.append([])
+        tracks[index].append((left, right))
+        chosen[net] = index
+    return chosen
 
 
 def mirror(layout, name, kind, w, l, pattern, outputs=None, gate="gate", dummies=1, ring=True):

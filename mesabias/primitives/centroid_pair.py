@@ -79,17 +79,7 @@ def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dum
         top.shapes(pdk.layer(layout, "pSD")).insert(implant)
 
     if ring:
-        box = devices + oxide
-        inner = (box.left * layout.dbu - RING_CLEARANCE, box.bottom * layout.dbu - RING_CLEARANCE,
-                 box.right * layout.dbu + RING_CLEARANCE, box.top * layout.dbu + RING_CLEARANCE)
-        ring_cell = guard_ring(layout, KINDS[kind]["ring"], inner, name=f"guard_ring_{name}")
-        top.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans()))
-        for row, trans in placed:
-            rail = row.rail.transformed(trans)
-            rectangle(top, layout, "Metal1", rail.right * layout.dbu, rail.bottom * layout.dbu,
-                      inner[2] + 0.02, rail.top * layout.dbu)
-        if kind == "pmos":
-            top.shapes(pdk.layer(layout, "NWell")).insert(ring_cell.bbox())
+        ring_rows(layout, top, name, kind, placed, devices + oxide)
 
     # the rows become part of the cell, so its pins and buses sit in the top cell
     for instance in list(top.each_inst()):
@@ -97,3 +87,18 @@ def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dum
             instance.flatten()
     rails = [row.rail.transformed(trans) for row, trans in placed]
     return Grid(top, kind, tuple(rows), dict(nets), strap_boxes, rails)
+
+
+def ring_rows(layout, top, name, kind, placed, box):
+    """A guard ring around box, with the rail of each placed (row, trans) run right onto it."""
+    inner = (box.left * layout.dbu - RING_CLEARANCE, box.bottom * layout.dbu - RING_CLEARANCE,
+             box.right * layout.dbu + RING_CLEARANCE, box.top * layout.dbu + RING_CLEARANCE)
+    ring_cell = guard_ring(layout, KINDS[kind]["ring"], inner, name=f"guard_ring_{name}")
+    top.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans()))
+    for row, trans in placed:
+        rail = row.rail.transformed(trans)
+        rectangle(top, layout, "Metal1", rail.right * layout.dbu, rail.bottom * layout.dbu,
+                  inner[2] + 0.02, rail.top * layout.dbu)
+    if kind == "pmos":
+        top.shapes(pdk.layer(layout, "NWell")).insert(ring_cell.bbox())
+    return ring_cell

@@ -4,8 +4,9 @@ from fractions import Fraction
 import klayout.db as db
 
 from mesabias import pdk
-from mesabias.primitives.guard_ring import guard_ring, rectangle
-from mesabias.primitives.mirror import BUS, DUMMY, KINDS, PAD, RAIL_TOP, RING_CLEARANCE, VIA, device_row
+from mesabias.primitives.centroid_pair import ring_rows
+from mesabias.primitives.guard_ring import rectangle
+from mesabias.primitives.mirror import BUS, DUMMY, KINDS, PAD, RAIL_TOP, VIA, device_row
 
 STRAP = 0.3
 STRAP_PITCH = 0.9
@@ -134,15 +135,7 @@ def device_array(layout, name, kind, w, l, nets, rows, dummies=1, pack=False, ce
     top.shapes(pdk.layer(layout, "ThickGateOx")).insert(oxide)
 
     if ring:
-        box = devices + oxide
-        inner = (box.left * layout.dbu - RING_CLEARANCE, box.bottom * layout.dbu - RING_CLEARANCE,
-                 box.right * layout.dbu + RING_CLEARANCE, box.top * layout.dbu + RING_CLEARANCE)
-        ring_cell = guard_ring(layout, KINDS[kind]["ring"], inner, name=f"guard_ring_{name}")
-        top.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans()))
-        for row, trans in placed:
-            rail = row.rail.transformed(trans)
-            rectangle(top, layout, "Metal1", rail.right * layout.dbu, rail.bottom * layout.dbu,
-                      inner[2] + 0.02, rail.top * layout.dbu)
+        ring_rows(layout, top, name, kind, placed, devices + oxide)
 
     # labels of inner nets go, so they stay inner after extraction
     if ports is not None:

@@ -129,3 +129,17 @@ def test_area_within_budget(group):
     layout.read(str(group))
     box = layout.top_cell().dbbox()
     assert box.width() * box.height() <= 1000.0
+
+
+def test_ring_hole_holds_with_a_side_left_out():
+    # the fault open_guard_ring leaves out a side, and the group must still build for the ring check to see it
+    from mesabias.blocks.iref_ota import ring_hole
+    from mesabias.primitives.guard_ring import guard_ring
+
+    layout = pdk.new_layout()
+    ring = guard_ring(layout, "ptap", (0.0, 0.0, 10.0, 6.0))
+    closed = ring_hole(layout, ring)
+    shapes = ring.shapes(pdk.layer(layout, "Activ"))
+    right = max(shapes.each(), key=lambda shape: shape.bbox().left)
+    shapes.erase(right)
+    assert ring_hole(layout, ring) == closed == db.Box(0, 0, 10000, 6000)

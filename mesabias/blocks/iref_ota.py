@@ -125,11 +125,15 @@ def pair_unit(rows, w):
 
 def ring_hole(layout, cell):
     """Inner edge of the ring under the cell, as a box."""
-    active = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Activ"))).merged()
-    for polygon in active.each():
-        if polygon.holes() == 1:
-            return db.Polygon(list(polygon.each_point_hole(0))).bbox()
-    raise ValueError(f"{cell.name} holds no ring")
+    # taken from the outline and the width of the sides, so that a ring with a side left out still places
+    sides = [shape.bbox() for shape in cell.shapes(pdk.layer(layout, "Activ")).each()]
+    if not sides:
+        raise ValueError(f"{cell.name} holds no ring")
+    width = min(min(box.width(), box.height()) for box in sides)
+    outline = db.Box()
+    for box in sides:
+        outline += box
+    return outline.enlarged(-width, -width)
 
 
 def pin(cell, layout, net, left, bottom, right, top):

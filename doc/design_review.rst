@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the reference was reviewed three times. The first review read the whole plan before any design work and gave findings 1 to 11. A second reading gave findings 12 to 14, which the project's own study ran on the bare core. The third review followed the change to an eleven-bit trim and mismatch-sized devices and gave findings 15 to 19. The failing cases, severities and fixes are those of the design review of the plan, and every fix is now part of the plan. The tables below add the test or run that must show each fix. A test that is not written yet is marked as planned, with the step of the order of work in the plan that builds it.
+The plan of the reference was reviewed four times. The first review read the whole plan before any design work and gave findings 1 to 11. A second reading gave findings 12 to 14, which the project's own study ran on the bare core. The third review followed the change to an eleven-bit trim and mismatch-sized devices and gave findings 15 to 19, and the review of the layout plan gave findings 20 to 24. The failing cases, severities and fixes are those of the design review of the plan, and every fix is now part of the plan. The tables below add the test or run that must show each fix. A test that is not written yet is marked as planned, with the step of the order of work in the plan that builds it.
 
 Later findings changed the trim, so the fixes are given as the plan now holds them. The trim word has six R1 bits (``trim[5:0]``) and five k bits (``trim[10:6]``), k spans about 1.0 to 1.25 in steps near 0.008, and there are 2048 codes. The failing cases keep the figures of the review that found them. Parts of the plan on which the hand calculations of a review held gave no finding and have no row here. Equation numbers are those of "A 6.3-ppm/°C, 100-nA Current Reference With Active Trimming in 28-nm Bulk CMOS Technology".
 
@@ -165,3 +165,45 @@ The trim split of six R1 bits and five k bits holds on the schematic with the dr
 The search aims at the current of iout, and the current it reaches is the one the rows judge. The code map of all 2048 codes keeps strict order at tt on the nominal die. Mismatch can still break the order of k at a carry, so the search sweeps a window of codes around its bracket instead of relying on that order.
 
 Two smaller points came up while the trim was built. The supply current of the operating-point table included the current drawn through the diode load on iout, so it read about 100 nA high (335 instead of 236 nA at tt). The table now gives the current of the cell's vdd pin alone. R1 at half width doubles R1 and fails the current rows, but its temperature coefficient is that of R1 at full width, so the trimmed coefficient (105.7 ppm/K at tt) stays within the tc row and that fault is held by iref_typical alone.
+
+Review of the layout plan
+-------------------------
+
+The fourth review read the layout section, the area budget, the start-up band, the fault list and the voltage rating before the layout was drawn, and gave findings 20 to 24. The runs of findings 20 and 23 are made with the layout groups. The others are planned for the step of the order of work in the plan that builds what they test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 20
+     - The mirror array in one ptap ring breaks LU.b once folded. Four rows with ties only in the outer ring gave 36 violations in the kit's deck, the farthest N+ 27.3 um from a tie.
+     - blocks the group's DRC and every extracted row
+     - A ptap tie row between every two device rows (``mesabias/primitives/device_array.py``), and a row carries only the buses of its own devices.
+     - drc of ``iref_mirror`` (three device rows, two tie rows and a ptap ring) in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit a848e9b: no violation of the kit's deck, whose LU.b rule runs on every cell. The own LU.b measurement on every layout is planned (step 11).
+   * - 21
+     - The shorted trim-bit fault cannot pass LVS when two ports of the cell are joined.
+     - blocks the named fault
+     - The short joins the complements trimb[2] and trimb[3] in the schematic and the generator. Both are inner nets of ``iref_switches``, where the inverters of the R1 bits drive the switch gates.
+     - Planned (step 9): LVS of the faulted copy, and the codes bench printing monotonic = 0 with no ngspice error.
+   * - 22
+     - The CI count did not fit with a 15 s extracted trim search.
+     - risks the 60-minute CI limit
+     - Every extracted run at most twice its schematic time, the reference extracted with capacitance only, and the group samples, the codes bench, the rebuilds and the filter in the count table.
+     - ``.ci/run`` on a clean clone on two cores at commit a848e9b with the six groups among the primitives' cells: 14.0 minutes (841 s), with primitives ending in SIGNOFF PASS (``README.md``). The count table of the extracted reference and its CI time are planned (steps 8 and 9).
+   * - 23
+     - The mirror's area budget was two to three times too small (about 8000 um2 with five buses a row, 14100 um2 with the k buses in every row, against 5000).
+     - minor (stretch row)
+     - Mirror budget of 12000 um2 with its tie rows and the k buses only in their rows, about 29000 um2 in all.
+     - Area of ``iref_mirror`` from signoff at commit a848e9b: 9541.4 um2 (313.6 um by 30.4 um) against 12000 um2, with the k devices in the top row alone. The groups add up to 24102 um2 against 26000 um2 for the groups and 3000 um2 for routing and rings (``doc/iref.rst``, Floorplan). The area of the top cell is planned (step 8).
+   * - 24
+     - The voltage sentence quoted limits that the datasheet would not use.
+     - minor
+     - All six voltages at 2.5, 3.3 and 3.6 V, each marked against the card's figures and the README's 3.3 V, with the figure taken as the rating stated.
+     - The schematic's largest terminal voltages at 3.6 V against both figures, with the rating stated, in ``doc/iref_op.rst`` (``python -m mesabias.operating`` at commit a9ff4c2). Operating points of the extracted netlist at three supplies and the marking test are planned (step 10).
+
+The review's checked points hold in the groups as drawn. ``cap_over_row`` places a cap_cmim over a row of NMOS switches and its ptap ring and passes the kit's deck (``doc/primitives.rst``, MIM over devices), and Cx is drawn as two units of 40.8 um, below the deck's largest capacitor.

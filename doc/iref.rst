@@ -315,3 +315,94 @@ The trim faults are patches of the schematic and its committed netlist. Each was
      - iref_typical, 67.4 nA with R1 code 63
 
 R1 at half width keeps its temperature coefficient, and the search still finds a k code of 105.7 ppm/K, so that fault has no entry on the tc row.
+
+Floorplan
+---------
+
+The layout is drawn in groups, each a sample cell of ``signoff/primitives.toml`` with its own schematic, and the top cell will only place and wire them. The schematic of each new group is written from ``cells/iref/iref.spice`` by ``python -m mesabias.blocks.iref_groups``, which puts every device of the reference in exactly one group and makes the nets that leave a group its ports, so LVS of a group holds its layout to the sizes of the reference. The core pair is the sample ``pair_core``, whose units already have the sizes of M1 and M2. Every group passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit a848e9b, which also gave the areas below (each the bounding box of the cell, rings included).
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - generator
+     - width by height (um)
+     - area (um2)
+     - budget (um2)
+   * - ``iref_mirror``
+     - M3, M4, MO, MT, the five k devices
+     - ``mesabias/blocks/iref_mirror.py``
+     - 313.6 by 30.4
+     - 9541.4
+     - 12000
+   * - ``pair_core``
+     - M1, M2
+     - ``mesabias/samples.py``
+     - 87.8 by 32.2
+     - 2826.4
+     - 3000
+   * - ``iref_ota``
+     - MA, MB, MPA to MPD, MNC, MND
+     - ``mesabias/blocks/iref_ota.py``
+     - 28.7 by 34.4
+     - 988.7
+     - 1000
+   * - ``iref_resistor``
+     - R1: XRF, XRS0 to XRS5
+     - ``mesabias/blocks/iref_resistor.py``
+     - 181.5 by 13.7
+     - 2489.6
+     - 2500
+   * - ``iref_switches``
+     - MS, MIP, MIN, MKP, MKN, MSE, MSU, MSD, CSU
+     - ``mesabias/blocks/iref_switches.py``
+     - 75.5 by 44.5
+     - 3364.0
+     - 2500
+   * - ``iref_capacitors``
+     - Cx, Cc, C1
+     - ``mesabias/blocks/iref_capacitors.py``
+     - 88.4 by 55.3
+     - 4892.1
+     - 5000
+   * - groups
+     -
+     -
+     -
+     - 24102.2
+     - 26000
+   * - routing, supply ring
+     -
+     -
+     -
+     - not drawn yet
+     - 3000
+
+The groups take 24102 um2 against 26000 um2, which leaves 4898 um2 of the 29000 um2 budget for the wiring and the supply ring of the top cell, and 15898 um2 under the stretch row of 40000 um2. The switch group is 864 um2 (35 %) over its 2500 um2. Its NMOS pull-down of the start-up gate (10 um by 1 um) is one finger as tall as ten inverter devices, so it sits in a ptap ring of its own (about 11 um by 16 um). The start-up capacitor (15 um by 15 um) stands beside the rows, the k gate switches take their gates from five of the inverters, so their trim and complement buses nest over about ten tracks, and the complements of the R1 bits cross from the inverters to the switch gates in a channel of five more tracks. The capacitors are drawn beside the devices. The kit's deck allows a cap_cmim over active devices, gates, wiring and rings (``doc/primitives.rst``, MIM over devices), so the top cell may place them over other groups and save up to their 4892 um2.
+
+The long groups set the shape of the top cell. The mirror is a strip of 313.6 um, because its 67 units of 10 um length sit in three device rows, and the resistor is one row of 111 units. The switches face the mirror with kg[0] to kg[4] and the resistor with r1 to r6, and the trim pins leave the switch group in order along its lower edge.
+
+.. figure:: pictures/iref_mirror.png
+
+   ``iref_mirror``: M3, M4, MO and MT in the two lower rows, the k devices in the top row, with a tie row between each two rows.
+
+.. figure:: pictures/pair_core.png
+
+   ``pair_core``: twenty units of M1 around four of M2 in each of two rows.
+
+.. figure:: pictures/iref_ota.png
+
+   ``iref_ota``: the input pair in two rows with the NMOS mirror above it in one ptap ring, and the PMOS loads in an ntap ring on top.
+
+.. figure:: pictures/iref_resistor.png
+
+   ``iref_resistor``: 109 rhigh units and two dummies in one row, with the Metal2 pins of the taps across the ring.
+
+.. figure:: pictures/iref_switches.png
+
+   ``iref_switches``: the R1 switches and the inverter PMOS in the ntap ring, the inverter NMOS and k gate switches in the ptap ring below, the start-up pull-down in its own ring and the start-up capacitor on the right.
+
+.. figure:: pictures/iref_capacitors.png
+
+   ``iref_capacitors``: Cx in two units below, Cc in five units and C1 above, with the pins of each block on its left.

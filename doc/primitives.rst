@@ -144,6 +144,16 @@ The gate centroids of M3, M4, MO and MT coincide exactly on the database grid. T
 
 The inner nets of the stacks (``k0[1]`` to ``k0[7]``, ``k1[1]`` to ``k1[3]``, ``k2``) carry no label. A device name that is not in the netlist, a unit below the kit's minimum, a size that is no whole number of units, a count that does not split into mirrored halves over the two lower rows, a stack of odd length, and two devices that both need the middle of a row raise ``ValueError``, which ``tests/test_iref_mirror.py`` checks.
 
+OTA group
+---------
+
+``mesabias/blocks/iref_ota.py`` draws ``iref_ota`` (schematic ``cells/iref_ota.spice``). The input pair MA and MB is a ``centroid_pair`` of four units of 2.5 um by 2 um each in ``ABBA`` over ``BAAB`` with dummies, as in ``pair_ota``. The NMOS mirror MNC and MND is a device row (``CV``) on the pair's upper rail, shifted by one unit so that the dummy gates of the two rows stay apart, and it shares the pair's ptap ring, because both have their bulk on vss. The PMOS loads MPA to MPD are a device row (``CABV``) in an ntap ring above, turned over so that its buses face the mirror. The inner nets a and b rise from the pair's straps on Metal2, and c and vg run on Metal2 beside the rows, so the group uses Metal1 and Metal2 only. Every port is a Metal2 pin: tail, x and y on the lower side of the ptap ring, vg at the right edge between the rings, vss and vdd on the rings. The group is 28.7 um by 34.4 um (988.7 um2). ``make check`` holds the pair to one centroid (``--groups x+tail,y+tail``) and closes both rings (``--each``). Sizes come from ``cells/iref/iref.spice``, and an unknown device, a device of the wrong kind or bulk, a unit below the kit's minimum, a unit count that does not split the width on the 5 nm grid and rows that put the centroids apart raise ``ValueError`` (``tests/test_iref_ota.py``).
+
+Switch group
+------------
+
+``mesabias/blocks/iref_switches.py`` draws ``iref_switches`` (schematic ``cells/iref_switches.spice``). The ntap ring holds the six R1 switches (24 fingers of 10 um by 0.45 um) above a channel of five Metal1 tracks that carries trimb[0] to trimb[5] to their gates, and below it the inverter PMOS MIP[0] to MIP[10], the start-up device MSU and the sense device MSE, turned over so that their buses face down. The ptap ring below holds the inverter NMOS MIN[0] to MIN[10] and the k gate switches, each MKP followed by its MKN. MIP[i] and MIN[i] share a column, so trim[i] and trimb[i] run as straight Metal2 lines between the rings. The pull-down MSD (10 um by 1 um) has a ptap ring of its own joined to the other on Metal1, and the start-up capacitor CSU (a ``capacitor_block`` of 15 um) stands to the right, reached through via stacks to its Metal5 pins. The pins r1 to r6 leave on Metal2 at the top edge, and trim[0] to trim[10], kg[0] to kg[4], vg and x on Metal2 at the bottom edge, in that order. The group is 75.5 um by 44.5 um (3364 um2). ``device_row`` gained two options for it, ``pack``, which lets buses of spans that do not overlap share a track, and ``reach``, which extends a bus to where a wire from another row lands. A unit below the kit's minimum, a finger count that does not split a width, an unknown device name and netlists whose devices the rows cannot take raise ``ValueError`` (``tests/test_iref_switches.py``).
+
 Interdigitated rhigh array
 --------------------------
 
@@ -197,7 +207,7 @@ A unit below the kit's minimum side (1.14 um), a unit above the largest (73.03 u
 MIM over devices
 ----------------
 
-The kit's DRC deck has no rule between MIM and the front-end layers, apart from the recognition of an RF MIM (cap_rfcmim) by its own PWell block. The MIM rules (MIM.a to MIM.h and Slt.g) refer only to Metal5, TopMetal1, TopVia1 and Vmim. ``studies/mim_over_row/mim_over_row.py`` places one capacitor block over a row of four NMOS switches of 1 um by 0.45 um with its ptap ring, in four variants, and every variant passes the deck (see ``studies/mim_over_row/README.md``). The variant over the whole cell is the sample ``cap_over_row``, so that CI keeps checking it. A MIM over the devices couples its Metal5 bottom plate to the wiring below. In the extraction of ``cap_over_row`` this is 0.04 fF to 0.1 fF to each drain and gate net of the switches and 4.3 fF to vss.
+The kit's DRC deck has no rule between MIM and the front-end layers, apart from the recognition of an RF MIM (cap_rfcmim) by its own PWell block. The MIM rules (MIM.a to MIM.h and Slt.g) refer only to Metal5, TopMetal1, TopVia1 and Vmim. ``studies/mim_over_row/mim_over_row.py`` places one capacitor block over a row of four NMOS switches of 1 um by 0.45 um with its ptap ring, in four variants, and every variant passes the deck (see ``studies/mim_over_row/README.md``). The variant over the whole cell is the sample ``cap_over_row``, so that CI keeps checking it. A MIM over the devices couples its Metal5 bottom plate to the wiring below. In the extraction of ``cap_over_row`` in ``.ci/run`` at commit a848e9b this is 0.04 fF to 0.1 fF to each drain and gate net of the switches and 4.3 fF to vss.
 
 Centroid check
 --------------
@@ -214,7 +224,7 @@ Guard ring
 Ring check
 ----------
 
-``python3 -m mesabias.checks.ring FILE.gds ...`` merges the Activ, Metal1 and implant shapes of the ``guard_ring*`` subcells, and requires each layer to form one polygon with one hole. Every gate area (GatPoly over Activ) outside the ring cells must lie in the hole of the active ring. A missing or unreadable GDS, a cell without a ring and a ring without an implant are errors. The command prints one line for each file and exits 1 when any file fails. ``make check`` runs it on the sample cells of MOS devices (the ``RING`` list of the Makefile), and the fault ``open_guard_ring`` of ``signoff/primitives.toml`` leaves out one side of the ring and requires the check to report ``open ring``.
+``python3 -m mesabias.checks.ring FILE.gds ...`` merges the Activ, Metal1 and implant shapes of the ``guard_ring*`` subcells, and requires each layer to form one polygon with one hole. Every gate area (GatPoly over Activ) outside the ring cells must lie in the hole of the active ring. A missing or unreadable GDS, a cell without a ring and a ring without an implant are errors. The command prints one line for each file and exits 1 when any file fails. With ``--each``, for cells of several rings such as ``iref_ota`` and ``iref_switches``, every ring cell must close on its own and every gate must lie in the hole of one of them. ``make check`` runs it on the sample cells of MOS devices (the ``RING`` and ``RING_EACH`` lists of the Makefile), and the fault ``open_guard_ring`` of ``signoff/primitives.toml`` leaves out one side of the ring and requires the check to report ``open ring``.
 
 Sample cells
 ------------
@@ -300,16 +310,26 @@ Sample cells
      - see the reference mirror group
      - ptap
      - 9541.4
-
-The schematics in ``cells/`` are written apart from the layout. The first four sample cells passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, and all nine at commit de51d24, which also gave the areas above. ``iref_capacitors`` and ``cap_over_row`` passed drc, lvs and pex in a run outside CI that listed them alone, which gave their areas. Each extracted netlist carries wire resistance (``parasitics = "rc"``) except that of ``iref_capacitors``.
    * - ``iref_resistor``
-     - R1 of the reference, 109 rhigh units in series, see below
+     - R1 of the reference, 109 rhigh units in series, see R1 array
      - 1 / 1.89
      - ``HALF + "0" + HALF[::-1]``
      - ptap
      - 2489.6
+   * - ``iref_ota``
+     - the OTA of the reference, see OTA group
+     - 2.5 / 2 (pair), 2 / 2
+     - ``ABBA``, ``BAAB``, ``CV``, ``CABV``
+     - ptap, ntap
+     - 988.7
+   * - ``iref_switches``
+     - the switches, inverters and start-up devices of the reference, see Switch group
+     - 10 / 0.45 to 0.5 / 20
+     - rows by function
+     - ntap, ptap, ptap
+     - 3364.0
 
-The schematics in ``cells/`` are written apart from the layout. The first four sample cells passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9, and all nine at commit de51d24, which also gave the areas above. The area of ``iref_resistor`` comes from the run given under R1 array. Each extracted netlist carries wire resistance (``parasitics = "rc"``).
+The schematics in ``cells/`` are written apart from the layout, except those of the groups of the reference (``cells/iref_*.spice``), which ``python -m mesabias.blocks.iref_groups`` writes from ``cells/iref/iref.spice`` and which say so in their first line. The first four sample cells passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit b7150b9 and the first nine at commit de51d24. All fifteen passed at commit a848e9b, which also gave the areas above. Each extracted netlist carries wire resistance (``parasitics = "rc"``) except those of ``iref_capacitors``, where Magic's resistance extraction can fail on a cell without MOS devices, and ``iref_mirror``, where it took about two minutes for a resistance that is negligible at 100 nA.
 
 The pictures are made from the GDS of each new sample cell by ``make pictures`` (``mesabias/pictures.py`` with the kit's layer properties).
 
@@ -402,7 +422,7 @@ The pattern is a palindrome of 109 letters with the single unit of segment 0 in 
 
 ``iref_resistor(layout)`` raises ``ValueError`` for a pattern that is not a palindrome or has an odd segment away from the middle, for a second segment of odd count when the pattern is spread from the counts (``pattern=None``), for a unit narrower than 0.5 um or shorter than 0.96 um (``rhigh_minW`` and ``rhigh_minL`` of the kit) and for a device name that is not in the netlist. The cases are in ``tests/test_iref_resistor.py``.
 
-``iref_resistor`` passed drc, lvs (109 devices and 9 ports) and pex in ``signoff run`` of a configuration holding ``res_ratio`` and ``iref_resistor`` with the resistor bench alone, on top of commit 7b9cffa. The extraction of the cell took 2.6 s to 3.3 s with ``parasitics = "rc"`` and 1.0 s to 1.1 s with ``"c"``.
+``iref_resistor`` passed drc, lvs (109 devices and 9 ports) and pex in ``.ci/run`` at commit 9d45520. ``signoff extract`` of the cell took 2.6 s to 3.3 s with ``parasitics = "rc"`` and 1.0 s to 1.1 s with ``"c"`` on the tree of commit 5d8c4cb.
 
 Mirror bench
 ------------
@@ -507,7 +527,7 @@ The mirror bench runs ``iref_mirror`` in seven copies, each with M4 as the diode
 
 The inner nodes of a stack that is off have no port, so they cannot be tied to vss as in ``mirror_k``. At ff they stopped the operating point. Gmin stepping and source stepping failed, and ngspice's transient fallback settled 35 % to 97 % away from the drawn ratios and also moved the other mirrors of the deck (n4 by -2.1 %). The deck therefore sets ``.option rshunt=1e14``, which puts 1e14 Ω from every node to ground. That draws at most 36 fA at 3.6 V, 4e-7 of the unit current, and every corner then converges by gmin stepping.
 
-The figures below are signed errors in percent, from ``signoff run`` of the mirror bench with ``mirror_n4``, ``mirror_p2``, ``mirror_k`` and ``iref_mirror`` on the working tree based on commit 7b9cffa, on the extracted netlists with wire resistance.
+The figures below are signed errors in percent, from ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit 9d45520, on the extracted netlists, that of ``iref_mirror`` with capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -517,43 +537,43 @@ The figures below are signed errors in percent, from ``signoff run`` of the mirr
      - ss, 2.5 V, 125 °C
      - ff, 3.6 V, -40 °C
    * - ``im3``
-     - -0.00042
-     - 0.0091
-     - -0.00047
+     - -0.00021
+     - 0.0093
+     - -0.00026
    * - ``imo``
-     - -0.00057
-     - -0.00046
-     - -0.00061
+     - -0.00025
+     - -0.00020
+     - -0.00026
    * - ``ik31``
-     - 0.0262
-     - 0.0424
-     - 0.0044
+     - 0.0283
+     - 0.0440
+     - 0.0069
    * - ``imt``
-     - 0.0028
-     - 0.0021
-     - 0.0035
+     - -0.00021
+     - -0.00017
+     - -0.00022
    * - ``ik0``
-     - 0.0071
-     - 0.0198
-     - 0.0022
+     - 0.0074
+     - 0.0201
+     - 0.0025
    * - ``ik1``
-     - 0.0118
-     - 0.0269
-     - 0.0030
+     - 0.0122
+     - 0.0272
+     - 0.0034
    * - ``ik2``
-     - 0.0141
-     - 0.0312
-     - 0.0016
+     - 0.0146
+     - 0.0315
+     - 0.0021
    * - ``ik3``
-     - -0.00091
-     - 0.0060
-     - -0.0011
+     - -0.00022
+     - 0.0065
+     - -0.00026
    * - ``ik4``
-     - -0.0014
-     - 0.0032
-     - -0.0016
+     - -0.00024
+     - 0.0041
+     - -0.00027
 
-The worst held mirror of the deck stays ``k31`` of ``mirror_k`` (0.0277 % at tt, 0.0435 % at ss, 0.0062 % at ff). At ss the off k devices leak into x, which raises ``im3`` by 0.009 %. With M3 drawn 1 % wider (w=40.4u) in the schematic, ``im3`` reads 1.12 %, ``imo`` 0.00 % and ``ik31`` 0.93 % at tt, which ``tests/test_mirror_bench.py`` checks. Over the 40 mismatch samples at tt the signed errors spread by 1.23 % (``im3``), 0.95 % (``imo``) and 1.18 % (``ik31``).
+``ik31`` is the worst held mirror of the deck at every corner (0.0283 % at tt, 0.0440 % at ss, 0.0069 % at ff), ahead of ``k31`` of ``mirror_k`` (0.0277 %, 0.0435 %, 0.0062 %). At ss the off k devices leak into x, which raises ``im3`` by 0.009 %. With M3 drawn 1 % wider (w=40.4u) in the schematic, ``im3`` reads 1.12 %, ``imo`` 0.00 % and ``ik31`` 0.93 % at tt, which ``tests/test_mirror_bench.py`` checks. Over the 40 mismatch samples at tt of the same run the signed errors spread by 1.23 % (``im3``), 0.95 % (``imo``) and 1.18 % (``ik31``). A run of the same bench with the wire resistance of ``iref_mirror`` extracted, made while the group was drawn, gave held errors within 0.003 % of ratio of these.
 
 Pair, resistor and capacitor benches
 ------------------------------------
@@ -591,7 +611,7 @@ The figures below come from ``signoff run signoff/primitives.toml`` at commit de
      - 0.467 %
      - 0.5 %
 
-The resistor_ratio row above was measured before the bench held the R1 array. The figures of the R1 array below come from ``signoff run`` of a configuration holding ``res_ratio`` and ``iref_resistor`` with the resistor bench, on top of commit 7b9cffa, on the extracted netlists with wire resistance. Segment 5 decides resistor_ratio at every corner.
+The resistor_ratio row above was measured before the bench held the R1 array. The figures of the R1 array below come from ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit 9d45520, on the extracted netlists with wire resistance. Segment 5 decides resistor_ratio at every corner.
 
 .. list-table::
    :header-rows: 1

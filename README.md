@@ -27,14 +27,25 @@ On a fresh machine, from the root of a clone:
 | `mesabias/primitives/guard_ring.py` | a closed ptap1 or ntap1 ring with Metal1 around a given box |
 | `mesabias/primitives/centroid_pair.py` | stacked device rows of one-finger units, such as `ABBA` over `BAAB`, every second row mirrored, with dummies, net straps and a guard ring |
 | `mesabias/primitives/resistor_array.py` | interleaved rhigh units of one size in series chains, with dummies at both ends and a ptap ring |
-| `mesabias/primitives/capacitor_array.py` | unit cap_cmim cells in columns for one or two capacitors, inside a ring of dummies and a ptap ring |
+| `mesabias/primitives/capacitor_array.py` | unit cap_cmim cells in columns for one or two capacitors, inside a ring of dummies and a ptap ring, and a capacitor block of a few large units with no dummies |
+| `mesabias/primitives/device_array.py` | NMOS device rows stacked with a ptap tie row between every two rows and a ptap ring, for arrays that LU.b would otherwise refuse |
 | `mesabias/checks/centroid.py` | the centroid check: area-weighted centroids of the device groups extracted from the GDS must coincide |
 
-The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, an NMOS row of short switches in a ptap ring, the OTA pair and the core pair of the reference as common-centroid grids, the reference's M3, M4 and k devices, a 2:1 rhigh array, a 2:1 cap_cmim array and R1 of the reference as one rhigh array, `iref_resistor` from `mesabias/blocks/iref_resistor.py`) are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their benches. `make check` runs the ring check on the MOS samples and the centroid check on the pairs and arrays, and `make pictures` draws the pictures of the manual. `doc/design_review.rst` holds the cases of the second review of the plan.
+The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, an NMOS row of short switches in a ptap ring, the OTA pair and the core pair of the reference as common-centroid grids, the reference's M3, M4 and k devices, a 2:1 rhigh array, a 2:1 cap_cmim array and a cap_cmim over a row of switches) and the layout groups of the reference are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their benches. `make check` runs the ring check on the MOS samples and the groups, and the centroid check on the pairs, the arrays, the R1 array, the OTA pair and M3, M4, MO and MT of the mirror group. `make pictures` draws the pictures of the manual. `doc/design_review.rst` holds the cases of the reviews of the plan.
 
 ## Current reference
 
 The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `make netlists` writes its netlist to `build/xschem/iref.spice`, and the committed copy `cells/iref/iref.spice` must equal it (the `rebuilt` check of `signoff/iref.toml`). `doc/iref.rst` is the start of its manual.
+
+The reference is laid out in groups, each a sample cell of `signoff/primitives.toml` signed off on its own. `python -m mesabias.blocks.iref_groups` writes the schematic of each group (`cells/iref_mirror.spice`, `iref_ota`, `iref_resistor`, `iref_switches`, `iref_capacitors`) from `cells/iref/iref.spice`, and `tests/test_iref_groups.py` requires the committed files to equal its output. The floorplan with the area of each group is in `doc/iref.rst`.
+
+| module | draws |
+|---|---|
+| `mesabias/blocks/iref_mirror.py` | `iref_mirror`: M3, M4, MO, the OTA tail and the five k devices in one device array of three rows, M3, M4, MO and the tail on one centroid |
+| `mesabias/blocks/iref_ota.py` | `iref_ota`: the common-centroid input pair, the NMOS mirror and the PMOS loads of the OTA |
+| `mesabias/blocks/iref_resistor.py` | `iref_resistor`: R1 as one interleaved rhigh chain of its fixed part and six segments, with a pin at every tap |
+| `mesabias/blocks/iref_switches.py` | `iref_switches`: the R1 switches, the inverters, the k gate switches and the start-up devices with the start-up capacitor |
+| `mesabias/blocks/iref_capacitors.py` | `iref_capacitors`: Cx, Cc and C1 as capacitor blocks |
 
 | module | does |
 |---|---|
@@ -63,4 +74,4 @@ The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `
 
 `.ci/run` checks the tools and the kit, requires a clone without `.venv`, runs `make` and `make test`, and prints `signoff/pending` at the end. It fails when a tool or the kit is missing, when a test fails and when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
-On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 13.1 minutes (788 s) at commit 2506278 on 2026-12-24, with `make` setting up `.venv` from PyPI, 327 tests and two expected failures (326 s), `signoff run signoff/primitives.toml` ending in SIGNOFF PASS and `signoff run signoff/iref.toml` ending in SIGNOFF OPEN in that time.
+On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 14.0 minutes (841 s) at commit a848e9b on 2026-12-24, with `make` setting up `.venv` from PyPI, 463 tests with two expected failures (369 s), `signoff run signoff/primitives.toml` with the fifteen cells, among them the six layout groups of the reference, ending in SIGNOFF PASS (318 s in its checks), and `signoff run signoff/iref.toml` ending in SIGNOFF OPEN.

@@ -4,6 +4,8 @@ One cap_cmim, drawn by `capacitor_block`, is placed over `device_row` of four NM
 
 `python3 studies/mim_over_row/mim_over_row.py` writes the variants to `build/mim_over_row/`, writes a configuration there that lists them, and runs `signoff run build/mim_over_row/mim_over_row.toml --only drc`, which checks each with the kit's KLayout decks (`ihp-sg13g2.drc` and `sg13g2_maximal.drc`). The report is `build/signoff/mim_over_row/report.json`.
 
+The table comes from a run of the script on the tree of commit f1948ed.
+
 | variant | MIM over | drc |
 |---|---|---|
 | mim_whole | the whole cell: devices, gates, buses, rail and ring (15 um) | no violation |
@@ -13,4 +15,4 @@ One cap_cmim, drawn by `capacitor_block`, is placed over `device_row` of four NM
 
 Every variant is clean. This agrees with the deck itself, whose MIM rules (MIM.a to MIM.h and Slt.g) involve only MIM, Metal5, TopMetal1, TopVia1, Vmim and the metal slits. The only link between MIM and the front-end layers is the recognition of a cap_rfcmim by its PWell block, which a cap_cmim does not have. The deck read the four MIM polygons, and its MIM, latch-up, Activ and GatPoly rules ran on the same file.
 
-A MIM over the gates cannot be told apart from one over the active at this size, because the source and drain of a 0.45 um switch are narrower than the smallest MIM (1.14 um). The variant over the whole cell is kept as the sample `cap_over_row`, with the schematic `cells/cap_over_row.spice`. It passed drc, lvs and pex.
+A MIM over the gates cannot be told apart from one over the active at this size, because the source and drain of a 0.45 um switch are narrower than the smallest MIM (1.14 um). The variant over the whole cell is kept as the sample `cap_over_row`, with the schematic `cells/cap_over_row.spice`. It passed drc, lvs and pex in `signoff run signoff/primitives.toml` of `.ci/run` at commit a848e9b.

@@ -7,6 +7,17 @@ import klayout.lay as lay
 from mesabias import pdk
 
 WIDTH = 700
+LONG = 1600
+LOWEST = 200
+
+
+def size(box, width=WIDTH):
+    """Width and height of the picture of a cell's box, wider for a long strip so that its rows stay legible."""
+    if box.width() <= 0 or box.height() <= 0:
+        return width, width
+    aspect = box.width() / box.height()
+    wide = min(LONG, max(width, round(width * aspect / 3)))
+    return wide, min(LONG, max(LOWEST, round(wide / aspect * 1.1)))
 
 
 def picture(gds, png, width=WIDTH):
@@ -18,10 +29,10 @@ def picture(gds, png, width=WIDTH):
         raise pdk.KitError(f"the layer properties of the kit are missing: {properties}")
     view.load_layer_props(str(properties))
     view.max_hier()
+    wide, high = size(view.active_cellview().cell.dbbox(), width)
+    view.resize(wide, high)
     view.zoom_fit()
-    box = view.box()
-    height = max(1, round(width * box.height() / box.width())) if box.width() else width
-    view.save_image(str(png), width, height)
+    view.save_image(str(png), wide, high)
     return png
 
 

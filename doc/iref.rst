@@ -383,6 +383,8 @@ The groups take 24102 um2 against 26000 um2, which leaves 4898 um2 of the 29000 
 
 The long groups set the shape of the top cell. The mirror is a strip of 313.6 um, because its 67 units of 10 um length sit in three device rows, and the resistor is one row of 111 units. The switches face the mirror with kg[0] to kg[4] and the resistor with r1 to r6, and the trim pins leave the switch group in order along its lower edge.
 
+The groups already load the high-impedance nodes before any routing of the top cell. Their extracted netlists of ``.ci/run`` at commit a848e9b put 172.1 fF on y (74.4 fF of it to vg), 396.1 fF on vg and 323.0 fF on x, most of it on the buses of the mirror group, whose M4 and M3 units spread over two rows of 280 um. ``studies/group_wiring/group_wiring.py`` adds every wiring capacitance of the groups to the schematic and runs the loop bench at code 2047. At ff, -40 °C and 2.5 V the margin falls from 54.27 to 50.24 degrees with the groups' wiring, and to 46.96 degrees with twice that wiring, which stands for routing of the top cell as large again (``studies/group_wiring/README.md``). The stability row therefore leaves room for routing of the top cell of about the groups' own wiring on y and vg, and the routing of step 8 must keep the y and vg wires short, as the layout plan requires.
+
 .. figure:: pictures/iref_mirror.png
 
    ``iref_mirror``: M3, M4, MO and MT in the two lower rows, the k devices in the top row, with a tie row between each two rows.

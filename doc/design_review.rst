@@ -31,7 +31,7 @@ The plan's review
      - C1 on vg does not make a dominant pole. Node y is a second high-impedance node (20 to 300 MΩ, 30 to 50 fF), so 1 to 2 pF on vg leaves a phase margin of 0 to 25 degrees, and the DC benches cannot see an oscillation.
      - risks every row
      - Miller capacitor Cc from vg to y, with an rhigh nulling resistor if needed, and Cx from x to vdd (finding 17). The stability row requires 45 degrees.
-     - Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``): at least 54.3 degrees at every corner, both temperature ends, both supply ends and codes 0 and 2047, with Cc from vg to y, Cx and a C1 of 0.15 pF. ``tests/test_iref.py`` compares the probe with the hand calculation of the poles at tt. On the extracted netlist (planned, step 7). The fault ``compensation_cut_stability`` (Cc, Cx and C1 at 0.1 pF) fails the row with 21.8 degrees.
+     - Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``): at least 54.3 degrees at every corner, both temperature ends, both supply ends and codes 0 and 2047, with Cc from vg to y, Cx and a C1 of 0.15 pF. ``tests/test_iref.py`` compares the probe with the hand calculation of the poles at tt. The schematic with the extracted wiring of the layout groups added gives 50.24 degrees at ff, -40 °C, 2.5 V and code 2047 (``studies/group_wiring`` on the netlists of commit a848e9b, ``doc/iref.rst``, Floorplan). On the extracted netlist of the top cell (planned, step 8). The fault ``compensation_cut_stability`` (Cc, Cx and C1 at 0.1 pF) fails the row with 21.8 degrees.
    * - 4
      - The starting size of R1 cannot reach 100 nA. The study core gave 51 nA with 565 squares at tt, so 500 squares give at most 59 nA with every segment shorted.
      - blocks the iref_typical row
@@ -41,7 +41,7 @@ The plan's review
      - CI does not close in 60 minutes. The runs counted per row, combination, sample and fault come to 84 to 93 minutes on one core.
      - risks the CI limit
      - A count table in the plan, binary trim searches and one thread for each ngspice run. Finding 18 adds the fault entries to the count.
-     - The ngspice runner (``mesabias/spice.py`` with ``tests/test_spice.py``, step 2) sets one thread for every run. ``.ci/run`` on a clean clone on two cores took 13.1 minutes at commit 2506278 (``README.md``), with every row and fault entry of ``signoff/iref.toml`` on the schematic. CI timed on two cores after the reference layout (planned, step 7).
+     - The ngspice runner (``mesabias/spice.py`` with ``tests/test_spice.py``, step 2) sets one thread for every run. ``.ci/run`` on a clean clone on two cores took 13.1 minutes at commit 2506278 (``README.md``), with every row and fault entry of ``signoff/iref.toml`` on the schematic. CI on two cores with the layout groups took 14.0 minutes at commit a848e9b. CI timed after the reference layout (planned, step 8).
    * - 6
      - The trim polarity and the monotonic check were wrong. The plan had each R1 bit lowering the current, while the paper's bit shorts a segment and raises it, and a check bit by bit passes two shorted bits that resolve high.
      - risks the monotonic row and its fault
@@ -145,12 +145,12 @@ The third review ran short ngspice decks of the core with x and y held equal by 
      - Mismatch-sized devices cost the loop 15 to 20 degrees. With the ideal OTA at tt the margin falls from 61 degrees (earlier sizes, Cc 0.3 pF) to 37 to 46 degrees with M1 200 to 400 um wide and mirror units of 10 by 20 um, to 34 to 40 at ss, 2.5 V and -40 °C, and to 18 degrees in one sizing. More Cc or C1 does not restore it.
      - risks the stability row
      - The loop has a positive-feedback path through x, into the inverting input of the OTA and through the gate of M2 into y. A cap_cmim Cx of about 5 pF from x to vdd filters it, which gave 61 to 62 degrees at tt, ss cold and ff hot in the held-core loop study against 17 to 48 without it. Mirror units stay near 10 um long, and the areas and Cx are chosen with the stability row in view.
-     - Loop probe of the held core with the stand-in OTA in the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Loop of the sized core: with Cx of 5 pF and Cc of 1 pF, 58.3 degrees at tt, 59.1 at ss cold at 2.5 V and 58.1 at ff hot at 3.6 V, against 24.6 to 44.2 without Cx; the hand calculation of the poles gives 59.5 degrees at 41.9 kHz against the probe's 58.3 at 40.9 kHz. Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``): 54.3 to 70.8 degrees with the drawn OTA, whose tail carries 12.5 nA, half the plan's, because 25 nA left 43 degrees at ff, -40 °C and code 2047. On the extracted netlist (planned, step 7). The fault ``compensation_cut_stability`` fails the row.
+     - Loop probe of the held core with the stand-in OTA in the sizing study ``python -m mesabias.sizing`` at commit f232500 (step 3, ``doc/sizing.rst``), section Loop of the sized core: with Cx of 5 pF and Cc of 1 pF, 58.3 degrees at tt, 59.1 at ss cold at 2.5 V and 58.1 at ff hot at 3.6 V, against 24.6 to 44.2 without Cx; the hand calculation of the poles gives 59.5 degrees at 41.9 kHz against the probe's 58.3 at 40.9 kHz. Bench ``loop``, row stability, in ``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8 (step 4, ``doc/iref.rst``): 54.3 to 70.8 degrees with the drawn OTA, whose tail carries 12.5 nA, half the plan's, because 25 nA left 43 degrees at ff, -40 °C and code 2047. The schematic with the extracted wiring of the layout groups added gives 50.24 degrees at ff, -40 °C, 2.5 V and code 2047 (``studies/group_wiring`` on the netlists of commit a848e9b, ``doc/iref.rst``, Floorplan). On the extracted netlist of the top cell (planned, step 8). The fault ``compensation_cut_stability`` fails the row.
    * - 18
      - The CI count left out the plan's own fault entries. ``signoff`` simulates a row again for each ``[[fault]]`` entry, and the capacitor cut (stability and startup) and the start-up gate at vss and at vdd add about 23 minutes, for about 110 minutes on one core.
      - risks the CI limit
      - A count table with every entry. Each run must beat its estimate by about a factor of two, and a trim search must take at most 15 s on one core.
-     - The capacitor cut has one entry, ``compensation_cut_stability``, on the stability row, because the start-up row does not catch the cut (finding 8). ``.ci/run`` on a clean clone on two cores took 13.1 minutes at commit 2506278 (``README.md``) with the six fault entries of ``signoff/iref.toml``. CI timed on two cores after the layout (planned, step 7). Search benchmark of ``python -m mesabias.trim_report`` at commit a9ff4c2 on one core: 17 to 23 simulations and 1.9 to 3.2 s a search on the schematic (``doc/iref.rst``), against 15 s on the extracted netlist. Measured run times of every bench in ``doc/iref.rst``.
+     - The capacitor cut has one entry, ``compensation_cut_stability``, on the stability row, because the start-up row does not catch the cut (finding 8). ``.ci/run`` on a clean clone on two cores took 13.1 minutes at commit 2506278 (``README.md``) with the six fault entries of ``signoff/iref.toml``. CI on two cores with the layout groups took 14.0 minutes at commit a848e9b (``README.md``). CI timed after the top cell (planned, step 8). Search benchmark of ``python -m mesabias.trim_report`` at commit a9ff4c2 on one core: 17 to 23 simulations and 1.9 to 3.2 s a search on the schematic (``doc/iref.rst``), against 15 s on the extracted netlist. Measured run times of every bench in ``doc/iref.rst``.
    * - 19
      - The smallest k devices are not binary. With M4 of 40 um the least significant k device of 0.48 um carries only 56 % of its drawn share at 27 °C (41 % at -40 °C, 74 % at 125 °C) because of narrow-channel effects, and a 10 um M4 would need a 0.12 um device, below the kit's minimum of 0.3 um.
      - minor

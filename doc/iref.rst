@@ -319,7 +319,7 @@ R1 at half width keeps its temperature coefficient, and the search still finds a
 Floorplan
 ---------
 
-The layout is drawn in groups, each a sample cell of ``signoff/primitives.toml`` with its own schematic, and the top cell will only place and wire them. The schematic of each new group is written from ``cells/iref/iref.spice`` by ``python -m mesabias.blocks.iref_groups``, which puts every device of the reference in exactly one group and makes the nets that leave a group its ports, so LVS of a group holds its layout to the sizes of the reference. The core pair is the sample ``pair_core``, whose units already have the sizes of M1 and M2. Every group passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit a848e9b, which also gave the areas below (each the bounding box of the cell, rings included).
+The layout is drawn in groups, each a sample cell of ``signoff/primitives.toml`` with its own schematic, and the top cell will only place and wire them. The schematic of each new group is written from ``cells/iref/iref.spice`` by ``python -m mesabias.blocks.iref_groups``, which puts every device of the reference in exactly one group and makes the nets that leave a group its ports, so LVS of a group holds its layout to the sizes of the reference. The group generators read the sizes from the same netlist through its ``length`` and ``count``, which refuse a missing size, a length without its unit (u or n) and a count that is no whole number. The core pair is the sample ``pair_core``, whose units already have the sizes of M1 and M2. Every group passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit a848e9b, which also gave the areas below (each the bounding box of the cell, rings included).
 
 .. list-table::
    :header-rows: 1

@@ -62,3 +62,31 @@ def test_unknown_group_and_unplaced_instances_fail(monkeypatch, tmp_path):
         iref_groups.write("low", source)
     with pytest.raises(iref_groups.NetlistError, match="unknown group"):
         iref_groups.group(*iref_groups.read(SOURCE), "nogroup")
+
+
+@pytest.mark.parametrize("words, key, expected", [
+    (["w=2.5u", "l=10u"], "w", 2.5),
+    (["w=450n", "l=10u"], "w", 0.45),
+    (["w=2.5u", "l=10u"], "l", 10.0),
+])
+def test_lengths_read_in_um(words, key, expected):
+    assert iref_groups.length("X1", words, key) == expected
+
+
+@pytest.mark.parametrize("words, message", [
+    (["l=10u"], "X1 gives no w"),
+    (["w=2.5"], "w=2.5, which is no length in um"),
+    (["w=10q"], "w=10q, which is no length in um"),
+    (["w=u"], "w=u, which is no length in um"),
+])
+def test_bare_or_garbled_lengths_fail(words, message):
+    with pytest.raises(iref_groups.NetlistError, match=message):
+        iref_groups.length("X1", words, "w")
+
+
+def test_counts_default_and_refuse_garbage():
+    assert iref_groups.count("X1", ["w=1u"], "ng") == 1
+    assert iref_groups.count("X1", ["w=1u"], "b", 0) == 0
+    assert iref_groups.count("X1", ["ng=16"], "ng") == 16
+    with pytest.raises(iref_groups.NetlistError, match="ng=1.5, which is no whole number"):
+        iref_groups.count("X1", ["ng=1.5"], "ng")

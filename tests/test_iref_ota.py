@@ -103,7 +103,7 @@ def test_unit_at_the_kit_minimum_passes(kind, w, l):
 
 def test_pair_of_forty_units_is_below_the_minimum():
     layout = pdk.new_layout()
-    with pytest.raises(ValueError, match="0.25 um by 2.0 um is below"):
+    with pytest.raises(ValueError, match="unit w of 0.25 um is below the kit.s minimum"):
         iref_ota.iref_ota(layout, rows=("ABBA" * 10, "BAAB" * 10))
 
 

@@ -1,13 +1,12 @@
 import json
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from mesabias import pdk
-from mesabias.blocks.iref_groups import SOURCE, read
+from mesabias.blocks.iref_groups import SOURCE, count, length, read
 from mesabias.primitives.capacitor_array import capacitor_block
 from mesabias.primitives.guard_ring import rectangle
 
@@ -43,13 +42,6 @@ class Group:
         return self.width * self.height
 
 
-def length(text):
-    match = re.fullmatch(r"([0-9.]+)u", text)
-    if not match:
-        raise ValueError(f"{text} is no length in um")
-    return float(match.group(1))
-
-
 def capacitors(names, source=SOURCE):
     """Nets and plate area of each named cap_cmim of the reference's netlist."""
     try:
@@ -63,10 +55,10 @@ def capacitors(names, source=SOURCE):
             continue
         if model != "cap_cmim":
             raise ValueError(f"{name} is a {model}, not a cap_cmim")
-        values = dict(item.split("=", 1) for item in parameters if "=" in item)
-        if values.get("m", "1") != "1" or "w" not in values or "l" not in values:
+        given = {word.split("=", 1)[0] for word in parameters if "=" in word}
+        if count(name, parameters, "m") != 1 or not {"w", "l"} <= given:
             raise ValueError(f"{name} needs w and l and no multiplier")
-        found[name] = Capacitor(name, nets[0], nets[1], length(values["w"]) * length(values["l"]))
+        found[name] = Capacitor(name, nets[0], nets[1], length(name, parameters, "w") * length(name, parameters, "l"))
     unknown = [name for name in names if name not in found]
     if unknown:
         raise ValueError(f"no cap_cmim named {' '.join(unknown)} in {Path(source).as_posix()}")

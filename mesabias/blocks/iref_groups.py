@@ -52,6 +52,35 @@ def read(text):
     return ports, instances
 
 
+SCALES = {"u": 1.0, "n": 1e-3}
+
+
+def length(name, parameters, key):
+    """A length parameter of an instance (such as w=2.5u) in um; a bare number or other unit is refused."""
+    words = dict(word.split("=", 1) for word in parameters if "=" in word)
+    text = words.get(key)
+    if text is None:
+        raise NetlistError(f"{name} gives no {key}")
+    try:
+        if text[-1:] not in SCALES:
+            raise ValueError(text)
+        return round(float(text[:-1]) * SCALES[text[-1]], 6)
+    except ValueError:
+        raise NetlistError(f"{name} has {key}={text}, which is no length in um") from None
+
+
+def count(name, parameters, key, default=1):
+    """An integer parameter of an instance, such as ng or m."""
+    words = dict(word.split("=", 1) for word in parameters if "=" in word)
+    text = words.get(key)
+    if text is None:
+        return default
+    try:
+        return int(text)
+    except ValueError:
+        raise NetlistError(f"{name} has {key}={text}, which is no whole number") from None
+
+
 def member(name, patterns):
     for pattern in patterns:
         expression = re.escape(pattern).replace(re.escape("[n]"), r"(\[\d+\])?") + "$"

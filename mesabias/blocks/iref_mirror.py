@@ -93,20 +93,9 @@ def members_of(instances, device, source):
     return members
 
 
-def parameter(item, key):
-    for word in item[3]:
-        if word.lower().startswith(f"{key}="):
-            value = word.split("=", 1)[1]
-            try:
-                return float(value.removesuffix("u"))
-            except ValueError as error:
-                raise ValueError(f"{item[0]} has an unreadable {word}") from error
-    raise ValueError(f"{item[0]} has no {key}")
-
-
 def units(item, unit):
     """How many units of (w, l) make the instance, side by side."""
-    w, l = parameter(item, "w"), parameter(item, "l")
+    w, l = iref_groups.length(item[0], item[3], "w"), iref_groups.length(item[0], item[3], "l")
     count = round(w / unit[0])
     if abs(l - unit[1]) > 1e-9 or count < 1 or abs(count * unit[0] - w) > 1e-9:
         raise ValueError(f"{item[0]} (w={w:g}u l={l:g}u) is no whole number of {unit[0]:g} um by {unit[1]:g} um "

@@ -5,8 +5,9 @@ from pathlib import Path
 import klayout.db as db
 
 from mesabias import pdk
-from mesabias.blocks.iref_groups import SOURCE, read
+from mesabias.blocks.iref_groups import SOURCE, count, length, read
 from mesabias.primitives.centroid_pair import PATTERNS, STRAP, STRAP_PITCH, centroid_pair
+from mesabias.primitives.device_array import check_unit
 from mesabias.primitives.guard_ring import guard_ring, rectangle
 from mesabias.primitives.mirror import BUS, PAD, RING_CLEARANCE, UNIT_GAP, VIA, device_row, riser
 
@@ -20,7 +21,6 @@ LOAD_PATTERN = "CABV"
 MIRROR_PATTERN = "CV"
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
-PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 BULK = {"nmos": "vss", "pmos": "vdd"}
 
 # space between the ptap ring's implant and the ntap ring's well, above NW.f
@@ -56,19 +56,6 @@ class Ota:
     devices: dict
 
 
-def length(name, values, key):
-    text = values.get(key)
-    if text is None:
-        raise ValueError(f"{name} gives no {key}")
-    scales = {"u": 1.0, "n": 1e-3}
-    try:
-        if text[-1:] in scales:
-            return round(float(text[:-1]) * scales[text[-1]], 6)
-        return round(float(text) * 1e6, 6)
-    except ValueError:
-        raise ValueError(f"{name} has {key}={text}, which is no length") from None
-
-
 def devices(names, source=None):
     """The named MOS devices of the reference's netlist, with their nets and sizes in um."""
     path = Path(source) if source is not None else ROOT / SOURCE
@@ -76,25 +63,18 @@ def devices(names, source=None):
     found = {}
     for name, nets, model, parameters in instances:
         if name in names and model in MODELS:
-            found[name] = (nets, model, dict(item.split("=", 1) for item in parameters if "=" in item))
+            found[name] = (nets, model, parameters)
     unknown = [name for name in names if name not in found]
     if unknown:
         raise ValueError(f"no MOS device {', '.join(unknown)} in {path.name}")
     table = {}
     for name in names:
-        nets, model, values = found[name]
-        if values.get("ng", "1") != "1" or values.get("m", "1") != "1":
+        nets, model, parameters = found[name]
+        if count(name, parameters, "ng") != 1 or count(name, parameters, "m") != 1:
             raise ValueError(f"{name} has ng or m other than 1, which the group does not draw")
-        table[name] = Device(name, MODELS[model], *nets, length(name, values, "w"), length(name, values, "l"))
+        table[name] = Device(name, MODELS[model], *nets, length(name, parameters, "w"),
+                             length(name, parameters, "l"))
     return table
-
-
-def check_unit(kind, w, l):
-    minimum_w = pdk.tech_value(f"{PCELLS[kind]}_minW")
-    minimum_l = pdk.tech_value(f"{PCELLS[kind]}_minL")
-    if w < minimum_w - 1e-9 or l < minimum_l - 1e-9:
-        raise ValueError(f"a {kind} unit of {w} um by {l} um is below the kit's minimum of "
-                         f"{minimum_w} um by {minimum_l} um")
 
 
 def pair_unit(rows, w):

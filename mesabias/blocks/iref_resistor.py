@@ -34,10 +34,9 @@ def read_units(source=iref_groups.SOURCE, segments=SEGMENTS):
                 raise ValueError(f"{instance} is a {model}, not an rhigh unit")
             if terminals[2] != RAIL:
                 raise ValueError(f"{instance} has its body on {terminals[2]}, not on {RAIL}")
-            values = dict(word.split("=", 1) for word in parameters if "=" in word)
-            if values.get("m", "1") != "1" or values.get("b", "0") != "0":
+            if iref_groups.count(instance, parameters, "m") != 1 or iref_groups.count(instance, parameters, "b", 0) != 0:
                 raise ValueError(f"{instance} must be one straight unit (m=1 b=0)")
-            sizes.add((length(values.get("w"), instance), length(values.get("l"), instance)))
+            sizes.add((iref_groups.length(instance, parameters, "w"), iref_groups.length(instance, parameters, "l")))
             nets.update(terminals[:2])
         counts[letter] = len(members)
         ends[letter] = {net for net, uses in nets.items() if uses == 1}
@@ -49,15 +48,6 @@ def read_units(source=iref_groups.SOURCE, segments=SEGMENTS):
         if value < minimum:
             raise ValueError(f"an rhigh unit {name} of {value} um is below the kit's minimum of {minimum} um")
     return counts, (w, l), ends
-
-
-def length(text, instance):
-    if text is None or not text.endswith("u"):
-        raise ValueError(f"{instance} has no size in um: {text}")
-    try:
-        return float(text[:-1])
-    except ValueError as error:
-        raise ValueError(f"{instance} has an unreadable size {text}") from error
 
 
 def interleave(counts):

@@ -5,9 +5,10 @@ from pathlib import Path
 import klayout.db as db
 
 from mesabias import pdk
-from mesabias.blocks.iref_groups import read
+from mesabias.blocks.iref_groups import count, length, read
 from mesabias.primitives.capacitor_array import capacitor_block
-from mesabias.primitives.guard_ring import guard_ring, rectangle
+from mesabias.primitives.centroid_pair import ring_rows
+from mesabias.primitives.guard_ring import rectangle
 from mesabias.primitives.mirror import BUS, BUS_SPACE, KINDS, PAD, RING_CLEARANCE, RISER, VIA, device_row
 
 SOURCE = Path("cells/iref/iref.spice")
@@ -33,22 +34,13 @@ class Group:
     pins: dict
 
 
-def parameter(words, key):
-    for word in words:
-        match = re.fullmatch(rf"{key}=([0-9.eE+-]+)(u?)", word)
-        if match:
-            value = float(match.group(1))
-            return value * 1e6 if key in ("w", "l") and not match.group(2) else value
-    return None
-
-
 def devices(source=SOURCE):
     """Each instance of the netlist by name: nets, model, unit width, length and finger count."""
     _, instances = read(Path(source).read_text())
     table = {}
     for name, nets, model, words in instances:
-        table[name] = {"nets": tuple(nets), "model": model, "w": parameter(words, "w"), "l": parameter(words, "l"),
-                       "ng": int(parameter(words, "ng") or 1), "m": int(parameter(words, "m") or 1)}
+        table[name] = {"nets": tuple(nets), "model": model, "w": length(name, words, "w"), "l": length(name, words, "l"),
+                       "ng": count(name, words, "ng"), "m": count(name, words, "m")}
     return table
 
 
@@ -185,12 +177,7 @@ def pin(cell, layout, layer, net, left, bottom, right, top):
 
 
 def ring_around(layout, top, kind, box, name):
-    inner = (box.left * layout.dbu - RING_CLEARANCE, box.bottom * layout.dbu - RING_CLEARANCE,
-             box.right * layout.dbu + RING_CLEARANCE, box.top * layout.dbu + RING_CLEARANCE)
-    ring = guard_ring(layout, KINDS[kind]["ring"], inner, name=f"guard_ring_{name}")
-    top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
-    if kind == "pmos":
-        top.shapes(pdk.layer(layout, "NWell")).insert(ring.bbox())
+    ring, inner = ring_rows(layout, top, name, kind, [], box)
     return inner, ring.bbox()
 
 

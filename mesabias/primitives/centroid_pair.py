@@ -90,7 +90,8 @@ def centroid_pair(layout, name, kind, w, l, nets, rows=PATTERNS, sizes=None, dum
 
 
 def ring_rows(layout, top, name, kind, placed, box):
-    """A guard ring around box, with the rail of each placed (row, trans) run right onto it."""
+    """A guard ring around box, with the rail of each placed (row, trans) run right onto it; gives the ring cell and
+    its inner edge (x0, y0, x1, y1) in um."""
     inner = (box.left * layout.dbu - RING_CLEARANCE, box.bottom * layout.dbu - RING_CLEARANCE,
              box.right * layout.dbu + RING_CLEARANCE, box.top * layout.dbu + RING_CLEARANCE)
     ring_cell = guard_ring(layout, KINDS[kind]["ring"], inner, name=f"guard_ring_{name}")
@@ -101,4 +102,4 @@ def ring_rows(layout, top, name, kind, placed, box):
                   inner[2] + 0.02, rail.top * layout.dbu)
     if kind == "pmos":
         top.shapes(pdk.layer(layout, "NWell")).insert(ring_cell.bbox())
-    return ring_cell
+    return ring_cell, inner

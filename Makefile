@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/iref.toml
 SAMPLES = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches \
 	iref_capacitors iref_resistor iref_ota iref_mirror
-GDS = $(SAMPLES:%=build/gds/%.gds)
+GDS = $(SAMPLES:%=build/gds/%.gds) build/gds/iref.gds
 SOURCES = $(wildcard mesabias/*.py mesabias/primitives/*.py mesabias/blocks/*.py) cells/iref/iref.spice
 PYTEST_ARGS ?=
 
@@ -37,6 +37,9 @@ build/xschem/iref.spice: cells/iref/iref.sch
 
 build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 	$(PYTHON) -m mesabias.samples build/gds $*
+
+build/gds/iref.gds: $(SOURCES) | $(VENV)/stamp
+	$(PYTHON) -m mesabias.blocks.iref $@
 
 # the ring check counts gates inside each ring, so it runs on the cells of MOS devices
 RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k cap_over_row iref_mirror

@@ -252,7 +252,7 @@ def gm_deck():
               for value in ("gm", "cgg")]
     corner = CORNERS["tt"]
     lines = ["* small-signal values at tt", *devices.header(corner), ".lib cornerCAP.lib cap_typ", f".include {NETLIST}",
-             *iref.cell_lines(3.3, iref.POWER_ON), iref.NODESET, ".control", "op",
+             *iref.cell_lines(3.3, iref.POWER_ON), iref.nodeset(3.3), ".control", "op",
              *(f"let v{index} = {probe}" for index, probe in enumerate(probes)),
              "print " + " ".join(f"v{index}" for index in range(len(probes))), ".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -366,11 +366,12 @@ def test_hand_comparison_fails_with_cc_off_by_two(small_signal, tmp_path, scale)
 
 
 def patched(folder, patch):
-    """A copy of the schematic and its netlist with a patch applied, and the copy's netlist."""
+    """A copy of the files that a patch names, with the patch applied, and the copy's netlist."""
     work = folder / "work"
-    (work / "cells" / "iref").mkdir(parents=True)
-    for name in ("iref.spice", "iref.sch"):
-        (work / "cells" / "iref" / name).write_text((NETLIST.parent / name).read_text())
+    names = [line[6:].strip() for line in patch.read_text().splitlines() if line.startswith("--- a/")]
+    for name in names:
+        (work / name).parent.mkdir(parents=True, exist_ok=True)
+        (work / name).write_text((ROOT / name).read_text())
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=work, check=True)
     return work / "cells" / "iref" / "iref.spice"
 

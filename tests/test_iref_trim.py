@@ -30,7 +30,7 @@ SUPPLIES = (2.5, 3.3, 3.6)
 
 def batch(run, name, code, vdd, control):
     lines = [f"* iref check, code {code}", f".include {run.header}", f".include {run.netlist}",
-             *iref.cell_lines(vdd, code), die.nodeset(vdd), die.OPTIONS, ".control", *control, ".endc", ".end"]
+             *iref.cell_lines(vdd, code), iref.nodeset(vdd), die.OPTIONS, ".control", *control, ".endc", ".end"]
     runner = Runner(run.folder / "checks", pdk.spiceinit(), jobs=1)
     return runner.run(name, "\n".join(lines) + "\n"), runner.folder(name)
 

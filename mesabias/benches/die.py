@@ -18,19 +18,13 @@ ANALYSES = 2 * trim.LIMIT + 2
 OPTIONS = ".option reltol=1e-6"
 
 
-def nodeset(vdd):
-    """The live state: x and y one source-gate drop below vdd, src near vdd, the start-up gate at vdd."""
-    return (f".nodeset v(xdut.vg)=0.5 v(xdut.x)={vdd - 0.65:g} v(xdut.y)={vdd - 0.65:g} "
-            f"v(xdut.src)={vdd - 0.02:g} v(xdut.su)={vdd:g}")
-
-
 def lines(vdd, code):
     """The reference with each trim pin on a controlled source of gain 0 or 1 from vdd, so the pins follow a
     supply sweep, and the cell's own supply current in i(vcell)."""
     pins = [f"Etrim{bit} t{bit} 0 vdd 0 {code >> bit & 1}" for bit in range(iref.BITS)]
     ports = ["vcell", "vss", "iout", *(f"t{bit}" for bit in reversed(range(iref.BITS)))]
     return [f"Vdd vdd 0 {vdd:g}", "Vcell vdd vcell 0", "Vss vss 0 0", *pins, "Vload vdd load 0", iref.LOAD,
-            "Xdut " + " ".join(ports) + " iref", nodeset(vdd), OPTIONS]
+            "Xdut " + " ".join(ports) + " iref", iref.nodeset(vdd), OPTIONS]
 
 
 def deck(run, netlist, code=iref.POWER_ON):

@@ -15,8 +15,6 @@ LOAD = "XLOAD iout iout load load sg13_hv_pmos w=40u l=10u ng=4 m=1"
 LIVE = (10e-9, 1e-6)
 # the start-up device is off when its gate lies within this of vdd
 STARTUP_OFF = 0.2
-# vg of the live state lies near 0.35 to 0.6 V; without a nodeset the op failed at ss, 2.5 V and -40 C
-NODESET = ".nodeset v(xdut.vg)=0.5"
 
 
 class BenchError(RuntimeError):
@@ -65,6 +63,15 @@ def cell_lines(vdd, code, ramp=None):
     supply = f"pwl(0 0 {ramp:g} {vdd:g})" if ramp else f"{vdd:g}"
     return [f"Vdd vdd 0 {supply}", "Vss vss 0 0", *trim_sources(code, vdd, ramp), "Vload vdd load 0", LOAD,
             "Xdut " + " ".join(PORTS) + " iref"]
+
+
+def nodeset(vdd):
+    """The live state: x and y one source-gate drop below vdd, src near vdd, the start-up gate at vdd.
+
+    With vg alone set, the op of the extracted netlist at ff, -40 C and 2.5 V settled in a state with y near
+    vss and the start-up device on, after a minute of gmin and source stepping."""
+    return (f".nodeset v(xdut.vg)=0.5 v(xdut.x)={vdd - 0.65:g} v(xdut.y)={vdd - 0.65:g} "
+            f"v(xdut.src)={vdd - 0.02:g} v(xdut.su)={vdd:g}")
 
 
 def dut_lines(run, netlist, code, ramp=None):

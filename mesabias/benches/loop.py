@@ -17,8 +17,8 @@ def probe_lines():
 
 
 def deck(run, netlist, code):
-    lines = [f"* iref loop broken at vg, code {code}", *iref.dut_lines(run, netlist, code), iref.NODESET, ".control",
-             *probe_lines(), ".endc", ".end"]
+    lines = [f"* iref loop broken at vg, code {code}", *iref.dut_lines(run, netlist, code), iref.nodeset(run.vdd),
+             ".control", *probe_lines(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -35,8 +35,8 @@ class Result:
 def dc_deck(run, netlist, code):
     control = ["op", "let iout_dc = i(vload)", "let start_gate = v(xdut.su)", "print iout_dc start_gate",
                f"option temp = {LIVE_TEMP}", "op", "let iout_live = i(vload)", "print iout_live"]
-    lines = [f"* iref dc with a nodeset on vg, code {code}", *iref.dut_lines(run, netlist, code), iref.NODESET,
-             ".control", *control, ".endc", ".end"]
+    lines = [f"* iref dc from the live state, code {code}", *iref.dut_lines(run, netlist, code),
+             iref.nodeset(run.vdd), ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -12,7 +12,7 @@ PYTEST_ARGS ?=
 # bench scripts that signoff starts as python3 take the environment's interpreter
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv gds netlists check test pytest signoff sizing operating trim_report pictures clean
+.PHONY: all venv gds netlists check antenna test pytest signoff sizing operating trim_report pictures clean
 
 all: venv gds netlists
 
@@ -53,6 +53,15 @@ check: gds
 	$(PYTHON) -m mesabias.checks.centroid $(CENTROID:%=build/gds/%.gds)
 	$(PYTHON) -m mesabias.checks.centroid --groups x+tail,y+tail build/gds/iref_ota.gds
 	$(PYTHON) -m mesabias.checks.centroid --groups x+vg,y+vg,iout+vg,tail+vg build/gds/iref_mirror.gds
+	$(PYTHON) -m mesabias.checks.ring --each build/gds/iref.gds
+	$(PYTHON) -m mesabias.checks.centroid --flat --groups mos:x+vg,mos:y+vg,mos:iout+vg,mos:tail+vg build/gds/iref.gds
+	$(PYTHON) -m mesabias.checks.centroid --flat --groups mos:vdd+x,mos:src+y build/gds/iref.gds
+	$(PYTHON) -m mesabias.checks.centroid --flat --groups x+tail,y+tail build/gds/iref.gds
+	@$(MAKE) --no-print-directory antenna
+
+# signoff's drc leaves the antenna rules out, so the kit's antenna deck is run on the top cell here
+antenna: build/gds/iref.gds
+	$(PYTHON) -m mesabias.checks.antenna build/gds/iref.gds
 
 pytest: venv
 	$(PYTHON) -m pytest -q $(PYTEST_ARGS)
@@ -72,7 +81,7 @@ trim_report: venv
 	$(PYTHON) -m mesabias.trim_report
 
 # pictures of the sample cells for doc/primitives.rst
-PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches iref_capacitors iref_resistor iref_ota iref_mirror
+PICTURES = pair_ota pair_core mirror_k res_ratio cap_ratio cap_over_row iref_switches iref_capacitors iref_resistor iref_ota iref_mirror iref
 pictures: gds
 	$(PYTHON) -m mesabias.pictures doc/pictures $(PICTURES:%=build/gds/%.gds)
 

@@ -212,7 +212,7 @@ The kit's DRC deck has no rule between MIM and the front-end layers, apart from 
 Centroid check
 --------------
 
-``python3 -m mesabias.checks.centroid FILE.gds ...`` extracts the devices of each cell with KLayout's netlist extractor: MOS gates (GatPoly over Activ under ThickGateOx), rhigh bodies (PolyRes between GatPoly heads) and MIM plates over Metal5. Nets are named by the Metal1, Metal5 and TopMetal2 labels. Devices with every terminal on one net are dummies and are left out. The others form groups by kind and terminal nets, and units in series through a net without a label form one group: resistor units that share such a net, and MOS units that share it on their drain or source and have one gate net, such as the units of a stack. A diode load whose gate and drain sit on the unlabelled drain of a pair unit therefore stays a group of its own. Each group's centroid is the area-weighted mean of its units' positions (gate centres, body centres, plate centres), computed exactly in database units, and every group must lie on the centroid of the first. With ``--groups`` only the named groups are held, each named by the nets that it carries (``x+vg,y+vg,iout+vg`` holds M3, M4 and MO of the mirror group and leaves its k devices out), and a selector that names no group, more than one group or a group that another selector names fails the check. A missing or unreadable GDS, a cell with fewer than two groups and any difference of centroids fail the check. ``make check`` runs it on ``pair_ota``, ``pair_core``, ``res_ratio``, ``cap_ratio`` and ``iref_resistor``, and ``tests/test_centroid.py`` compares it with a centroid computed by hand on a drawn layout.
+``python3 -m mesabias.checks.centroid FILE.gds ...`` extracts the devices of each cell with KLayout's netlist extractor: MOS gates (GatPoly over Activ under ThickGateOx), rhigh bodies (PolyRes between GatPoly heads) and MIM plates over Metal5. Nets are named by the Metal1, Metal5 and TopMetal2 labels. Devices with every terminal on one net are dummies and are left out. The others form groups by kind and terminal nets, and units in series through a net without a label form one group: resistor units that share such a net, and MOS units that share it on their drain or source and have one gate net, such as the units of a stack. A diode load whose gate and drain sit on the unlabelled drain of a pair unit therefore stays a group of its own. Each group's centroid is the area-weighted mean of its units' positions (gate centres, body centres, plate centres), computed exactly in database units, and every group must lie on the centroid of the first. With ``--groups`` only the named groups are held, each named by the nets that it carries (``x+vg,y+vg,iout+vg`` holds M3, M4 and MO of the mirror group and leaves its k devices out), and a selector that names no group, more than one group or a group that another selector names fails the check. A selector may name the kind of device first (``mos:y+vg``) where a capacitor carries the same nets, as Cc does for M4. ``--flat`` flattens the cell before the extraction, so that the labels of its subcells name the nets of a block such as ``iref``, whose groups are subcells. A missing or unreadable GDS, a cell with fewer than two groups and any difference of centroids fail the check. ``make check`` runs it on ``pair_ota``, ``pair_core``, ``res_ratio``, ``cap_ratio`` and ``iref_resistor``, and ``tests/test_centroid.py`` compares it with a centroid computed by hand on a drawn layout.
 
 The ring check counts gates inside each ring, so ``make check`` runs it on the cells of MOS devices alone. The rings of the resistor and capacitor arrays are checked by DRC and LVS only.
 
@@ -225,6 +225,13 @@ Ring check
 ----------
 
 ``python3 -m mesabias.checks.ring FILE.gds ...`` merges the Activ, Metal1 and implant shapes of the ``guard_ring*`` subcells, and requires each layer to form one polygon with one hole. Every gate area (GatPoly over Activ) outside the ring cells must lie in the hole of the active ring. A missing or unreadable GDS, a cell without a ring and a ring without an implant are errors. The command prints one line for each file and exits 1 when any file fails. With ``--each``, for cells of several rings such as ``iref_ota`` and ``iref_switches``, every ring cell must close on its own and every gate must lie in the hole of one of them. ``make check`` runs it on the sample cells of MOS devices (the ``RING`` and ``RING_EACH`` lists of the Makefile), and the fault ``open_guard_ring`` of ``signoff/primitives.toml`` leaves out one side of the ring and requires the check to report ``open ring``.
+
+Antenna check
+-------------
+
+The ``drc`` check of signoff leaves the antenna rules out, so the project runs the kit's own antenna deck (``libs.tech/klayout/tech/drc/rule_decks/antenna.drc``, unchanged) on the top cell. ``python3 -m mesabias.checks.antenna FILE.gds`` runs the deck in KLayout batch mode in deep mode with one thread, in a new folder under ``build/antenna`` for each run, and reads the report database that the deck writes there. The deck is called directly and not through the kit's ``run_drc.py``, because that script exits with 1 both for violations and for a crash of the deck.
+
+The check prints one line for each violated rule with its count and the box of its first marker in the top cell's coordinates (through the first placement of the marker's cell), and then a verdict line. A marker of a subcell is counted once, however often the subcell is placed. The check exits 0 only when the deck ran and its report holds no marker. A missing or unreadable GDS, more than one top cell without ``--cell``, a missing klayout or deck, a deck that exits non-zero or runs longer than 600 s, and a report that is missing, garbled, of another cell or without one of the rule families Ant.a to Ant.i all fail the check. ``make antenna`` runs it on ``build/gds/iref.gds``, and ``make check`` runs it after the ring and centroid checks. ``tests/test_antenna.py`` reads small reports of ``tests/cases`` and runs the deck on a minimum nmosHV gate twice, with a Metal1 wire of twice the Ant.b ratio, which must be flagged, and with a short wire, which must be clean.
 
 Sample cells
 ------------

@@ -186,3 +186,52 @@ def test_command_takes_selectors(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["centroid", "--groups", "a,zz", write(tmp_path, units)])
     assert centroid.main() == 1
     assert "FAIL selector zz names 0" in capsys.readouterr().out
+
+
+def nested(tmp_path, units):
+    """The units in a subcell, placed once in a top cell of their own."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    inner = layout.create_cell("group")
+    for x, y, nets, *size in units:
+        unit(inner, layout, x, y, nets, *size)
+    top = layout.create_cell("block")
+    top.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(db.DVector(30, 40))))
+    path = tmp_path / "block.gds"
+    layout.write(str(path))
+    return str(path)
+
+
+def test_flat_names_the_nets_of_a_subcell(tmp_path):
+    path = nested(tmp_path, ABBA)
+    with pytest.raises(centroid.CentroidError, match="names 0 device groups"):
+        centroid.check(path, selectors=["a", "b"])
+    result = centroid.check(path, selectors=["a", "b"], flat=True)
+    assert result.ok and [group.units for group in result.groups] == [2, 2]
+    assert result.groups[0].centroid == (36000, 40000)
+
+
+def test_flat_still_finds_a_subcell_apart(tmp_path):
+    units = [(0, 0, A), (4, 0, B), (8, 0, A), (12, 0, B)]
+    result = centroid.check(nested(tmp_path, units), selectors=["a", "b"], flat=True)
+    assert not result.ok and result.worst[0] == 4000
+
+
+def test_kind_picks_one_of_two_groups_on_the_same_nets(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("pair")
+    for x, y, nets in ABBA:
+        unit(cell, layout, x, y, nets)
+    # a plate on the nets of a, far from the pair
+    box(cell, layout, "MIM", 40, 0, 44, 4)
+    box(cell, layout, "Metal5", 39, -1, 45, 5)
+    cell.shapes(layout.layer(*LAYERS["Metal5.text"])).insert(db.DText("a", db.DTrans(39.5, -0.5)))
+    path = tmp_path / "pair.gds"
+    layout.write(str(path))
+    with pytest.raises(centroid.CentroidError, match="names 2 device groups"):
+        centroid.check(path, selectors=["a", "b"])
+    with pytest.raises(centroid.CentroidError, match="garbled"):
+        centroid.check(path, selectors=["bad:a", "b"])
+    result = centroid.check(path, selectors=["mos:a", "mos:b"])
+    assert result.ok and {group.kind for group in result.groups} == {"mos"}

@@ -252,7 +252,7 @@ def gm_deck():
               for value in ("gm", "cgg")]
     corner = CORNERS["tt"]
     lines = ["* small-signal values at tt", *devices.header(corner), ".lib cornerCAP.lib cap_typ", f".include {NETLIST}",
-             *iref.cell_lines(3.3, iref.POWER_ON), iref.nodeset(3.3), ".control", "op",
+             *iref.cell_lines(3.3, iref.POWER_ON), iref.NODESET, ".control", "op",
              *(f"let v{index} = {probe}" for index, probe in enumerate(probes)),
              "print " + " ".join(f"v{index}" for index in range(len(probes))), ".endc", ".end"]
     return "\n".join(lines) + "\n", names

@@ -23,18 +23,18 @@ def r1_fixed_part_of_40_units(text):
     return shortened
 
 
-# Both changes leave the loop alone, and ngspice warns of a singular matrix at a node of R1 while it solves
-# the operating point, then recovers by gmin stepping. The margins are those recomputed
-# from the complete output when the bench still failed on the warning.
+# Both changes leave the loop alone. With the nodeset of x, y, vg, src and su alone, ngspice warned of a singular
+# matrix at a node of R1 while it solved the operating point and recovered by gmin stepping; the margins are
+# those recomputed from the complete output when the bench still failed on that warning. Since the bench follows
+# the live state from 27 C and sets every net, neither run of these cases warns, and the cases hold the margins.
 @pytest.mark.parametrize("edit, corner, temp, vdd, margin", [
     (k_device_held_off, "fs", -40, 2.5, 58.41),
     (r1_fixed_part_of_40_units, "sf", 125, 3.6, 58.22),
 ], ids=["k_device_held_off", "r1_fixed_40_units"])
-def test_loop_bench_completes_through_a_recovered_singular_matrix(tmp_path, edit, corner, temp, vdd, margin):
+def test_loop_bench_holds_the_margin_of_cases_that_once_hit_a_singular_matrix(tmp_path, edit, corner, temp, vdd,
+                                                                              margin):
     netlist = tmp_path / "iref.spice"
     netlist.write_text(edit(NETLIST.read_text()))
     run = trim_report.make_run(tmp_path, CORNERS[corner], netlist, temp, vdd=vdd)
     results = loop.measure(run, codes=(2047,))
-    log = (tmp_path / "runs" / "loop_2047" / "run.log").read_text()
-    assert "Warning: singular matrix" in log and "gmin stepping completed" in log
     assert results[2047][1].phase_margin == pytest.approx(margin, abs=0.05)

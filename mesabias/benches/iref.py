@@ -65,13 +65,84 @@ def cell_lines(vdd, code, ramp=None):
             "Xdut " + " ".join(PORTS) + " iref"]
 
 
-def nodeset(vdd):
-    """The live state: x and y one source-gate drop below vdd, src near vdd, the start-up gate at vdd.
+# vg of the live state lies near 0.35 to 0.6 V; without a nodeset the op failed at ss, 2.5 V and -40 C. The
+# operating table and the small-signal tests of the schematic were made with this nodeset.
+NODESET = ".nodeset v(xdut.vg)=0.5"
+# the live state is followed from 27 C, where every corner's op lands in it, in steps of 1 K
+START_TEMP = 27
 
-    With vg alone set, the op of the extracted netlist at ff, -40 C and 2.5 V settled in a state with y near
-    vss and the start-up device on, after a minute of gmin and source stepping."""
+
+def nodeset(vdd):
+    """The live state: x and y one source-gate drop below vdd, src near vdd, the start-up gate at vdd."""
     return (f".nodeset v(xdut.vg)=0.5 v(xdut.x)={vdd - 0.65:g} v(xdut.y)={vdd - 0.65:g} "
             f"v(xdut.src)={vdd - 0.02:g} v(xdut.su)={vdd:g}")
+
+
+def follow_lines(temp, raw=None):
+    """A DC sweep of temperature from START_TEMP to temp in steps of 1 K, optionally written as ASCII raw.
+
+    The cell has a second DC state, with y near vss, the start-up device on and iout of 0.2 to 0.7 uA. An op
+    straight at -40 C, 2.5 V and code 2047 settled in it on the extracted netlist at ss with every nodeset of
+    x, y, vg, src and su that was tried; the sweep follows the live state from 27 C instead."""
+    step = 1 if temp >= START_TEMP else -1
+    lines = [f"dc temp {START_TEMP:g} {temp:g} {step:g}"]
+    if raw:
+        lines = ["set filetype=ascii", *lines, f"write {raw}"]
+    return lines
+
+
+def read_raw(path):
+    """The vectors of an ngspice ASCII raw file of one real plot, by name: {name: [values]}."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: no raw file: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split("\t")[2] for index in range(count)]
+        numbers = lines[lines.index("Values:") + 1:]
+        flat = []
+        for line in numbers:
+            words = line.split()
+            if not words:
+                continue
+            # a point opens with its index and its first value, each further value stands alone
+            start = len(flat) % count == 0
+            if len(words) != (2 if start else 1) or (start and int(words[0]) != len(flat) // count):
+                raise ValueError(f"'{line}' is no value line")
+            flat.append(float(words[-1]))
+    except (StopIteration, IndexError, ValueError) as error:
+        raise BenchError(f"{path}: not an ngspice ASCII raw file: {error}") from error
+    if points < 1 or len(flat) != count * points:
+        raise BenchError(f"{path}: {len(flat)} values for {count} vectors of {points} points")
+    return {name: flat[index::count] for index, name in enumerate(names)}
+
+
+def live_state(run, runner, netlist, code, name="state"):
+    """The voltage of every net of xdut in the live state at the run's temperature, followed from START_TEMP.
+
+    The end of the sweep must be live; the nets are those named v(xdut.NET), without the inner nodes of the
+    device models."""
+    lines = [f"* iref live state followed from {START_TEMP} C, code {code}", *dut_lines(run, netlist, code),
+             nodeset(run.vdd), ".control", *follow_lines(run.temp, "state.raw"), ".endc", ".end"]
+    runner.run(name, "\n".join(lines) + "\n", seed=run.seed)
+    vectors = read_raw(runner.folder(name) / "state.raw")
+    for wanted in ("i(vload)", "v(xdut.su)"):
+        if wanted not in vectors:
+            raise BenchError(f"{runner.folder(name)}: the sweep wrote no {wanted}")
+    check_live(vectors["i(vload)"][-1], vectors["v(xdut.su)"][-1], run.vdd,
+               f"{runner.folder(name)}, end of the sweep to {run.temp:g} C")
+    return {vector[2:-1]: values[-1] for vector, values in vectors.items()
+            if re.fullmatch(r"v\(xdut\.[^.#()]+\)", vector)}
+
+
+def state_nodeset(state):
+    """A .nodeset line for each net of a state from live_state."""
+    if not state:
+        raise BenchError("no nets in the live state")
+    return [f".nodeset v({net})={voltage:.6g}" for net, voltage in state.items()]
 
 
 def dut_lines(run, netlist, code, ramp=None):
@@ -139,6 +210,81 @@ def offset_pair(text, offset):
         raise BenchError(f"{len(found)} devices have their gate on x and their channel on src, expected one")
     lines[end:end] = [f"Voffset x gate2 {offset:g}"]
     return "\n".join(lines) + "\n"
+
+
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def quantity(text, where):
+    """A SPICE number with an optional scale suffix, such as 2.5u or 0.85p."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise BenchError(f"{where}: '{text}' is no number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def merge_parallel(text):
+    """The iref subcircuit with MOS devices of one model and length on the same four nets (drain and source in
+    either order) merged into one instance: widths, finger counts and junction areas and perimeters added.
+
+    An extraction writes each finger as a device of its own, and the startup and loop benches, which run no
+    mismatch, ran two and a half times slower on the extracted netlist than on the schematic's multi-finger
+    devices. The merged device is the one that the schematic describes with ng fingers."""
+    lines = text.splitlines()
+    start, end = subcircuit(lines)
+    merged = {}
+    order = []
+    kept = []
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        models = [word for word in fields[1:] if word in MOS_MODELS]
+        if not fields or fields[0][0] not in "Xx" or not models:
+            kept.append(lines[index])
+            continue
+        where = f"line {index + 1}"
+        position = fields.index(models[0])
+        if position != 5:
+            raise BenchError(f"{where}: a MOS device needs four nets before its model")
+        drain, gate, source, bulk = fields[1:5]
+        values = {}
+        for word in fields[6:]:
+            key, equals, number = word.partition("=")
+            if not equals:
+                raise BenchError(f"{where}: '{word}' is no parameter")
+            values[key.lower()] = number
+        if values.get("m", "1") != "1":
+            raise BenchError(f"{where}: m={values['m']} on an extracted device")
+        if "w" not in values or "l" not in values:
+            raise BenchError(f"{where}: a MOS device without w or l")
+        values.setdefault("ng", "1")
+        key = (models[0], tuple(sorted((base(drain), base(source)))), base(gate), base(bulk),
+               round(quantity(values["l"], where), 12))
+        sums = {name: quantity(values[name], where) for name in SUMMED if name in values}
+        if key not in merged:
+            merged[key] = (fields[:6], values, sums)
+            order.append(key)
+            continue
+        first = merged[key][2]
+        if set(first) != set(sums):
+            raise BenchError(f"{where}: a finger of {fields[0]} gives other parameters than its first finger")
+        for name in sums:
+            first[name] += sums[name]
+    devices = []
+    for key in order:
+        head, values, sums = merged[key]
+        words = [f"{name}={value}" for name, value in values.items() if name not in sums]
+        words += [f"{name}={sums[name]:.6g}" if name != "ng" else f"ng={round(sums[name])}" for name in sums]
+        devices.append(" ".join(head + words))
+    return "\n".join(lines[:start + 1] + devices + kept + lines[end:]) + "\n"
+
+
+def merged_netlist(run):
+    """The run's netlist with its parallel fingers merged, written into the run folder."""
+    path = run.folder / "iref_merged.spice"
+    path.write_text(merge_parallel(run.netlist.read_text()))
+    return path
 
 
 def check_live(current, start_gate, vdd, where):

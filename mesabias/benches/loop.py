@@ -16,20 +16,22 @@ def probe_lines():
     return lines
 
 
-def deck(run, netlist, code):
-    lines = [f"* iref loop broken at vg, code {code}", *iref.dut_lines(run, netlist, code), iref.nodeset(run.vdd),
-             ".control", *probe_lines(), ".endc", ".end"]
+def deck(run, netlist, code, state):
+    """The probe runs from a nodeset of every net at the live state that iref.live_state followed."""
+    lines = [f"* iref loop broken at vg, code {code}", *iref.dut_lines(run, netlist, code),
+             *iref.state_nodeset(state), ".control", *probe_lines(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measure(run, codes=CODES):
     netlist = run.folder / "iref_probe.spice"
-    netlist.write_text(iref.break_at_vg(run.netlist.read_text()))
+    netlist.write_text(iref.break_at_vg(iref.merge_parallel(run.netlist.read_text())))
     runner = run.runner()
     results = {}
     for code in codes:
         name = f"loop_{code}"
-        log = runner.run(name, deck(run, netlist, code), seed=run.seed)
+        state = iref.live_state(run, runner, netlist, code, f"state_{code}")
+        log = runner.run(name, deck(run, netlist, code, state), seed=run.seed)
         where = runner.folder(name)
         completed(log, (1, loop.frequency_count(), loop.frequency_count()), where)
         point = values(log, ["iout_op", "start_gate"], where)

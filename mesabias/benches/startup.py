@@ -8,7 +8,7 @@ RAMP = 1e-3
 WINDOW = (2.0e-3, 2.2e-3)
 MAX_STEP = 5e-6
 BAND = 0.10
-LIVE_TEMP = 27
+LIVE_TEMP = iref.START_TEMP
 # The 27 C current of the power-on code ran from 69.5 nA (ss, 3.6 V) to 148.1 nA (ff, 2.5 V) over the five corners
 # and the crossings ss_bcs and ff_wcs at 2.5 and 3.6 V (schematic at commit 2d0aa17). The range holds that with
 # 7 % to spare at the top, and the zero state and a start-up device left on both lie far outside it.
@@ -33,9 +33,12 @@ class Result:
 
 
 def dc_deck(run, netlist, code):
-    control = ["op", "let iout_dc = i(vload)", "let start_gate = v(xdut.su)", "print iout_dc start_gate",
-               f"option temp = {LIVE_TEMP}", "op", "let iout_live = i(vload)", "print iout_live"]
-    lines = [f"* iref dc from the live state, code {code}", *iref.dut_lines(run, netlist, code),
+    """The live state followed from 27 C to the run's temperature: its first point gives the 27 C current, its
+    last the DC value and the start-up gate."""
+    control = [*iref.follow_lines(run.temp), "let last = length(i(vload)) - 1", "let iout_dc = i(vload)[last]",
+               "let start_gate = v(xdut.su)[last]", "let iout_live = i(vload)[0]",
+               "print iout_dc start_gate iout_live"]
+    lines = [f"* iref dc followed from the live state, code {code}", *iref.dut_lines(run, netlist, code),
              iref.nodeset(run.vdd), ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -92,14 +95,15 @@ def judge(low, high, dc, live, start_gate, vdd, band=BAND, span=RANGE):
 
 def measure(run, code=iref.POWER_ON):
     runner = run.runner()
+    netlist = iref.merged_netlist(run)
     try:
-        log = runner.run("dc", dc_deck(run, run.netlist, code), seed=run.seed)
+        log = runner.run("dc", dc_deck(run, netlist, code), seed=run.seed)
         dc, live = read_dc(log, runner.folder("dc"))
     except SpiceError as error:
         print(f"no DC value: {error}".splitlines()[0])
         dc, live = None, None
 
-    log = runner.run("ramp", ramp_deck(run, run.netlist, code), seed=run.seed)
+    log = runner.run("ramp", ramp_deck(run, netlist, code), seed=run.seed)
     low, high, start_gate = read_ramp(log, runner.folder("ramp"))
     return judge(low, high, dc, live, start_gate, run.vdd)
 

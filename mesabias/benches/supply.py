@@ -5,7 +5,7 @@ from mesabias.measure import MeasureError, line_pct_per_v
 
 
 def measure(run):
-    with die.session(run, name="supply") as session:
+    with die.session(run, netlist=iref.merged_netlist(run), name="supply") as session:
         chip = die.Die(session, run.vdd)
         result = trim.search(chip)
         points = chip.supply(result.code, run.temp)

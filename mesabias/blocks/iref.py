@@ -7,6 +7,7 @@ import klayout.db as db
 
 from mesabias import pdk, routing
 from mesabias.blocks.iref_capacitors import iref_capacitors
+from mesabias.blocks.iref_groups import count, length, read
 from mesabias.blocks.iref_mirror import iref_mirror
 from mesabias.blocks.iref_ota import iref_ota
 from mesabias.blocks.iref_resistor import iref_resistor
@@ -65,11 +66,12 @@ def place(layout, top, cell, rotation, left, bottom):
 
 def pair_core(layout, source=SOURCE):
     """M1 and M2 of the core in fingers of the schematic's sizes."""
-    from mesabias.blocks.iref_groups import count, length, read
     _, instances = read(Path(source).read_text())
     table = {name: words for name, _, _, words in instances}
     sizes = {}
     for letter, name in (("A", "XM1"), ("B", "XM2")):
+        if name not in table:
+            raise ValueError(f"the schematic {source} has no device {name} of the core pair")
         words = table[name]
         fingers = count(name, words, "ng")
         sizes[letter] = (pdk.on_grid(length(name, words, "w") / fingers), length(name, words, "l"))

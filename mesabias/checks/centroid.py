@@ -187,13 +187,15 @@ def groups_of(circuit, dbu):
 
 
 def select(groups, selectors):
-    """The group that each selector names, a selector being the nets that its group carries (such as x+vg)."""
+    """The group that each selector names, a selector being the nets that its group carries (such as x+vg),
+    after the kind of device where another kind carries them too (mos:y+vg)."""
     chosen = []
     for selector in selectors:
-        wanted = set(selector.split("+"))
-        if not selector or "" in wanted:
+        kind, _, nets = selector.rpartition(":")
+        wanted = set(nets.split("+"))
+        if not nets or "" in wanted or kind not in ("", "mos", "res", "cap"):
             raise CentroidError(f"garbled group selector '{selector}'")
-        found = [group for group in groups if wanted <= set(group.nets)]
+        found = [group for group in groups if wanted <= set(group.nets) and kind in ("", group.kind)]
         if len(found) != 1:
             raise CentroidError(f"selector {selector} names {len(found)} device groups, expected one")
         if found[0] in chosen:
@@ -202,10 +204,13 @@ def select(groups, selectors):
     return chosen
 
 
-def check(path, cell=None, selectors=None):
+def check(path, cell=None, selectors=None, flat=False):
     layout, top = read(path)
     if cell is not None and top.name != cell:
         raise CentroidError(f"{path} holds {top.name}, not {cell}")
+    # a block's groups are subcells, whose labels name nets only once they are flattened into the top
+    if flat:
+        top.flatten(-1, True)
     result = Result(path, top.name, layout.dbu)
     l2n, circuit = extract(layout, top)
     result.groups = groups_of(circuit, layout.dbu)
@@ -223,12 +228,13 @@ def main():
     parser = argparse.ArgumentParser(description="area-weighted centroids of the device groups of each cell")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--groups", help="hold only these groups, each named by its nets, such as x+vg,y+vg")
+    parser.add_argument("--flat", action="store_true", help="flatten the cell first, for a block of subcells")
     args = parser.parse_args()
     selectors = args.groups.split(",") if args.groups is not None else None
     failed = False
     for path in args.gds:
         try:
-            result = check(path, selectors=selectors)
+            result = check(path, selectors=selectors, flat=args.flat)
         except CentroidError as error:
             print(f"centroid {path}: FAIL {error}")
             failed = True

@@ -15,7 +15,7 @@ On a fresh machine, from the root of a clone:
 | command | does |
 |---|---|
 | `make` | builds every layout, netlist and view from source into `build/`, including the netlist of each xschem schematic |
-| `make test` | runs the tests, the ring check on the MOS sample cells, the centroid check on the pairs and arrays and `signoff run` on every configuration |
+| `make test` | runs the tests, the ring check on the MOS sample cells, the centroid check on the pairs and arrays, the kit's antenna deck on the top cell `iref` and `signoff run` on every configuration |
 
 `make` creates the virtual environment `.venv` when it is missing, installs the package with its test extras into it, and runs every Python step of the flow through it. No other set-up is needed.
 
@@ -30,8 +30,9 @@ On a fresh machine, from the root of a clone:
 | `mesabias/primitives/capacitor_array.py` | unit cap_cmim cells in columns for one or two capacitors, inside a ring of dummies and a ptap ring, and a capacitor block of a few large units with no dummies |
 | `mesabias/primitives/device_array.py` | NMOS device rows stacked with a ptap tie row between every two rows and a ptap ring, for arrays that LU.b would otherwise refuse |
 | `mesabias/checks/centroid.py` | the centroid check: area-weighted centroids of the device groups extracted from the GDS must coincide |
+| `mesabias/checks/antenna.py` | the antenna check: the kit's antenna deck run on a GDS, one line for each violated rule |
 
-The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, an NMOS row of short switches in a ptap ring, the OTA pair and the core pair of the reference as common-centroid grids, the reference's M3, M4 and k devices, a 2:1 rhigh array, a 2:1 cap_cmim array and a cap_cmim over a row of switches) and the layout groups of the reference are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their benches. `make check` runs the ring check on the MOS samples and the groups, and the centroid check on the pairs, the arrays, the R1 array, the OTA pair and M3, M4, MO and MT of the mirror group. `make pictures` draws the pictures of the manual. `doc/design_review.rst` holds the cases of the reviews of the plan.
+The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, an NMOS row of short switches in a ptap ring, the OTA pair and the core pair of the reference as common-centroid grids, the reference's M3, M4 and k devices, a 2:1 rhigh array, a 2:1 cap_cmim array and a cap_cmim over a row of switches) and the layout groups of the reference are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their benches. `make check` runs the ring check on the MOS samples, the groups and the top cell `iref`, and the centroid check on the pairs, the arrays, the R1 array, the OTA pair and M3, M4, MO and MT of the mirror group, and again on the mirror, the core pair and the OTA pair as placed in `iref`. `make antenna`, the last step of `make check`, runs the kit's antenna deck on `build/gds/iref.gds`. `make pictures` draws the pictures of the manual. `doc/design_review.rst` holds the cases of the reviews of the plan.
 
 ## Current reference
 
@@ -46,6 +47,8 @@ The reference is laid out in groups, each a sample cell of `signoff/primitives.t
 | `mesabias/blocks/iref_resistor.py` | `iref_resistor`: R1 as one interleaved rhigh chain of its fixed part and six segments, with a pin at every tap |
 | `mesabias/blocks/iref_switches.py` | `iref_switches`: the R1 switches, the inverters, the k gate switches and the start-up devices with the start-up capacitor |
 | `mesabias/blocks/iref_capacitors.py` | `iref_capacitors`: Cx, Cc and C1 as capacitor blocks |
+| `mesabias/blocks/iref.py` | `iref`: the top cell, which places the six groups, wires them on Metal3 and Metal4 and closes the vss and vdd rings around them (`python -m mesabias.blocks.iref build/gds/iref.gds`) |
+| `mesabias/routing.py` | the wiring helpers of the blocks: straight wires, via stacks, labelled pins, the landing of a wire on a group's pin and a supply ring |
 
 | module | does |
 |---|---|
@@ -58,7 +61,7 @@ The reference is laid out in groups, each a sample cell of `signoff/primitives.t
 | `mesabias/operating.py` | the operating-point table of the schematic at the five corners with equation 7 and the largest terminal voltages of each device at 3.6 V against the model card and the rating (`doc/iref_op.rst`, `doc/iref_op.json`, `make operating`) |
 | `mesabias/trim_report.py` | the coverage table of the sizing study repeated on the schematic, the full k scan against (S3/S4)opt, the code map at tt, the search benchmark and the spare range of the chosen codes (`doc/iref_trim.rst`, `doc/iref_trim.json`, `make trim_report`) |
 
-`signoff/iref.toml` holds the reference's rows on the schematic until the layout exists, and its faults are the patches `tests/faults/compensation_cut.patch`, `startup_gate_vss.patch`, `startup_gate_vdd.patch`, `s3s4_times_four.patch` and `r1_half_width.patch`.
+`signoff/iref.toml` signs off the top cell `iref` from `build/gds/iref.gds`, extracted with capacitance only, and runs every row on the extracted netlist. Its faults are the patches `tests/faults/compensation_cut.patch`, `startup_gate_vss.patch`, `startup_gate_vdd.patch`, `s3s4_times_four.patch` and `r1_half_width.patch`, each of which changes the schematic and, where the group generators do not follow it by reading the netlist, the generator too, and each rebuilds the layout with `make build/gds/iref.gds`. The layout, its extracted figures and the times of its runs are in `doc/iref.rst`.
 
 ## Simulation and sizing
 

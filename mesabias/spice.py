@@ -122,7 +122,9 @@ def tail(log, lines=20):
 
 
 # lines by which ngspice rejects a command typed to it
-REJECTED = re.compile(r"no such command|fatal error|not available or has zero length", re.I)
+# the last also rejects an operating point that ngspice reached only by its transient fallback, which on the
+# extracted reference gave 426 nA with the start-up gate 0.58 V below vdd, no solution of the cell
+REJECTED = re.compile(r"no such command|fatal error|not available or has zero length|transient op started", re.I)
 SENTINEL = "@@mesabias"
 
 

@@ -178,6 +178,8 @@ def test_session_sweep_returns_vectors(tmp_path):
 @pytest.mark.parametrize("command, message", [
     ("nosuchcommand", "no such command"),
     ("dc vnone 0 1 0.1", "ngspice reported"),
+    # the line by which ngspice announces its transient fallback of an op, echoed
+    ("echo Note: Transient op started", "Transient op started"),
 ])
 def test_session_command_errors(tmp_path, command, message):
     with Session(tmp_path / "errors", pdk.spiceinit(), body(DIVIDER), limit=2) as session:

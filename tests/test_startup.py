@@ -103,40 +103,42 @@ class CannedRunner:
 
 
 class CannedRun:
-    corner, vdd, netlist, header, seed = "tt", 3.3, "iref.spice", "header.spice", 1
+    """A run whose ngspice logs are given; the bench writes its merged netlist into folder."""
+    corner, vdd, temp, netlist, header, seed = "tt", 3.3, 27, NETLIST, "header.spice", 1
 
-    def __init__(self, **logs):
+    def __init__(self, folder, **logs):
+        self.folder = folder
         self.logs = {"dc": DC_LOG, "ramp": RAMP_LOG, **logs}
 
     def runner(self):
         return CannedRunner(self.logs)
 
 
-def test_measure_reads_both_runs():
-    result = startup.measure(CannedRun())
+def test_measure_reads_both_runs(tmp_path):
+    result = startup.measure(CannedRun(tmp_path))
     assert result.valid and result.dc == 99e-9 and result.live == 100e-9
     assert result.error_pct == pytest.approx(0.1 / 99 * 100)
 
 
 @pytest.mark.parametrize("log", [DC_LOG.replace("1.0e-07", "1.0e-O7"), DC_LOG.replace("iout_live", "iout_lve"),
                                  DC_LOG + "iout_live = 1e-07\n", ""])
-def test_garbled_or_missing_dc_value_counts_as_full_scale(log):
-    assert startup.measure(CannedRun(dc=log)).error_pct == startup.NO_DC_ERROR
+def test_garbled_or_missing_dc_value_counts_as_full_scale(tmp_path, log):
+    assert startup.measure(CannedRun(tmp_path, dc=log)).error_pct == startup.NO_DC_ERROR
 
 
-def test_transient_fallback_is_no_dc_value():
+def test_transient_fallback_is_no_dc_value(tmp_path):
     log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n" + DC_LOG
-    assert startup.measure(CannedRun(dc=log)).error_pct == startup.NO_DC_ERROR
+    assert startup.measure(CannedRun(tmp_path, dc=log)).error_pct == startup.NO_DC_ERROR
 
 
-def test_failed_dc_run_counts_as_full_scale():
-    assert startup.measure(CannedRun(dc=SpiceError("singular"))).error_pct == startup.NO_DC_ERROR
+def test_failed_dc_run_counts_as_full_scale(tmp_path):
+    assert startup.measure(CannedRun(tmp_path, dc=SpiceError("singular"))).error_pct == startup.NO_DC_ERROR
 
 
 @pytest.mark.parametrize("log", [RAMP_LOG.replace("3.299", "nan"), RAMP_LOG.replace("iout_low", "iout_lo"), ""])
-def test_garbled_or_missing_ramp_value_fails(log):
+def test_garbled_or_missing_ramp_value_fails(tmp_path, log):
     with pytest.raises(SpiceError):
-        startup.measure(CannedRun(ramp=log))
+        startup.measure(CannedRun(tmp_path, ramp=log))
 
 
 # the bench on the schematic

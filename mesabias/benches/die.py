@@ -18,18 +18,20 @@ ANALYSES = 2 * trim.LIMIT + 2
 OPTIONS = ".option reltol=1e-6"
 
 
-def lines(vdd, code):
+def lines(vdd, code, state=None):
     """The reference with each trim pin on a controlled source of gain 0 or 1 from vdd, so the pins follow a
-    supply sweep, and the cell's own supply current in i(vcell)."""
+    supply sweep, and the cell's own supply current in i(vcell). With a state of iref.live_state, every net of
+    the cell has its nodeset there; otherwise x, y, vg, src and su alone."""
     pins = [f"Etrim{bit} t{bit} 0 vdd 0 {code >> bit & 1}" for bit in range(iref.BITS)]
     ports = ["vcell", "vss", "iout", *(f"t{bit}" for bit in reversed(range(iref.BITS)))]
+    nodesets = iref.state_nodeset(state) if state is not None else [iref.nodeset(vdd)]
     return [f"Vdd vdd 0 {vdd:g}", "Vcell vdd vcell 0", "Vss vss 0 0", *pins, "Vload vdd load 0", iref.LOAD,
-            "Xdut " + " ".join(ports) + " iref", iref.nodeset(vdd), OPTIONS]
+            "Xdut " + " ".join(ports) + " iref", *nodesets, OPTIONS]
 
 
-def deck(run, netlist, code=iref.POWER_ON):
-    return "\n".join([f"* iref trim session, {run.corner}", f".include {run.header.resolve()}", f".include {Path(netlist).resolve()}",
-                      *lines(run.vdd, code), ".end", ""])
+def deck(run, netlist, code=iref.POWER_ON, state=None):
+    return "\n".join([f"* iref trim session, {run.corner}", f".include {run.header.resolve()}",
+                      f".include {Path(netlist).resolve()}", *lines(run.vdd, code, state), ".end", ""])
 
 
 def rounded(values, digits=6):
@@ -100,9 +102,13 @@ class Die:
         return sorted((vdd, current, supply) for vdd, (current, supply) in points.items())
 
 
-def session(run, netlist=None, name="trim", limit=ANALYSES):
+def session(run, netlist=None, name="trim", limit=ANALYSES, code=iref.POWER_ON, state=None):
+    """A session of the die at code. With a state of iref.live_state at that code, every net has its nodeset
+    there. Without, x, y, vg, src and su alone have theirs, which on the extracted netlist solved every op of a
+    search at 27 C, where a nodeset of every net from the power-on code sent the op at code 805 (sf, 3.3 V) to
+    the transient fallback."""
     netlist = netlist or run.netlist
-    return Session(run.folder / "runs" / name, pdk.spiceinit(), deck(run, netlist), limit)
+    return Session(run.folder / "runs" / name, pdk.spiceinit(), deck(run, netlist, code, state), limit)
 
 
 def code_map(run, codes, name="map"):

@@ -79,13 +79,18 @@ def nodeset(vdd):
 
 
 def follow_lines(temp, raw=None):
-    """A DC sweep of temperature from START_TEMP to temp in steps of 1 K, optionally written as ASCII raw.
+    """A DC sweep of temperature from START_TEMP to temp in steps of 1 K, or an op at START_TEMP, optionally
+    written as ASCII raw.
 
-    The cell has a second DC state, with y near vss, the start-up device on and iout of 0.2 to 0.7 uA. An op
-    straight at -40 C, 2.5 V and code 2047 settled in it on the extracted netlist at ss with every nodeset of
-    x, y, vg, src and su that was tried; the sweep follows the live state from 27 C instead."""
-    step = 1 if temp >= START_TEMP else -1
-    lines = [f"dc temp {START_TEMP:g} {temp:g} {step:g}"]
+    An op straight at -40 C, 2.5 V and code 2047 settled on the extracted netlist at ss, with every nodeset of
+    x, y, vg, src and su that was tried, at a point with y near vss, the start-up device on and iout of 0.45 uA
+    with KLU and 0.48 uA with the sparse solver. A transient from that point returns to the live state within
+    3 ms, so it is no state that the cell keeps; the sweep follows the live state from 27 C instead."""
+    if temp == START_TEMP:
+        # a sweep of one point leaves scalars, which ngspice will not index; the op is that point
+        lines = ["op"]
+    else:
+        lines = [f"dc temp {START_TEMP:g} {temp:g} {1 if temp > START_TEMP else -1}"]
     if raw:
         lines = ["set filetype=ascii", *lines, f"write {raw}"]
     return lines
@@ -120,22 +125,45 @@ def read_raw(path):
     return {name: flat[index::count] for index, name in enumerate(names)}
 
 
-def live_state(run, runner, netlist, code, name="state"):
-    """The voltage of every net of xdut in the live state at the run's temperature, followed from START_TEMP.
+def resistor_nets(text):
+    """The nets of the iref subcircuit that only rhigh ends touch, such as the taps inside R1. KLU cannot set a
+    nodeset on them in a netlist without wiring capacitance, where such a net has no element of its own in the
+    matrix; their voltages follow from their ends."""
+    lines = text.splitlines()
+    start, end = subcircuit(lines)
+    ends, others = set(), set()
+    for line in lines[start + 1:end]:
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".", "+")):
+            continue
+        if "rhigh" in fields:
+            position = fields.index("rhigh")
+            ends.update(fields[1:3])
+            others.update(fields[3:position])
+        else:
+            others.update(word for word in fields[1:] if "=" not in word)
+    return ends - others
+
+
+def live_state(run, runner, netlist, code, name="state", temp=None):
+    """The voltage of every net of xdut in the live state at temp (the run's temperature unless given),
+    followed from START_TEMP.
 
     The end of the sweep must be live; the nets are those named v(xdut.NET), without the inner nodes of the
-    device models."""
+    device models and without the nets of resistor_nets."""
+    temp = run.temp if temp is None else temp
     lines = [f"* iref live state followed from {START_TEMP} C, code {code}", *dut_lines(run, netlist, code),
-             nodeset(run.vdd), ".control", *follow_lines(run.temp, "state.raw"), ".endc", ".end"]
+             nodeset(run.vdd), ".control", *follow_lines(temp, "state.raw"), ".endc", ".end"]
     runner.run(name, "\n".join(lines) + "\n", seed=run.seed)
     vectors = read_raw(runner.folder(name) / "state.raw")
     for wanted in ("i(vload)", "v(xdut.su)"):
         if wanted not in vectors:
             raise BenchError(f"{runner.folder(name)}: the sweep wrote no {wanted}")
     check_live(vectors["i(vload)"][-1], vectors["v(xdut.su)"][-1], run.vdd,
-               f"{runner.folder(name)}, end of the sweep to {run.temp:g} C")
+               f"{runner.folder(name)}, end of the sweep to {temp:g} C")
+    skipped = {f"xdut.{net}" for net in resistor_nets(Path(netlist).read_text())}
     return {vector[2:-1]: values[-1] for vector, values in vectors.items()
-            if re.fullmatch(r"v\(xdut\.[^.#()]+\)", vector)}
+            if re.fullmatch(r"v\(xdut\.[^.#()]+\)", vector) and vector[2:-1] not in skipped}
 
 
 def state_nodeset(state):

@@ -16,9 +16,16 @@ def probe_lines():
     return lines
 
 
+# KLU: the AC sweeps of the extracted netlist, with its coupling capacitors, ran nine times faster than with the
+# default sparse solver and gave the same phase margin. It stays out of the DC benches, where on the extracted
+# netlist at fs, 3.3 V and code 1199 an op with reltol 1e-6 failed every gmin and source step with KLU and
+# converged with the sparse solver.
+SOLVER = ".option klu"
+
+
 def deck(run, netlist, code, state):
     """The probe runs from a nodeset of every net at the live state that iref.live_state followed."""
-    lines = [f"* iref loop broken at vg, code {code}", *iref.dut_lines(run, netlist, code),
+    lines = [f"* iref loop broken at vg, code {code}", *iref.dut_lines(run, netlist, code), SOLVER,
              *iref.state_nodeset(state), ".control", *probe_lines(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

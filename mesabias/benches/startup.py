@@ -35,9 +35,12 @@ class Result:
 def dc_deck(run, netlist, code):
     """The live state followed from 27 C to the run's temperature: its first point gives the 27 C current, its
     last the DC value and the start-up gate."""
-    control = [*iref.follow_lines(run.temp), "let last = length(i(vload)) - 1", "let iout_dc = i(vload)[last]",
-               "let start_gate = v(xdut.su)[last]", "let iout_live = i(vload)[0]",
-               "print iout_dc start_gate iout_live"]
+    if run.temp == iref.START_TEMP:
+        picks = ["let iout_dc = i(vload)", "let start_gate = v(xdut.su)", "let iout_live = i(vload)"]
+    else:
+        picks = ["let last = length(i(vload)) - 1", "let iout_dc = i(vload)[last]",
+                 "let start_gate = v(xdut.su)[last]", "let iout_live = i(vload)[0]"]
+    control = [*iref.follow_lines(run.temp), *picks, "print iout_dc start_gate iout_live"]
     lines = [f"* iref dc followed from the live state, code {code}", *iref.dut_lines(run, netlist, code),
              iref.nodeset(run.vdd), ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -5,10 +5,15 @@ from mesabias.measure import MeasureError, line_pct_per_v
 
 
 def measure(run):
-    with die.session(run, netlist=iref.merged_netlist(run), name="supply") as session:
-        chip = die.Die(session, run.vdd)
-        result = trim.search(chip)
-        points = chip.supply(result.code, run.temp)
+    """The die trimmed at 27 C in one session, then swept over the supply at the run's temperature in a second
+    session, whose nodesets hold every net at the live state of the trimmed code followed from 27 C: an op
+    straight at -40 C can settle at a point with y near vss and the start-up device on (doc/iref.rst, Layout)."""
+    netlist = iref.merged_netlist(run)
+    with die.session(run, netlist=netlist, name="supply") as session:
+        result = trim.search(die.Die(session, run.vdd))
+    state = iref.live_state(run, run.runner(), netlist, result.code, "supply_state")
+    with die.session(run, netlist=netlist, name="supply_sweep", limit=2, code=result.code, state=state) as session:
+        points = die.Die(session, run.vdd, result.code).supply(result.code, run.temp)
     line = line_pct_per_v([(vdd, current) for vdd, current, _ in points])
     supply = [cell for vdd, _, cell in points if abs(vdd - run.vdd) < 1e-6]
     if len(supply) != 1 or supply[0] <= 0:

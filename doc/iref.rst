@@ -53,7 +53,7 @@ At 3.6 V and the power-on code, the inverters, the k switches, the R1 switches t
 Loop and start-up
 -----------------
 
-Bench ``loop`` (``mesabias/benches/loop.py``) breaks the loop at vg by Middlebrook's double injection between the OTA's output devices and the rest of vg, on the netlist that signoff supplies, with a nodeset of 0.5 V on vg, and prints ``phase_margin_deg`` for code 0 and code 2047. Bench ``startup`` (``mesabias/benches/startup.py``) ramps the supply and the trim pins over 1 ms with the power-on code and prints ``error_pct``, the largest deviation of the iout current over 2.0 to 2.2 ms from its DC value at the same code, corner, supply and temperature. The DC value is solved with the nodeset on vg, and the same ngspice run then solves the operating point again at 27 °C with the same nodeset. The DC value counts as live only when it lies within 10 % of the 27 °C current, the 27 °C current lies within 60 to 160 nA, and the start-up gate su ends within 0.2 V of vdd. Otherwise the error is taken against the 27 °C current clamped into that range and counts as at least 100 %, as does a DC value that cannot be solved. Because the band comes from the run itself and not from a table of corner names, the bench runs at any corner that a configuration or a crossing run names. Besides ``error_pct`` the bench prints ``startup_gate_v``, ``iout_dc_na``, the 27 °C current ``iout_live_na`` and whether each condition held.
+Bench ``loop`` (``mesabias/benches/loop.py``) breaks the loop at vg by Middlebrook's double injection between the OTA's output devices and the rest of vg, on the netlist that signoff supplies, and prints ``phase_margin_deg`` for code 0 and code 2047. For each code a first run follows the live state from 27 °C to the run's temperature by a DC sweep of temperature in steps of 1 K, from nodesets on vg, x, y, src and su, and the loop run sets a nodeset on every net of the cell at the end of that sweep (Layout, operating point of the extracted netlist). Bench ``startup`` (``mesabias/benches/startup.py``) ramps the supply and the trim pins over 1 ms with the power-on code and prints ``error_pct``, the largest deviation of the iout current over 2.0 to 2.2 ms from its DC value at the same code, corner, supply and temperature. The DC value is the end of the same sweep of temperature from 27 °C, and its first point is the 27 °C current. The DC value counts as live only when it lies within 10 % of the 27 °C current, the 27 °C current lies within 60 to 160 nA, and the start-up gate su ends within 0.2 V of vdd. Otherwise the error is taken against the 27 °C current clamped into that range and counts as at least 100 %, as does a DC value that cannot be solved. Because the band comes from the run itself and not from a table of corner names, the bench runs at any corner that a configuration or a crossing run names. Besides ``error_pct`` the bench prints ``startup_gate_v``, ``iout_dc_na``, the 27 °C current ``iout_live_na`` and whether each condition held.
 
 The range is set by the 27 °C current of the power-on code at the five corners and the crossings ss_bcs and ff_wcs, each at 2.5 and 3.6 V, solved by the bench's DC run on the schematic at commit 2d0aa17. It ran from 69.5 nA (ss, 3.6 V) to 148.1 nA (ff, 2.5 V), and ``tests/test_startup.py`` repeats these two cases and requires each to lie at least 5 % inside the range. The zero state leaks below 1 nA, and with the start-up gate tied to vss the 27 °C current is 8.6 to 23.6 uA, so both lie far outside.
 
@@ -79,7 +79,7 @@ Every bench loads iout with a diode-connected sg13_hv_pmos of 40 um by 10 um to 
 
 The deliberate test bugs of ``tests/faults/`` are run by the same command. The capacitors cut to 0.1 pF fail the stability row (21.8 degrees at worst), and the start-up gate tied to vss or to vdd fails the start-up row. With the band of the 27 °C current, the start-up bench alone on a patched copy of the schematic (commit 2d0aa17, the five corners at -40 and 125 °C and at 2.5 and 3.6 V) gave at least 4100 % for the gate tied to vss in every case. The gate tied to vdd gave 100 % in 18 cases, while at ff and sf at 125 °C and 3.6 V leakage alone started the reference and the row was met. The capacitor cut does not fail the start-up row, because the loop stays stable with 22 to 55 degrees and the output settles well within 1 ms. ``tests/test_iref.py`` holds that case as an expected failure, and it is listed in ``signoff/pending``.
 
-A loop run must report 1, 321 and 321 data rows for its operating point and its two AC analyses, and fails on an aborted analysis or on any of ngspice's error lines. A singular matrix alone is not a failure. ngspice warns of one when a pivot falls below its absolute tolerance (pivtol, 1e-13 by default) during the first Newton iterations of the operating point, then converges by gmin stepping. This was seen with two netlist changes that leave the loop alone (runs outside CI on 2026-12-24 at commit 2d0aa17, code 2047). With one k device (bit 3) held off, at fs, -40 °C and 2.5 V, the warning named the two internal nodes of the kit's resistor model in one unit of the fixed part of R1. With the fixed part shortened to 40 units, at sf, 125 °C and 3.6 V, it named a node inside the 4-unit segment, which its closed switch shorts at that code. No node floats. The warning goes with pivtol at 1e-18 (k device) or 1e-20 (R1), or with pivrel at 1e-2, and the operating point is the same (143.02 and 221.70 nA) with and without it. The bench then gives 58.41 and 58.22 degrees, and ``tests/test_loop_bench.py`` runs both changes and requires the warning and those margins. Extraction will change the netlist in many such small ways, which is why the bench no longer stops on the warning.
+A loop run must report 1, 321 and 321 data rows for its operating point and its two AC analyses, and fails on an aborted analysis or on any of ngspice's error lines. A singular matrix alone is not a failure. ngspice warns of one when a pivot falls below its absolute tolerance (pivtol, 1e-13 by default) during the first Newton iterations of the operating point, then converges by gmin stepping. This was seen with two netlist changes that leave the loop alone (runs outside CI on 2026-12-24 at commit 2d0aa17, code 2047). With one k device (bit 3) held off, at fs, -40 °C and 2.5 V, the warning named the two internal nodes of the kit's resistor model in one unit of the fixed part of R1. With the fixed part shortened to 40 units, at sf, 125 °C and 3.6 V, it named a node inside the 4-unit segment, which its closed switch shorts at that code. No node floats. The warning goes with pivtol at 1e-18 (k device) or 1e-20 (R1), or with pivrel at 1e-2, and the operating point is the same (143.02 and 221.70 nA) with and without it. The bench then gave 58.41 and 58.22 degrees. Extraction changes the netlist in many such small ways, which is why the bench does not stop on the warning. Since the bench sets every net from the state that it followed from 27 °C, neither change brings the warning any more, and ``tests/test_loop_bench.py`` runs both and requires the same margins within 0.05 degrees.
 
 The probe is compared in ``tests/test_iref.py`` with a hand calculation at tt, 27 °C and 3.3 V. The OTA's gm over 2π Cc gives the unity-gain frequency, and the crossover is where the gain falls to one with the poles at x (gm of M1 against Cx and the gate capacitance of M1 and the OTA input) and at the OTA's mirror node. Cc and Cx are taken from the drawn sizes of the netlist with the kit's typical 1.5 fF/um2 and 0.04 fF/um, and gm and the gate capacitances from an operating point. The hand figures are 28.9 kHz and 65.7 degrees, and the probe gives 24.9 kHz and 63.1 degrees (``make test`` on 2026-12-24, at the power-on code). The crossover must lie within 25 % of the hand figure and the margin within 10 degrees. The hand figure leaves out the signal that reaches the OTA's other input through x and the current of M2 into y, which take the 13 % off the crossover. A Cc of half or twice its area moves the probe's crossover to 45.7 and 13.9 kHz, ratios of 1.58 and 0.48, and both cases are tests that must fail the comparison. The margin must also lie within 15 degrees of the 58.3 degrees that the sizing study gave with its stand-in OTA.
 
@@ -172,7 +172,7 @@ The k codes are bracketed by golden-section steps down to four codes, and every 
 
 Each sweep that chooses k runs in ten steps each way from 27 °C (6.7 K down to -40 °C and 9.8 K up to 125 °C). The reported coefficient comes from a sweep in 1 K steps. A search is limited to 50 simulations, where an operating point and a temperature sweep count as one each, and stops with an error beyond that.
 
-The whole search of a die runs in one ngspice process in pipe mode (``spice.Session``), so that a mismatch sample keeps the draws made when its deck was loaded. Each trim pin is a controlled source of gain 0 or 1 from vdd, so the pins follow a supply sweep, and the cell's vdd pin has a source of its own, so the supply current excludes the output current drawn through the load. The deck carries nodesets for vg, x, y, src and the start-up gate at the live state and a reltol of 1e-6. Without the nodesets every operating point went through gmin stepping (about 0.28 s each, against 0.02 s), and with them alone at the default reltol the current stopped 3e-4 short of the gmin-stepped value. Every point of every analysis must carry a live current with the start-up device off, or the run fails.
+The whole search of a die runs in one ngspice process in pipe mode (``spice.Session``), so that a mismatch sample keeps the draws made when its deck was loaded. Each trim pin is a controlled source of gain 0 or 1 from vdd, so the pins follow a supply sweep, and the cell's vdd pin has a source of its own, so the supply current excludes the output current drawn through the load. The deck carries nodesets for vg, x, y, src and the start-up gate at the live state and a reltol of 1e-6. Without the nodesets every operating point went through gmin stepping (about 0.28 s each, against 0.02 s), and with them alone at the default reltol the current stopped 3e-4 short of the gmin-stepped value. Every point of every analysis must carry a live current with the start-up device off, or the run fails, and an operating point that ngspice reaches only by its transient fallback fails the session. The supply bench trims in one session and sweeps the supply in a second, whose nodesets hold every net at the live state of the trimmed code followed from 27 °C to the run's temperature.
 
 .. list-table::
    :header-rows: 1

@@ -221,3 +221,33 @@ def test_resistor_nets_are_those_that_only_rhigh_ends_touch():
         iref.resistor_nets(text.replace(".subckt iref", ".subckt other"))
     schematic = iref.resistor_nets(NETLIST.read_text())
     assert {"f[1]", "s5[31]", "s1"} <= schematic and not {"r1", "src", "vdd", "vss"} & schematic
+
+
+# capacitors dropped for the DC runs
+def test_drop_capacitors_keeps_every_other_line():
+    text = CELL.replace("Cw0 a b 1.5e-15", "Cw0 a b\n+ 1.5e-15\nCw1 b vss 2e-15\n+ m=1")
+    dropped = iref.drop_capacitors(text)
+    assert "Cw" not in dropped and "+ " not in dropped
+    assert [line for line in dropped.splitlines() if not line.startswith("C")] == \
+        [line for line in CELL.splitlines() if not line.startswith("C")]
+    # a continuation of a kept element stays with it
+    kept = iref.drop_capacitors(CELL.replace("pre_layout=0\nX5", "pre_layout=0\n+ sa=0\nX5"))
+    assert "+ sa=0\nX5" in kept
+    with pytest.raises(iref.BenchError):
+        iref.drop_capacitors(CELL.replace(".subckt iref", ".subckt other"))
+
+
+def test_live_state_is_the_same_without_the_capacitors(tmp_path):
+    """A second simulation of the DC runs: the schematic with wiring capacitors of the size of the extraction's
+    on its loop nets, and the same netlist with them dropped, end in the same live state at ff, -40 C, 2.5 V."""
+    wiring = "\n".join(["Cw0 y vg 76.9f", "Cw1 vg vss 243f", "Cw2 x vdd 149.7f", "Cw3 x vg 73.3f", "Cw4 src x 12.3f"])
+    text = NETLIST.read_text().replace("\n.ends", "\n" + wiring + "\n.ends")
+    states = []
+    for name, body in (("with", text), ("without", iref.drop_capacitors(text))):
+        netlist = tmp_path / f"{name}.spice"
+        netlist.write_text(body)
+        run = trim_report.make_run(tmp_path / name, CORNERS["ff"], netlist, -40, vdd=2.5)
+        states.append(iref.live_state(run, run.runner(), netlist, 2047))
+    assert "Cw1 vg vss 243f" in text and states[0].keys() == states[1].keys()
+    for net, voltage in states[0].items():
+        assert states[1][net] == pytest.approx(voltage, abs=1e-6)

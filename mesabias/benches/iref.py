@@ -68,6 +68,12 @@ def cell_lines(vdd, code, ramp=None):
 # vg of the live state lies near 0.35 to 0.6 V; without a nodeset the op failed at ss, 2.5 V and -40 C. The
 # operating table and the small-signal tests of the schematic were made with this nodeset.
 NODESET = ".nodeset v(xdut.vg)=0.5"
+# KLU, for the AC and transient runs. On the extracted netlist, with its coupling capacitors, the AC sweeps of the
+# loop ran nine times faster than with the default sparse solver and gave the same phase margin, and the start-up
+# ramp at tt, -40 C and 2.5 V 7.6 times faster with the same current to 3e-7. It stays out of the DC runs: at
+# fs, 3.3 V and code 1199 an op with reltol 1e-6 failed every gmin and source step with KLU and converged with
+# the sparse solver.
+KLU = ".option klu"
 # the live state is followed from 27 C, where every corner's op lands in it, in steps of 1 K
 START_TEMP = 27
 
@@ -308,10 +314,40 @@ def merge_parallel(text):
     return "\n".join(lines[:start + 1] + devices + kept + lines[end:]) + "\n"
 
 
-def merged_netlist(run):
-    """The run's netlist with its parallel fingers merged, written into the run folder."""
-    path = run.folder / "iref_merged.spice"
-    path.write_text(merge_parallel(run.netlist.read_text()))
+def drop_capacitors(text):
+    """The iref subcircuit without its C elements, which an extraction writes for the wiring capacitance.
+
+    A capacitor is open at DC, so an op or a DC sweep solves the same circuit without them. On the extracted
+    netlist, with 1594 of them, an op and two temperature sweeps at sf took 2.9 s with them and 1.2 s without."""
+    lines = text.splitlines()
+    start, end = subcircuit(lines)
+    kept = []
+    dropping = False
+    for line in lines[start + 1:end]:
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = bool(re.match(r"[Cc]\S*\s", line))
+        if not dropping:
+            kept.append(line)
+    return "\n".join(lines[:start + 1] + kept + lines[end:]) + "\n"
+
+
+def merged_netlist(run, dc=False):
+    """The run's netlist with its parallel fingers merged, and with dc its capacitors dropped as well, written
+    into the run folder."""
+    text = merge_parallel(run.netlist.read_text())
+    path = run.folder / ("iref_merged_dc.spice" if dc else "iref_merged.spice")
+    path.write_text(drop_capacitors(text) if dc else text)
+    return path
+
+
+def dc_netlist(run):
+    """The run's netlist with its capacitors dropped and its fingers as they are, for the trim search, whose
+    mismatch samples draw each finger apart; written into the run folder."""
+    path = run.folder / "iref_dc.spice"
+    path.write_text(drop_capacitors(run.netlist.read_text()))
     return path
 
 

@@ -16,28 +16,26 @@ def probe_lines():
     return lines
 
 
-# KLU: the AC sweeps of the extracted netlist, with its coupling capacitors, ran nine times faster than with the
-# default sparse solver and gave the same phase margin. It stays out of the DC benches, where on the extracted
-# netlist at fs, 3.3 V and code 1199 an op with reltol 1e-6 failed every gmin and source step with KLU and
-# converged with the sparse solver.
-SOLVER = ".option klu"
 
 
 def deck(run, netlist, code, state):
     """The probe runs from a nodeset of every net at the live state that iref.live_state followed."""
-    lines = [f"* iref loop broken at vg, code {code}", *iref.dut_lines(run, netlist, code), SOLVER,
+    lines = [f"* iref loop broken at vg, code {code}", *iref.dut_lines(run, netlist, code), iref.KLU,
              *iref.state_nodeset(state), ".control", *probe_lines(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measure(run, codes=CODES):
+    merged = iref.merge_parallel(run.netlist.read_text())
     netlist = run.folder / "iref_probe.spice"
-    netlist.write_text(iref.break_at_vg(iref.merge_parallel(run.netlist.read_text())))
+    netlist.write_text(iref.break_at_vg(merged))
+    dc = run.folder / "iref_probe_dc.spice"
+    dc.write_text(iref.break_at_vg(iref.drop_capacitors(merged)))
     runner = run.runner()
     results = {}
     for code in codes:
         name = f"loop_{code}"
-        state = iref.live_state(run, runner, netlist, code, f"state_{code}")
+        state = iref.live_state(run, runner, dc, code, f"state_{code}")
         log = runner.run(name, deck(run, netlist, code, state), seed=run.seed)
         where = runner.folder(name)
         completed(log, (1, loop.frequency_count(), loop.frequency_count()), where)

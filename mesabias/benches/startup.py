@@ -56,8 +56,8 @@ def ramp_deck(run, netlist, code):
                "print iout_high iout_low start_gate_end"]
     # reltol tighter than the default: with a start-up device left on, the default stopped on a time step too small
     lines = [f"* iref start-up from a {RAMP * 1e3:g} ms supply ramp, code {code}",
-             *iref.dut_lines(run, netlist, code, ramp=RAMP), ".option reltol=1e-4", ".control", *control, ".endc",
-             ".end"]
+             *iref.dut_lines(run, netlist, code, ramp=RAMP), ".option reltol=1e-4", iref.KLU, ".control", *control,
+             ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -100,7 +100,7 @@ def measure(run, code=iref.POWER_ON):
     runner = run.runner()
     netlist = iref.merged_netlist(run)
     try:
-        log = runner.run("dc", dc_deck(run, netlist, code), seed=run.seed)
+        log = runner.run("dc", dc_deck(run, iref.merged_netlist(run, dc=True), code), seed=run.seed)
         dc, live = read_dc(log, runner.folder("dc"))
     except SpiceError as error:
         print(f"no DC value: {error}".splitlines()[0])

@@ -15,7 +15,7 @@ def describe(result):
 def searched(run, name="trim"):
     """The trimmed result of the run's die, with its session's counts and time."""
     started = time.process_time(), time.perf_counter()
-    with die.session(run, name=name) as session:
+    with die.session(run, netlist=iref.dc_netlist(run), name=name) as session:
         chip = die.Die(session, run.vdd)
         result = trim.search(chip)
         counts = session.analyses, session.points

@@ -260,43 +260,55 @@ A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC 
 Run times
 ---------
 
-The times below replace the estimates of the plan. They are those of ``signoff sim signoff/iref.toml BENCH --schematic`` on one core (``taskset -c 0``) at commit ce75e66, whose benches are those of c469f5d, and of the checks of ``signoff run signoff/iref.toml`` on the same machine.
+The times below are those of ``signoff sim signoff/iref.toml BENCH -j 1``, once with ``--schematic`` and once on the extracted netlist, each pinned to one core of its own (``taskset -c N``) at commit fb3b88d, with other runs on the remaining cores. ``signoff sim`` runs the 27 °C point of the tc and search rows and the 3.3 V point of the supply current apart from the corner's own run, so it counts more runs than ``signoff run`` makes.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - one core (s)
-     - per run (s)
-     - plan's estimate per run (s)
-   * - trim (5 corners and 40 samples)
-     - 45
-     - 147
-     - 3.3
+     - schematic, one core (s)
+     - extracted, one core (s)
+     - per run, schematic (s)
+     - per run, extracted (s)
+     - extracted over schematic
+   * - trim (5 corners twice and 40 samples)
+     - 50
+     - 108.5
+     - 180.3
+     - 2.17
+     - 3.61
+     - 1.66
+   * - supply (5 corners at 3 temperatures, at the corner's supply and at 3.3 V)
      - 30
-   * - supply (5 corners at 3 temperatures, and 3.3 V at ss and ff)
-     - 21
-     - 98
-     - 4.6
-     - 30
+     - 93.6
+     - 84.9
+     - 3.12
+     - 2.83
+     - 0.91
    * - startup (5 corners, 2 temperatures, 2 supplies)
      - 20
-     - 43
-     - 2.2
-     - 20
+     - 25.8
+     - 34.6
+     - 1.29
+     - 1.73
+     - 1.34
    * - loop (5 corners, 2 temperatures, 2 supplies, codes 0 and 2047 in each run)
      - 20
-     - 93
-     - 4.6
-     - 10
+     - 46.4
+     - 54.9
+     - 2.32
+     - 2.74
+     - 1.18
 
-The fault entries run their rows again. The S3/S4 and R1 faults take seven trim runs (about 23 s on one core), and the capacitor cut takes 20 loop runs and the two start-up faults 20 start-up runs each (about 180 s together). On eight cores ``signoff run signoff/iref.toml`` took 177 s in all at commit c469f5d, of which 58 s for the rows and 117 s for the six fault entries. The plan estimated about 110 minutes on one core for the reference, and the measured runs add up to about 9 minutes.
+Every bench stays within twice its time on the schematic. Three changes of the benches brought them there (Layout, operating point of the extracted netlist). At commit ad6187a, whose DC runs kept the wiring capacitors and whose start-up ramp ran with the sparse solver, the start-up bench took 110.2 s and the supply bench 296.9 s on the extracted netlist, 4.5 and 3.6 times their times on the schematic, and 35 trim runs took 10.5 minutes before the run was stopped. The trim search on the extracted netlist now takes about 3.0 s at tt (17 simulations, 28 analyses, 393 DC points), against 1.5 s on the schematic.
+
+The fault entries run their rows again on their own extracted layouts: the S3/S4 and R1 faults seven trim runs, the capacitor cut 20 loop runs and the two start-up faults 20 start-up runs each. On two cores (``taskset -c 0,1``) ``signoff run signoff/iref.toml`` took 5 minutes 19 s at commit fb3b88d, of which 216 s for the rows and 103 s for the six fault entries.
 
 Faults
 ------
 
-The trim faults are patches of the schematic and its committed netlist. Each was run by ``signoff run signoff/iref.toml`` at commit c469f5d.
+Each fault is a patch of the schematic and its committed netlist, and where a group generator does not follow the netlist by reading it, of the generator too. Signoff applies the patch to a copy of the project, rebuilds ``build/gds/iref.gds`` there with ``make build/gds/iref.gds``, extracts the faulted layout and runs the row that the fault must break. Each was run by ``signoff run signoff/iref.toml`` at commit fb3b88d on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -304,17 +316,26 @@ The trim faults are patches of the schematic and its committed netlist. Each was
    * - fault
      - patch
      - fails
+   * - ``compensation_cut_stability``
+     - Cc, Cx and C1 cut to 0.1 pF each, in the schematic and in the capacitor group's units (``tests/faults/compensation_cut.patch``)
+     - stability, 19.35 degrees at ff, -40 °C and 2.5 V, 33 of 40 values under 45
+   * - ``startup_gate_vss``
+     - the start-up gate tied to vss, in the schematic and by a riser from its bus to the ptap ring in the switch group (``tests/faults/startup_gate_vss.patch``)
+     - startup, 4135 to 17947 % in all 20 cases
+   * - ``startup_gate_vdd``
+     - the start-up gate tied to vdd, in the schematic, which the switch group follows (``tests/faults/startup_gate_vdd.patch``)
+     - startup, 100 % in 13 of 20 cases
    * - ``s3s4_times_four``
-     - M3 and its five k devices four times wider (``tests/faults/s3s4_times_four.patch``)
-     - tc, 3839 to 3920 ppm/K at the five corners
+     - M3 four times wider, which the mirror group follows (``tests/faults/s3s4_times_four.patch``)
+     - tc, 3969.5 to 4068.4 ppm/K at the five corners
    * - ``s3s4_times_four_current``
      - the same patch
-     - iref_typical, 184.1 nA with code 0
+     - iref_typical, 174.7 nA
    * - ``r1_half_width``
-     - R1 and its segments at half their width (``tests/faults/r1_half_width.patch``)
-     - iref_typical, 67.4 nA with R1 code 63
+     - R1 and its segments at half their width, which the resistor group follows (``tests/faults/r1_half_width.patch``)
+     - iref_typical, 67.4 nA with R1 code 63 (code 1151)
 
-R1 at half width keeps its temperature coefficient, and the search still finds a k code of 105.7 ppm/K, so that fault has no entry on the tc row.
+R1 at half width keeps its temperature coefficient, and the search still finds k code 17 at 105.7 ppm/K, so that fault has no entry on the tc row. With the start-up gate on vdd, leakage alone starts the reference in 7 of the 20 cases, and the row fails on the other 13.
 
 Floorplan
 ---------
@@ -408,3 +429,125 @@ The groups already load the high-impedance nodes before any routing of the top c
 .. figure:: pictures/iref_capacitors.png
 
    ``iref_capacitors``: Cx in two units below, Cc in five units and C1 above, with the pins of each block on its left.
+
+Layout
+------
+
+``mesabias/blocks/iref.py`` draws the top cell ``iref`` (``python -m mesabias.blocks.iref build/gds/iref.gds``, a step of ``make``) from the six groups and the helpers of ``mesabias/routing.py``. The top cell holds only the groups, the wiring and the supply rings. Metal1 and Metal2 stay inside the groups, Metal3 runs vertically and Metal4 horizontally between them, and ``tests/test_iref_block.py`` requires both, the pins at the edge and the trim pins in order.
+
+The mirror group lies along the bottom, mirrored so that its pins face up. Above it a channel of thirteen tracks of 0.8 um carries the trim nets to the left edge and kg[0] to kg[4], vg, x, y and the tail to their groups. The band above the channel holds, from left to right, the switches, the core pair, the OTA and the capacitors, with 5 um columns between the capacitor blocks for vg, x, y and vdd. The resistor lies over the switches, the pair and the OTA, with its own channel for r1 to r6 and src. A vss ring closes around the groups and a vdd ring around it, each on Metal3 at the sides and Metal4 at the top and bottom with Via3 in the corners. trim[0] to trim[10] leave on Metal4 in order along the left edge, vss on Metal4 and vdd on Metal3 at the left, and iout on Metal4 at the right. ``tests/test_iref_block.py`` also requires that y, vg, x and src run on Metal3 or Metal4 nowhere within 2 um of a trim net or its complement over more than 1 um.
+
+.. figure:: pictures/iref.png
+
+   ``iref``: the mirror at the bottom, the channel, then the switches, the core pair, the OTA and the capacitors, the resistor at the top left, inside the vss and vdd rings.
+
+The top cell is 323.8 um by 115.7 um, 37461 um2 (``iref.area_um2`` of ``signoff run signoff/iref.toml`` at commit fb3b88d). That meets the stretch row of at most 40000 um2 and misses the plan's budget of about 29000 um2 by 8461 um2, which ``signoff/pending`` lists. The groups take 24102 um2 and the channels, the gaps and the two rings the rest. The mirror sets the width: at 313.6 um plus the rings, 29000 um2 leaves 89.5 um of height, while the mirror, the capacitor group and the resistor alone stack 99.4 um. Meeting the budget needs the capacitors over other groups, which the kit's deck allows (Floorplan), or a mirror of another shape.
+
+``signoff run signoff/iref.toml`` at commit fb3b88d passed drc, lvs and pex on ``iref`` (185 devices and 14 ports in LVS). ``make check`` runs the ring check with ``--each`` on the top cell, and the centroid check on the flattened top cell for M3, M4, MO and MT of the mirror on vg, for M1 and M2 of the core pair and for the OTA's input pair, and all pass. The kit's antenna deck (Antenna check of the primitives' manual) found no marker on any of its 31 rules (``make antenna`` at commit fb3b88d).
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+``python -m mesabias.wiring NETLIST --nets y,vg,x,src`` sums the capacitors of the extracted netlist on each net and names the largest shares. On the netlist that pex wrote in ``signoff run signoff/iref.toml`` at commit fb3b88d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - top cell (fF)
+     - largest shares (fF)
+     - groups alone (fF)
+   * - y
+     - 218.9
+     - vg 76.9, vss 42.5, iout 27.5
+     - 172.1
+   * - vg
+     - 452.3
+     - vss 243.0, y 76.9, x 73.3
+     - 396.1
+   * - x
+     - 381.8
+     - vdd 149.7, vg 73.3, vss 56.9
+     - 323.0
+   * - src
+     - 34.2
+     - x 12.3, y 11.5, vss 4.3
+     -
+
+The groups alone are the figures of their own extracted netlists (Floorplan). The wiring of the top cell adds 46.8 fF on y, 56.2 fF on vg and 58.8 fF on x.
+
+Operating point of the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An op straight at ss, -40 °C, 2.5 V and code 2047 on the extracted netlist, from the nodesets on vg, x, y, src and su or on vg alone, ended at a point with y near 0.01 V, the start-up gate at 1.78 V and iout of 445 nA with KLU or 478 nA with the sparse solver. The schematic at the same point, and at ff, solved the live state from every nodeset tried. Two solvers that disagree by 7 % on iout do not describe one solution, and a transient of 3 ms from that point, with every net of the cell set there, returned to the live state (114.4 nA, the start-up gate at vdd), so the point is not a state that the cell keeps. These runs were made outside CI at commit 6e31119 and are not repeated by a test, because a test has no extracted netlist.
+
+The benches therefore find the live state by following it. A DC sweep of temperature from 27 °C, where every corner's op lands in the live state from the nodesets on vg, x, y, src and su, runs in steps of 1 K to the run's temperature, and its end must be live. The loop bench then sets a nodeset on every net of the cell at that state, except the taps inside R1, whose voltages follow from their ends and on which KLU cannot set a nodeset in the schematic. The start-up bench takes the DC value and the 27 °C current from the same sweep. The supply bench trims as before and sweeps the supply in a second session from the followed state of the trimmed code. The trim search keeps the nodesets on five nets: a nodeset on every net from the power-on code sent the op at code 805 (sf, 27 °C) to ngspice's transient fallback, which a session now rejects. ``tests/test_live_state.py`` holds the sweep, the reader of its raw file, and the supply sweep from the followed state against the session of five nodesets at ss, -40 °C and 2.5 V (within 1e-5).
+
+Three more changes keep the extracted benches within twice their time on the schematic:
+
+- KLU runs the AC and transient analyses only. The AC sweeps of the loop ran nine times faster with it and gave the same margin, and the start-up ramp at tt, -40 °C and 2.5 V ran in 1.0 s against 7.6 s, with the same current to 3e-7. At fs, 3.3 V and code 1199 and at sf, 3.3 V and code 1055, the op of the trim session with its reltol of 1e-6 failed every gmin and source step with KLU and converged in 0.5 s with the sparse solver.
+- The DC runs (the trim and supply sessions, the sweeps that follow the live state and the start-up's DC value) drop the 1594 wiring capacitors of the extraction, which are open at DC. An op and two temperature sweeps at sf took 1.2 s without them and 2.9 s with them, and ``tests/test_live_state.py`` requires the followed state of the schematic with wiring capacitors added on y, vg, x and src to equal that without them within 1 uV on every net.
+- The loop, start-up and supply benches merge the fingers that the extraction writes as devices of their own into one device of the same model, length and nets, with the widths, finger counts, junction areas and perimeters added. On the extracted netlist at ff, -40 °C, 2.5 V and code 2047 the loop gave 49.672 degrees with the fingers apart and 49.677 degrees merged, at the same current, and the merged run took 1.4 s against 2.5 s (outside CI at commit 6e31119). ``tests/test_live_state.py`` splits the schematic into fingers and requires the merged netlist to give their current within 1e-4 and their margin within 0.15 degrees (54.13 against 54.05). The trim bench keeps the fingers apart, because each finger of a mismatch sample draws its own width error, which one merged device would draw only once.
+
+Schematic and extracted figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic column is ``signoff sim signoff/iref.toml BENCH --schematic`` at commit fb3b88d, the run of the run times above, and the extracted column ``signoff run signoff/iref.toml`` at commit fb3b88d. Both cover the same corners, temperatures, supplies and 40 samples. The worst figure of each row is given with where it occurred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic
+     - extracted
+   * - iref_typical
+     - 98 to 102 nA
+     - 100.728 nA (tt)
+     - 100.728 nA (tt)
+   * - tc
+     - at most 200 ppm/K
+     - 102.42 ppm/K (ss)
+     - 103.41 ppm/K (ss)
+   * - line
+     - at most 2 %/V
+     - 0.4239 %/V (ff, 125 °C)
+     - 0.4245 %/V (ff, 125 °C)
+   * - supply_current
+     - at most 600 nA
+     - 240.84 nA (fs, 27 °C, 3.3 V)
+     - 241.79 nA (ss, 27 °C, 3.3 V)
+   * - startup
+     - at most 2 %
+     - 0.0127 % (ss, 125 °C, 3.6 V)
+     - 0.0140 % (ss, 125 °C, 3.6 V)
+   * - mismatch
+     - 97 to 103 nA
+     - 99.21 nA (sample 20), 40 from 99.21 to 100.79
+     - 100.717 nA (sample 4), 40 from 99.33 to 100.72
+   * - tc_mismatch
+     - at most 200 ppm/K
+     - 113.98 ppm/K (sample 22)
+     - 120.51 ppm/K (sample 32)
+   * - search
+     - 98 to 102 nA
+     - 99.082 nA (ss)
+     - 99.082 nA (ss)
+   * - stability
+     - at least 45 degrees
+     - 54.27 degrees (ff, -40 °C, 2.5 V, code 2047)
+     - 49.68 degrees (ff, -40 °C, 2.5 V, code 2047)
+   * - monotonic
+     - no step down
+     - not built (the trim register)
+     - not built
+   * - tc_stretch (stretch)
+     - at most 50 ppm/K
+     - 102.42 ppm/K (ss), missed
+     - 103.41 ppm/K (ss), missed
+   * - area (stretch)
+     - at most 40000 um2
+     - 
+     - 37461 um2
+
+The stability margin is the one figure that extraction moved by much: from 54.27 to 49.68 degrees at ff, -40 °C, 2.5 V and code 2047, about half of the 9.27 degrees that the schematic kept above the limit. The study of the groups' wiring predicted 50.24 degrees from the groups' capacitance alone (Floorplan), and the top cell's wiring on y and vg adds about 0.6 degrees more. The drop comes from the capacitance on vg and y, which the loop sees at its output and at the OTA's input; the row holds with about 4.7 degrees to spare. The mismatch rows give other samples than the schematic's, because the extraction writes each finger as a device of its own with its own draws: the 40 samples trim within 99.33 to 100.72 nA, and their worst coefficient is 120.51 ppm/K (sample 32) against 113.98 ppm/K. The other rows moved by at most 1 % of their figure, except the start-up error, which went from 0.0127 to 0.0140 % against its limit of 2 %.

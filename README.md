@@ -49,6 +49,7 @@ The reference is laid out in groups, each a sample cell of `signoff/primitives.t
 | `mesabias/blocks/iref_capacitors.py` | `iref_capacitors`: Cx, Cc and C1 as capacitor blocks |
 | `mesabias/blocks/iref.py` | `iref`: the top cell, which places the six groups, wires them on Metal3 and Metal4 and closes the vss and vdd rings around them (`python -m mesabias.blocks.iref build/gds/iref.gds`) |
 | `mesabias/routing.py` | the wiring helpers of the blocks: straight wires, via stacks, labelled pins, the landing of a wire on a group's pin and a supply ring |
+| `mesabias/wiring.py` | the capacitance of each named net in an extracted netlist with its largest shares (`python -m mesabias.wiring NETLIST --nets y,vg,x,src`) |
 
 | module | does |
 |---|---|
@@ -57,6 +58,7 @@ The reference is laid out in groups, each a sample cell of `signoff/primitives.t
 | `mesabias/benches/trim.py` | bench `trim`: the trim search, then `iref_na`, `tc_ppm` and the chosen `code` |
 | `mesabias/benches/supply.py` | bench `supply`: the trim search, then `line_pct_per_v` from 2.5 to 3.6 V and `idd_na`, the current of the cell's vdd pin |
 | `mesabias/benches/die.py` | one die in one ngspice session: the trim pins on sources that follow vdd, operating points, temperature and supply sweeps, the code map |
+| `mesabias/benches/iref.py` | what the benches share: the cell's sources and load, the live state followed from 27 °C by a sweep of temperature, the loop broken at vg, the extracted fingers merged and the wiring capacitors dropped for the DC runs |
 | `mesabias/trim.py` | the trim search on the eleven-bit word (R1 code by bisection, k code by golden-section bracketing and a window, R1 code again, confirming sweep) and the order check of the code map |
 | `mesabias/operating.py` | the operating-point table of the schematic at the five corners with equation 7 and the largest terminal voltages of each device at 3.6 V against the model card and the rating (`doc/iref_op.rst`, `doc/iref_op.json`, `make operating`) |
 | `mesabias/trim_report.py` | the coverage table of the sizing study repeated on the schematic, the full k scan against (S3/S4)opt, the code map at tt, the search benchmark and the spare range of the chosen codes (`doc/iref_trim.rst`, `doc/iref_trim.json`, `make trim_report`) |

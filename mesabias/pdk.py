@@ -110,6 +110,16 @@ def new_layout():
     return layout
 
 
+def write_cell(layout, cell, path):
+    """Write cell alone with what it instantiates: every other top cell of the layout is deleted first."""
+    for index in [top.cell_index() for top in layout.top_cells() if top.cell_index() != cell.cell_index()]:
+        layout.delete_cell_rec(index)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
 def layer(layout, name):
     number, datatype = LAYERS[name]
     return layout.layer(number, datatype)

@@ -151,13 +151,7 @@ SAMPLES = {"mirror_n4": mirror_n4, "mirror_p2": mirror_p2, "row_p2": row_p2, "ro
 def write(name, folder):
     layout = pdk.new_layout()
     row = SAMPLES[name](layout)
-    # keep only the sample and what it instantiates
-    for index in [cell.cell_index() for cell in layout.top_cells() if cell.cell_index() != row.cell.cell_index()]:
-        layout.delete_cell_rec(index)
-    path = Path(folder) / f"{name}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return pdk.write_cell(layout, row.cell, Path(folder) / f"{name}.gds")
 
 
 def main():

@@ -335,12 +335,7 @@ def route_output(layout, top, groups, die, vss_ring, vdd_ring):
 def write(path, source=SOURCE):
     layout = pdk.new_layout()
     block = iref(layout, source)
-    for index in [cell.cell_index() for cell in layout.top_cells() if cell.cell_index() != block.cell.cell_index()]:
-        layout.delete_cell_rec(index)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return pdk.write_cell(layout, block.cell, path)
 
 
 def main():

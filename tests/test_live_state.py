@@ -150,6 +150,32 @@ def test_read_raw_fails_on_a_garbled_short_or_missing_file(case, message):
         iref.read_raw(CASES / case)
 
 
+def test_read_raw_fails_without_vectors(tmp_path):
+    empty = tmp_path / "empty.raw"
+    empty.write_text((CASES / "raw_two_points.raw").read_text().replace("No. Variables: 3", "No. Variables: 0"))
+    with pytest.raises(iref.BenchError, match="0 vectors"):
+        iref.read_raw(empty)
+
+
+class FallbackRunner:
+    """A runner whose every run ends by the transient fallback of its op."""
+
+    def __init__(self, folder):
+        self.root = folder
+
+    def folder(self, name):
+        return self.root / name
+
+    def run(self, name, deck, seed=None):
+        return "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def test_live_state_rejects_the_transient_fallback(tmp_path):
+    run = trim_report.make_run(tmp_path, CORNERS["tt"], NETLIST, 27, vdd=3.3)
+    with pytest.raises(iref.BenchError, match="transient fallback"):
+        iref.live_state(run, FallbackRunner(tmp_path), NETLIST, iref.POWER_ON)
+
+
 def test_state_nodeset_needs_nets():
     assert iref.state_nodeset({"xdut.vg": 0.61234567}) == [".nodeset v(xdut.vg)=0.612346"]
     with pytest.raises(iref.BenchError):

@@ -111,6 +111,8 @@ def read_raw(path):
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        if count < 1:
+            raise ValueError(f"{count} vectors")
         first = lines.index("Variables:") + 1
         names = [lines[first + index].split("\t")[2] for index in range(count)]
         numbers = lines[lines.index("Values:") + 1:]
@@ -160,7 +162,9 @@ def live_state(run, runner, netlist, code, name="state", temp=None):
     temp = run.temp if temp is None else temp
     lines = [f"* iref live state followed from {START_TEMP} C, code {code}", *dut_lines(run, netlist, code),
              nodeset(run.vdd), ".control", *follow_lines(temp, "state.raw"), ".endc", ".end"]
-    runner.run(name, "\n".join(lines) + "\n", seed=run.seed)
+    log = runner.run(name, "\n".join(lines) + "\n", seed=run.seed)
+    if "transient op started" in log.lower():
+        raise BenchError(f"{runner.folder(name)}: the sweep started from the transient fallback of its op")
     vectors = read_raw(runner.folder(name) / "state.raw")
     for wanted in ("i(vload)", "v(xdut.su)"):
         if wanted not in vectors:
@@ -334,13 +338,14 @@ def drop_capacitors(text):
     return "\n".join(lines[:start + 1] + kept + lines[end:]) + "\n"
 
 
-def merged_netlist(run, dc=False):
-    """The run's netlist with its parallel fingers merged, and with dc its capacitors dropped as well, written
-    into the run folder."""
+def merged_netlists(run):
+    """The run's netlist with its parallel fingers merged, and the same without its capacitors for the DC runs,
+    both written into the run folder: (merged, merged for DC)."""
     text = merge_parallel(run.netlist.read_text())
-    path = run.folder / ("iref_merged_dc.spice" if dc else "iref_merged.spice")
-    path.write_text(drop_capacitors(text) if dc else text)
-    return path
+    paths = run.folder / "iref_merged.spice", run.folder / "iref_merged_dc.spice"
+    paths[0].write_text(text)
+    paths[1].write_text(drop_capacitors(text))
+    return paths
 
 
 def dc_netlist(run):

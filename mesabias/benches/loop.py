@@ -16,8 +16,6 @@ def probe_lines():
     return lines
 
 
-
-
 def deck(run, netlist, code, state):
     """The probe runs from a nodeset of every net at the live state that iref.live_state followed."""
     lines = [f"* iref loop broken at vg, code {code}", *iref.dut_lines(run, netlist, code), iref.KLU,

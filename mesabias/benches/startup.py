@@ -98,9 +98,9 @@ def judge(low, high, dc, live, start_gate, vdd, band=BAND, span=RANGE):
 
 def measure(run, code=iref.POWER_ON):
     runner = run.runner()
-    netlist = iref.merged_netlist(run)
+    netlist, dc_netlist = iref.merged_netlists(run)
     try:
-        log = runner.run("dc", dc_deck(run, iref.merged_netlist(run, dc=True), code), seed=run.seed)
+        log = runner.run("dc", dc_deck(run, dc_netlist, code), seed=run.seed)
         dc, live = read_dc(log, runner.folder("dc"))
     except SpiceError as error:
         print(f"no DC value: {error}".splitlines()[0])

@@ -8,7 +8,7 @@ def measure(run):
     """The die trimmed at 27 C in one session, then swept over the supply at the run's temperature in a second
     session, whose nodesets hold every net at the live state of the trimmed code followed from 27 C: an op
     straight at -40 C can settle at a point with y near vss and the start-up device on (doc/iref.rst, Layout)."""
-    netlist = iref.merged_netlist(run, dc=True)
+    _, netlist = iref.merged_netlists(run)
     with die.session(run, netlist=netlist, name="supply") as session:
         result = trim.search(die.Die(session, run.vdd))
     state = iref.live_state(run, run.runner(), netlist, result.code, "supply_state")

@@ -129,6 +129,13 @@ def um(value):
     return int(round(value / DBU))
 
 
+def rectangle(cell, layout, layer_name, left, bottom, right, top):
+    """A box on one layer, corners in um in either order."""
+    box = db.Box(um(left), um(bottom), um(right), um(top))
+    cell.shapes(layer(layout, layer_name)).insert(box)
+    return box
+
+
 def pcell(layout, name, **params):
     lib = library()
     decl = lib.layout().pcell_declaration(name)

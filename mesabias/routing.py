@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from mesabias import pdk
+from mesabias.pdk import rectangle
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 # the via above each metal
@@ -33,13 +34,6 @@ class Landing:
     x: float
     y: float
     metal: str
-
-
-def rectangle(cell, layout, layer, left, bottom, right, top):
-    box = db.Box(pdk.um(min(left, right)), pdk.um(min(bottom, top)), pdk.um(max(left, right)),
-                 pdk.um(max(bottom, top)))
-    cell.shapes(pdk.layer(layout, layer)).insert(box)
-    return box
 
 
 def wire(cell, layout, layer, start, end, width=WIDTH):

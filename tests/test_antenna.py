@@ -7,7 +7,7 @@ import pytest
 
 from mesabias import pdk
 from mesabias.checks import antenna
-from mesabias.primitives.guard_ring import rectangle
+from mesabias.pdk import rectangle
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

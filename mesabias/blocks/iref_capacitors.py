@@ -8,7 +8,7 @@ import klayout.db as db
 from mesabias import pdk
 from mesabias.blocks.iref_groups import SOURCE, count, length, read
 from mesabias.primitives.capacitor_array import capacitor_block
-from mesabias.primitives.guard_ring import rectangle
+from mesabias.pdk import rectangle
 
 # unit side in um, columns and rows of each capacitor
 UNITS = {"XCX": (40.8, 2, 1), "XCC": (11.54, 5, 1), "XC1": (10.0, 1, 1)}

@@ -8,7 +8,8 @@ from mesabias import pdk
 from mesabias.blocks.iref_groups import SOURCE, count, length, read
 from mesabias.primitives.centroid_pair import PATTERNS, STRAP, STRAP_PITCH, centroid_pair
 from mesabias.primitives.device_array import check_unit
-from mesabias.primitives.guard_ring import guard_ring, rectangle
+from mesabias.pdk import rectangle
+from mesabias.primitives.guard_ring import guard_ring
 from mesabias.primitives.mirror import BUS, PAD, RING_CLEARANCE, UNIT_GAP, VIA, device_row, riser
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -8,7 +8,7 @@ from mesabias import pdk
 from mesabias.blocks.iref_groups import count, length, read
 from mesabias.primitives.capacitor_array import capacitor_block
 from mesabias.primitives.centroid_pair import ring_rows
-from mesabias.primitives.guard_ring import rectangle
+from mesabias.pdk import rectangle
 from mesabias.primitives.mirror import BUS, BUS_SPACE, KINDS, PAD, RING_CLEARANCE, RISER, VIA, device_row
 
 SOURCE = Path("cells/iref/iref.spice")

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from mesabias import pdk
-from mesabias.primitives.guard_ring import guard_ring, rectangle
+from mesabias.pdk import rectangle
+from mesabias.primitives.guard_ring import guard_ring
 
 GAP = 2.0
 STRAP = 2.0

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from mesabias import pdk
 from mesabias.primitives.centroid_pair import ring_rows
-from mesabias.primitives.guard_ring import rectangle
+from mesabias.pdk import rectangle
 from mesabias.primitives.mirror import BUS, DUMMY, KINDS, PAD, RAIL_TOP, VIA, device_row
 
 STRAP = 0.3

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from mesabias import pdk
+from mesabias.pdk import rectangle
 
 # vertical taps stop this far from the corners, which keeps their contacts
 # apart from those of the horizontal taps by more than Cnt.b
@@ -49,9 +50,3 @@ def guard_ring(layout, kind, box, width=None, name=None):
         cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(pdk.um(left), pdk.um(bottom))))
 
     return cell
-
-
-def rectangle(cell, layout, layer, left, bottom, right, top):
-    box = db.Box(pdk.um(left), pdk.um(bottom), pdk.um(right), pdk.um(top))
-    cell.shapes(pdk.layer(layout, layer)).insert(box)
-    return box

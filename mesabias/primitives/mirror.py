@@ -3,7 +3,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from mesabias import pdk
-from mesabias.primitives.guard_ring import guard_ring, rectangle
+from mesabias.pdk import rectangle
+from mesabias.primitives.guard_ring import guard_ring
 
 KINDS = {
     "nmos": {"pcell": "nmosHV", "rail": "vss", "ring": "ptap"},

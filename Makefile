@@ -41,19 +41,26 @@ build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 build/gds/iref.gds: $(SOURCES) | $(VENV)/stamp
 	$(PYTHON) -m mesabias.blocks.iref $@
 
-# the ring check counts gates inside each ring, so it runs on the cells of MOS devices
-RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k cap_over_row iref_mirror
+# the ring check holds MOS gates, rhigh bodies and MIM plates in the hole of a ring
+RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k iref_mirror res_ratio cap_ratio iref_resistor
 # cells of several rings, each ring closed on its own
-RING_EACH = iref_switches iref_ota
+RING_EACH = iref_ota
+# the capacitors of cap_over_row, iref_switches and iref lie over or beside their rings by design,
+# so these rings are held to their gates and rhigh bodies alone
+NO_MIM = --kinds gate,rhigh
+RING_NO_MIM = cap_over_row
+RING_EACH_NO_MIM = iref_switches
 CENTROID = pair_ota pair_core res_ratio cap_ratio iref_resistor
 
 check: gds
 	$(PYTHON) -m mesabias.checks.ring $(RING:%=build/gds/%.gds)
+	$(PYTHON) -m mesabias.checks.ring $(NO_MIM) $(RING_NO_MIM:%=build/gds/%.gds)
 	$(PYTHON) -m mesabias.checks.ring --each $(RING_EACH:%=build/gds/%.gds)
+	$(PYTHON) -m mesabias.checks.ring --each $(NO_MIM) $(RING_EACH_NO_MIM:%=build/gds/%.gds)
 	$(PYTHON) -m mesabias.checks.centroid $(CENTROID:%=build/gds/%.gds)
 	$(PYTHON) -m mesabias.checks.centroid --groups x+tail,y+tail build/gds/iref_ota.gds
 	$(PYTHON) -m mesabias.checks.centroid --groups x+vg,y+vg,iout+vg,tail+vg build/gds/iref_mirror.gds
-	$(PYTHON) -m mesabias.checks.ring --each build/gds/iref.gds
+	$(PYTHON) -m mesabias.checks.ring --each $(NO_MIM) build/gds/iref.gds
 	$(PYTHON) -m mesabias.checks.centroid --flat --groups mos:x+vg,mos:y+vg,mos:iout+vg,mos:tail+vg build/gds/iref.gds
 	$(PYTHON) -m mesabias.checks.centroid --flat --groups mos:vdd+x,mos:src+y build/gds/iref.gds
 	$(PYTHON) -m mesabias.checks.centroid --flat --groups x+tail,y+tail build/gds/iref.gds

@@ -214,8 +214,6 @@ Centroid check
 
 ``python3 -m mesabias.checks.centroid FILE.gds ...`` extracts the devices of each cell with KLayout's netlist extractor: MOS gates (GatPoly over Activ under ThickGateOx), rhigh bodies (PolyRes between GatPoly heads) and MIM plates over Metal5. Nets are named by the Metal1, Metal5 and TopMetal2 labels. Devices with every terminal on one net are dummies and are left out. The others form groups by kind and terminal nets, and units in series through a net without a label form one group: resistor units that share such a net, and MOS units that share it on their drain or source and have one gate net, such as the units of a stack. A diode load whose gate and drain sit on the unlabelled drain of a pair unit therefore stays a group of its own. Each group's centroid is the area-weighted mean of its units' positions (gate centres, body centres, plate centres), computed exactly in database units, and every group must lie on the centroid of the first. With ``--groups`` only the named groups are held, each named by the nets that it carries (``x+vg,y+vg,iout+vg`` holds M3, M4 and MO of the mirror group and leaves its k devices out), and a selector that names no group, more than one group or a group that another selector names fails the check. A selector may name the kind of device first (``mos:y+vg``) where a capacitor carries the same nets, as Cc does for M4. ``--flat`` flattens the cell before the extraction, so that the labels of its subcells name the nets of a block such as ``iref``, whose groups are subcells. A missing or unreadable GDS, a cell with fewer than two groups and any difference of centroids fail the check. ``make check`` runs it on ``pair_ota``, ``pair_core``, ``res_ratio``, ``cap_ratio`` and ``iref_resistor``, and ``tests/test_centroid.py`` compares it with a centroid computed by hand on a drawn layout.
 
-The ring check counts gates inside each ring, so ``make check`` runs it on the cells of MOS devices alone. The rings of the resistor and capacitor arrays are checked by DRC and LVS only.
-
 Guard ring
 ----------
 
@@ -224,7 +222,27 @@ Guard ring
 Ring check
 ----------
 
-``python3 -m mesabias.checks.ring FILE.gds ...`` merges the Activ, Metal1 and implant shapes of the ``guard_ring*`` subcells, and requires each layer to form one polygon with one hole. Every gate area (GatPoly over Activ) outside the ring cells must lie in the hole of the active ring. A missing or unreadable GDS, a cell without a ring and a ring without an implant are errors. The command prints one line for each file and exits 1 when any file fails. With ``--each``, for cells of several rings such as ``iref_ota`` and ``iref_switches``, every ring cell must close on its own and every gate must lie in the hole of one of them. ``make check`` runs it on the sample cells of MOS devices (the ``RING`` and ``RING_EACH`` lists of the Makefile), and the fault ``open_guard_ring`` of ``signoff/primitives.toml`` leaves out one side of the ring and requires the check to report ``open ring``.
+``python3 -m mesabias.checks.ring FILE.gds ...`` merges the Activ, Metal1 and implant shapes of the ``guard_ring*`` subcells, and requires each layer to form one polygon with one hole. Every device outside the ring cells must lie in the hole of the active ring. A device is one polygon of the layers of its kind taken together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind (``--kinds``)
+     - layers
+     - device
+   * - ``gate``
+     - GatPoly and Activ
+     - the gate area of a MOS unit
+   * - ``rhigh``
+     - PolyRes, EXTBlock, SalBlock, pSD and nSD
+     - the body of an rhigh unit between its heads
+   * - ``mim``
+     - MIM
+     - the plate of a cap_cmim unit
+
+The rhigh PCell draws its body on PolyRes and puts GatPoly only under its heads, so the body is found as the kit's LVS deck finds it. The command prints one line for each file with the count of each kind (``0 gates, 26 resistor bodies, 0 MIM plates inside`` for ``res_ratio``), and exits 1 when any file fails. A device outside the hole or across its inner edge fails the check with its kind and box, and a cell that holds no device of the kinds looked for fails with ``no device inside the ring``. A missing or unreadable GDS, a cell without a ring and a ring without an implant are errors. With ``--each``, for cells of several rings such as ``iref_ota`` and ``iref_switches``, every ring cell must close on its own and every device must lie in the hole of one of them. ``--kinds`` takes a comma-separated list of kinds, all three by default.
+
+``make check`` runs the check on every sample cell with a ring and on the top cell ``iref`` (the ``RING``, ``RING_EACH``, ``RING_NO_MIM`` and ``RING_EACH_NO_MIM`` lists of the Makefile). The MIM of ``cap_over_row`` lies over its ring (MIM over devices), and the capacitors of ``iref_switches`` and ``iref`` stand beside the rings, so these cells are checked with ``--kinds gate,rhigh``. ``iref_capacitors`` has no ring and is not checked. The fault ``open_guard_ring`` of ``signoff/primitives.toml`` leaves out one side of the ring and requires the check to report ``open ring``.
 
 Antenna check
 -------------

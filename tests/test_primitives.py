@@ -22,13 +22,32 @@ def labels(layout, cell):
 RING_UNITS = {"mirror_n4": 7, "mirror_p2": 5, "row_p2": 5, "row_n3": 5, "pair_ota": 12, "pair_core": 28,
               "mirror_k": 51, "cap_over_row": 6}
 
+# resistor bodies and MIM plates inside the ring of each passive sample, dummies counted
+PASSIVE_UNITS = {"res_ratio": {"gate": 0, "rhigh": 26, "mim": 0}, "cap_ratio": {"gate": 0, "rhigh": 0, "mim": 32},
+                 "iref_resistor": {"gate": 0, "rhigh": 111, "mim": 0}}
+
 
 @pytest.mark.parametrize("name", sorted(RING_UNITS))
 def test_sample_rings_close_around_every_unit(tmp_path, name):
     path = samples.write(name, tmp_path)
-    result = check_ring(path)
+    # the MIM of cap_over_row lies over its ring by design
+    kinds = ("gate", "rhigh") if name == "cap_over_row" else ("gate", "rhigh", "mim")
+    result = check_ring(path, kinds=kinds)
     assert result.ok, result.errors
     assert result.devices == RING_UNITS[name]
+
+
+@pytest.mark.parametrize("name", sorted(PASSIVE_UNITS))
+def test_passive_sample_rings_close_around_every_unit(tmp_path, name):
+    result = check_ring(samples.write(name, tmp_path))
+    assert result.ok, result.errors
+    assert result.counts == PASSIVE_UNITS[name]
+
+
+def test_cap_over_row_plate_crosses_its_ring(tmp_path):
+    result = check_ring(samples.write("cap_over_row", tmp_path))
+    assert len(result.errors) == 1
+    assert result.errors[0].startswith("MIM plate") and result.errors[0].endswith("crosses the ring's inner edge")
 
 
 def test_mirror_draws_pattern_with_dummies_and_pins():

@@ -6,13 +6,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mesabias.checks.ring import RingCheckError, check_ring
+from mesabias.checks.ring import RingCheckError, check_ring, main
 from mesabias.pdk import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 DBU = 0.001
 
 ACTIV, GATPOLY, METAL1, PSD, NWELL = (LAYERS[name] for name in ("Activ", "GatPoly", "Metal1", "pSD", "NWell"))
+MIM = LAYERS["MIM"]
+RHIGH = [LAYERS[name] for name in ("PolyRes", "EXTBlock", "SalBlock", "pSD", "nSD")]
 
 INSIDE = ((5, 5), (12, 7))
 
@@ -39,12 +41,24 @@ def draw_device(layout, cell, x, y):
     cell.shapes(layout.layer(*GATPOLY)).insert(db.DBox(x + 0.8, y - 0.3, x + 1.2, y + 1.3))
 
 
+def draw_body(layout, cell, x, y):
+    # rhigh body of 1 um by 2 um between two GatPoly heads
+    for layer in RHIGH:
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(x, y, x + 1, y + 2))
+    for bottom in (y - 0.4, y + 2):
+        cell.shapes(layout.layer(*GATPOLY)).insert(db.DBox(x, bottom, x + 1, bottom + 0.4))
+
+
+def draw_plate(layout, cell, x, y, size=3):
+    cell.shapes(layout.layer(*MIM)).insert(db.DBox(x, y, x + size, y + size))
+
+
 def gate_text(x, y):
     return f"({x + 0.8:.3f}, {y:.3f}; {x + 1.2:.3f}, {y + 1:.3f}) um"
 
 
 def build(tmp_path, sides=None, devices=INSIDE, implant=PSD, layer_sides=None,
-          ring_cell=True, name="mirror_n4"):
+          ring_cell=True, name="mirror_n4", bodies=(), plates=()):
     sides = ring_sides(0, 0, 20, 14, 1.5) if sides is None else sides
     layer_sides = layer_sides or {}
 
@@ -63,6 +77,10 @@ def build(tmp_path, sides=None, devices=INSIDE, implant=PSD, layer_sides=None,
 
     for x, y in devices:
         draw_device(layout, top, x, y)
+    for x, y in bodies:
+        draw_body(layout, top, x, y)
+    for plate in plates:
+        draw_plate(layout, top, *plate)
 
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
@@ -168,6 +186,73 @@ def test_no_device_fails(tmp_path):
     result = check_ring(build(tmp_path, devices=()))
     assert not result.ok
     assert result.devices == 0
+    assert result.errors == ["no device inside the ring (no MOS gate, rhigh body or MIM plate)"]
+
+
+# passive devices
+
+@pytest.mark.parametrize("bodies, plates, counts", [
+    (((9, 3),), (), {"gate": 0, "rhigh": 1, "mim": 0}),
+    ((), ((8, 8.5),), {"gate": 0, "rhigh": 0, "mim": 1}),
+], ids=["rhigh", "mim"])
+def test_ring_around_one_passive_device(tmp_path, bodies, plates, counts):
+    result = check_ring(build(tmp_path, devices=(), bodies=bodies, plates=plates))
+    assert result.ok, result.errors
+    assert result.counts == counts
+
+    result = check_ring(build(tmp_path, sides=ring_sides(0, 0, 20, 14, 1.5)[:3], devices=(), bodies=bodies,
+                              plates=plates))
+    assert not result.ok
+    assert "open ring on Activ (no hole)" in result.errors
+
+
+@pytest.mark.parametrize("bodies, plates, message", [
+    (((25, 5),), (), "resistor body (25.000, 5.000; 26.000, 7.000) um lies outside the ring"),
+    (((18, 5),), (), "resistor body (18.000, 5.000; 19.000, 7.000) um crosses the ring's inner edge"),
+    ((), ((-5, 5),), "MIM plate (-5.000, 5.000; -2.000, 8.000) um lies outside the ring"),
+    ((), ((1, 5),), "MIM plate (1.000, 5.000; 4.000, 8.000) um crosses the ring's inner edge"),
+], ids=["body outside", "body across", "plate outside", "plate across"])
+def test_passive_device_not_inside_fails(tmp_path, bodies, plates, message):
+    result = check_ring(build(tmp_path, bodies=bodies, plates=plates))
+    assert not result.ok
+    assert result.devices == 3
+    assert result.errors == [message]
+
+
+@pytest.mark.parametrize("devices, bodies, plates, found", [
+    (INSIDE, ((9, 3),), (), "2 gates, 1 resistor body, 0 MIM plates"),
+    (INSIDE[:1], ((9, 3), (15.5, 3)), ((8, 8.5),), "1 gate, 2 resistor bodies, 1 MIM plate"),
+    ((), ((9, 3),), ((2.5, 8.5), (8, 8.5)), "0 gates, 1 resistor body, 2 MIM plates"),
+])
+def test_summary_counts_each_kind(tmp_path, devices, bodies, plates, found):
+    result = check_ring(build(tmp_path, devices=devices, bodies=bodies, plates=plates))
+    assert result.ok, result.errors
+    assert result.devices == len(devices) + len(bodies) + len(plates)
+    assert result.summary() == f"ring mirror_n4: ptap closed, hole 187.000 um2, {found} inside"
+
+
+def test_kinds_leave_a_plate_over_the_ring_alone(tmp_path):
+    # a MIM over the whole ring and its gates, as in cap_over_row
+    path = build(tmp_path, plates=((-1, -4, 22),))
+    result = check_ring(path)
+    assert result.errors == ["MIM plate (-1.000, -4.000; 21.000, 18.000) um crosses the ring's inner edge"]
+
+    result = check_ring(path, kinds=("gate", "rhigh"))
+    assert result.ok, result.errors
+    assert result.summary() == "ring mirror_n4: ptap closed, hole 187.000 um2, 2 gates, 0 resistor bodies inside"
+    assert run_cli("--kinds", "gate,rhigh", path).returncode == 0
+
+    result = check_ring(build(tmp_path, devices=(), plates=((8, 8.5),)), kinds=("gate", "rhigh"))
+    assert result.errors == ["no device inside the ring (no MOS gate or rhigh body)"]
+
+
+def test_unknown_kind_fails(tmp_path):
+    path = build(tmp_path)
+    with pytest.raises(RingCheckError, match="no device kind nmos"):
+        check_ring(path, kinds=("gate", "nmos"))
+    with pytest.raises(SystemExit) as stop:
+        main(["--kinds", "gate,nmos", str(path)])
+    assert stop.value.code == 2
 
 
 # hole area
@@ -231,7 +316,8 @@ def test_cli_exit_codes(tmp_path):
 
     run = run_cli(good)
     assert run.returncode == 0
-    assert run.stdout == "ring good: ptap closed, hole 187.000 um2, 2 devices inside\n"
+    found = "2 gates, 0 resistor bodies, 0 MIM plates"
+    assert run.stdout == f"ring good: ptap closed, hole 187.000 um2, {found} inside\n"
 
     run = run_cli(bad)
     assert run.returncode == 1
@@ -282,7 +368,7 @@ def test_each_open_second_ring_fails(tmp_path):
     assert not result.ok
     assert result.errors == ["guard_ring_1: open ring on Activ (no hole)", "guard_ring_1: open ring on Metal1 (no hole)",
                              "guard_ring_1: open ring on NWell (no hole)",
-                             "device (35.800, 5.000; 36.200, 6.000) um lies outside the ring"]
+                             "gate (35.800, 5.000; 36.200, 6.000) um lies outside the ring"]
 
 
 @pytest.mark.parametrize("x, reason", [(24, "outside"), (42.5, "crosses")])

@@ -15,7 +15,7 @@ On a fresh machine, from the root of a clone:
 | command | does |
 |---|---|
 | `make` | builds every layout, netlist and view from source into `build/`, including the netlist of each xschem schematic |
-| `make test` | runs the tests, the ring check on the MOS sample cells, the centroid check on the pairs and arrays, the kit's antenna deck on the top cell `iref` and `signoff run` on every configuration |
+| `make test` | runs the tests, the ring check on the sample cells with a ring, the centroid check on the pairs and arrays, the kit's antenna deck on the top cell `iref` and `signoff run` on every configuration |
 
 `make` creates the virtual environment `.venv` when it is missing, installs the package with its test extras into it, and runs every Python step of the flow through it. No other set-up is needed.
 
@@ -32,7 +32,7 @@ On a fresh machine, from the root of a clone:
 | `mesabias/checks/centroid.py` | the centroid check: area-weighted centroids of the device groups extracted from the GDS must coincide |
 | `mesabias/checks/antenna.py` | the antenna check: the kit's antenna deck run on a GDS, one line for each violated rule |
 
-The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, an NMOS row of short switches in a ptap ring, the OTA pair and the core pair of the reference as common-centroid grids, the reference's M3, M4 and k devices, a 2:1 rhigh array, a 2:1 cap_cmim array and a cap_cmim over a row of switches) and the layout groups of the reference are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their benches. `make check` runs the ring check on the MOS samples, the groups and the top cell `iref`, and the centroid check on the pairs, the arrays, the R1 array, the OTA pair and M3, M4, MO and MT of the mirror group, and again on the mirror, the core pair and the OTA pair as placed in `iref`. `make antenna`, the last step of `make check`, runs the kit's antenna deck on `build/gds/iref.gds`. `make pictures` draws the pictures of the manual. `doc/design_review.rst` holds the cases of the reviews of the plan.
+The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS device row in ntap rings, an NMOS row of short switches in a ptap ring, the OTA pair and the core pair of the reference as common-centroid grids, the reference's M3, M4 and k devices, a 2:1 rhigh array, a 2:1 cap_cmim array and a cap_cmim over a row of switches) and the layout groups of the reference are listed in `signoff/primitives.toml`. `doc/primitives.rst` is the manual of the generators and gives the figures of their benches. `make check` runs the ring check on every sample and group with a ring and on the top cell `iref`, and the centroid check on the pairs, the arrays, the R1 array, the OTA pair and M3, M4, MO and MT of the mirror group, and again on the mirror, the core pair and the OTA pair as placed in `iref`. `make antenna`, the last step of `make check`, runs the kit's antenna deck on `build/gds/iref.gds`. `make pictures` draws the pictures of the manual. `doc/design_review.rst` holds the cases of the reviews of the plan.
 
 ## Current reference
 

@@ -45,10 +45,10 @@ build/gds/iref.gds: $(SOURCES) | $(VENV)/stamp
 RING = mirror_n4 mirror_p2 row_p2 row_n3 pair_ota pair_core mirror_k iref_mirror res_ratio cap_ratio iref_resistor
 # cells of several rings, each ring closed on its own
 RING_EACH = iref_ota
-# the capacitors of cap_over_row, iref_switches and iref lie over or beside their rings by design,
+# the capacitors of cap_over_row, iref_capacitors, iref_switches and iref lie over or beside their rings by design,
 # so these rings are held to their gates and rhigh bodies alone
 NO_MIM = --kinds gate,rhigh
-RING_NO_MIM = cap_over_row
+RING_NO_MIM = cap_over_row iref_capacitors
 RING_EACH_NO_MIM = iref_switches
 CENTROID = pair_ota pair_core res_ratio cap_ratio iref_resistor
 

@@ -63,50 +63,46 @@ XRS5[3] s5[28] s5[29] vss rhigh w=1u l=1.89u m=1 b=0
 XRS5[2] s5[29] s5[30] vss rhigh w=1u l=1.89u m=1 b=0
 XRS5[1] s5[30] s5[31] vss rhigh w=1u l=1.89u m=1 b=0
 XRS5[0] s5[31] r6 vss rhigh w=1u l=1.89u m=1 b=0
-XRF[45] r6 f[1] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[44] f[1] f[2] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[43] f[2] f[3] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[42] f[3] f[4] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[41] f[4] f[5] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[40] f[5] f[6] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[39] f[6] f[7] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[38] f[7] f[8] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[37] f[8] f[9] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[36] f[9] f[10] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[35] f[10] f[11] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[34] f[11] f[12] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[33] f[12] f[13] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[32] f[13] f[14] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[31] f[14] f[15] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[30] f[15] f[16] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[29] f[16] f[17] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[28] f[17] f[18] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[27] f[18] f[19] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[26] f[19] f[20] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[25] f[20] f[21] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[24] f[21] f[22] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[23] f[22] f[23] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[22] f[23] f[24] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[21] f[24] f[25] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[20] f[25] f[26] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[19] f[26] f[27] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[18] f[27] f[28] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[17] f[28] f[29] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[16] f[29] f[30] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[15] f[30] f[31] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[14] f[31] f[32] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[13] f[32] f[33] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[12] f[33] f[34] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[11] f[34] f[35] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[10] f[35] f[36] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[9] f[36] f[37] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[8] f[37] f[38] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[7] f[38] f[39] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[6] f[39] f[40] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[5] f[40] f[41] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[4] f[41] f[42] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[3] f[42] f[43] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[2] f[43] f[44] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[1] f[44] f[45] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[0] f[45] src vss rhigh w=1u l=1.89u m=1 b=0
+XRF[41] r6 f[1] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[40] f[1] f[2] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[39] f[2] f[3] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[38] f[3] f[4] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[37] f[4] f[5] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[36] f[5] f[6] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[35] f[6] f[7] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[34] f[7] f[8] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[33] f[8] f[9] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[32] f[9] f[10] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[31] f[10] f[11] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[30] f[11] f[12] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[29] f[12] f[13] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[28] f[13] f[14] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[27] f[14] f[15] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[26] f[15] f[16] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[25] f[16] f[17] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[24] f[17] f[18] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[23] f[18] f[19] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[22] f[19] f[20] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[21] f[20] f[21] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[20] f[21] f[22] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[19] f[22] f[23] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[18] f[23] f[24] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[17] f[24] f[25] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[16] f[25] f[26] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[15] f[26] f[27] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[14] f[27] f[28] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[13] f[28] f[29] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[12] f[29] f[30] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[11] f[30] f[31] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[10] f[31] f[32] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[9] f[32] f[33] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[8] f[33] f[34] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[7] f[34] f[35] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[6] f[35] f[36] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[5] f[36] f[37] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[4] f[37] f[38] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[3] f[38] f[39] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[2] f[39] f[40] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[1] f[40] f[41] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[0] f[41] src vss rhigh w=1u l=1.89u m=1 b=0
 .ends iref_resistor

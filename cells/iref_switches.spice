@@ -1,7 +1,8 @@
 * iref_switches: written by python -m mesabias.blocks.iref_groups from cells/iref/iref.spice
 .subckt iref_switches kg[0] kg[1] kg[2] kg[3] kg[4] r1 r2 r3 r4 r5 r6 trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6] trim[7] trim[8] trim[9] trim[10] vdd vg vss x
 XMSE su x vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
-XMSU vg su vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMSU[1] vg su sumid vdd sg13_hv_pmos w=0.5u l=10u ng=1 m=1
+XMSU[0] sumid su vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 m=1
 XMSD su vss vss vss sg13_hv_nmos w=10u l=1u ng=1 m=1
 XMKP[4] vg trim[10] kg[4] vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMKP[3] vg trim[9] kg[3] vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1

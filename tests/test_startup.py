@@ -84,7 +84,7 @@ def test_missing_27c_current_or_a_value_not_a_number_fails():
 
 
 # reading the logs
-DC_LOG = "iout_dc = 9.9e-08\nstart_gate = 3.3\niout_live = 1.0e-07\n"
+DC_LOG = "iout_dc = 9.9e-08\nstart_gate = 3.3\niout_live = 1.0e-07\nleak = 2.5e-12\n"
 RAMP_LOG = "iout_high = 9.91e-08\niout_low = 9.89e-08\nstart_gate_end = 3.299\n"
 
 
@@ -116,7 +116,7 @@ class CannedRun:
 
 def test_measure_reads_both_runs(tmp_path):
     result = startup.measure(CannedRun(tmp_path))
-    assert result.valid and result.dc == 99e-9 and result.live == 100e-9
+    assert result.valid and result.dc == 99e-9 and result.live == 100e-9 and result.leak == 2.5e-12
     assert result.error_pct == pytest.approx(0.1 / 99 * 100)
 
 
@@ -164,8 +164,10 @@ def test_bench_at_a_corner_that_no_table_names(tmp_path):
 def test_27c_current_at_the_extremes_inside_the_range(tmp_path, name, vdd):
     run = trim_report.make_run(tmp_path, CONDITIONS[name], NETLIST, startup.LIVE_TEMP, vdd=vdd)
     runner = run.runner()
-    log = runner.run("dc", startup.dc_deck(run, NETLIST, iref.POWER_ON))
-    _, live = startup.read_dc(log, runner.folder("dc"))
+    split = tmp_path / "iref_leak.spice"
+    split.write_text(iref.split_startup(NETLIST.read_text()))
+    log = runner.run("dc", startup.dc_deck(run, split, iref.POWER_ON))
+    _, live, _ = startup.read_dc(log, runner.folder("dc"))
     assert LOW * 1.05 <= live <= HIGH * 0.95, live
 
 
@@ -174,3 +176,57 @@ def test_startup_faults_fail_the_figure(tmp_path, fault):
     netlist = patched(tmp_path, ROOT / "tests" / "faults" / f"{fault}.patch")
     result = bench(tmp_path, CORNERS["tt"], -40, 3.6, netlist=netlist)
     assert not result.valid and result.error_pct > 2
+
+
+# the start-up branch's current into vg
+def test_split_moves_the_startup_branch_alone():
+    text = iref.split_startup(NETLIST.read_text())
+    assert "XMSU[1] vgleak su sumid vdd" in text and "Vleak vgleak vg 0" in text
+    assert "XMPD vg b vdd vdd" in text and "XMSU[0] sumid su vdd vdd" in text
+
+
+def test_split_without_a_startup_branch_fails():
+    text = "\n".join(line for line in NETLIST.read_text().splitlines() if not line.startswith("XMSU[1] "))
+    with pytest.raises(iref.BenchError, match="no start-up branch"):
+        iref.split_startup(text + "\n")
+
+
+@pytest.mark.parametrize("log", [DC_LOG.replace("leak", "leek"), DC_LOG.replace("2.5e-12", "2.5e-1Z")])
+def test_garbled_or_missing_leak_is_no_dc_value(tmp_path, log):
+    result = startup.measure(CannedRun(tmp_path, dc=log))
+    assert result.error_pct == startup.NO_DC_ERROR and result.leak != result.leak
+
+
+def test_leak_equals_the_startup_stack_alone_at_the_same_bias(tmp_path):
+    # second simulation: the two start-up units by themselves, their drain, gate and source held at the
+    # voltages that the followed live state gives at 125 C
+    run = trim_report.make_run(tmp_path, CORNERS["tt"], NETLIST, 125, vdd=3.6)
+    runner = run.runner()
+    split = tmp_path / "iref_leak.spice"
+    split.write_text(iref.split_startup(NETLIST.read_text()))
+    log = runner.run("dc", startup.dc_deck(run, split, iref.POWER_ON))
+    _, _, leak = startup.read_dc(log, runner.folder("dc"))
+    state = iref.live_state(run, runner, split, iref.POWER_ON)
+
+    sizes = "w=0.5u l=10u ng=1 m=1"
+    deck = [f"* start-up stack alone", f".include {run.header}", f"Vdd vdd 0 3.6", f"Vgate su 0 {state['xdut.su']:g}",
+            f"Vdrain vg 0 {state['xdut.vg']:g}", f"XMSU1 vg su sumid vdd sg13_hv_pmos {sizes}",
+            f"XMSU0 sumid su vdd vdd sg13_hv_pmos {sizes}", ".control", "op", "let alone = i(vdrain)",
+            "print alone", ".endc", ".end"]
+    alone = startup.values(runner.run("alone", "\n".join(deck) + "\n"), ["alone"], "alone")["alone"]
+    assert leak > 0 and alone > 0
+    assert leak == pytest.approx(alone, rel=0.02)
+
+
+def test_ramp_with_klu_agrees_with_the_sparse_solver(tmp_path):
+    # second simulation of the ramp: the bench's deck without KLU, at the case where KLU with the default gmin
+    # left iout 0.8 % off
+    run = trim_report.make_run(tmp_path, CORNERS["ss"], NETLIST, -40, vdd=3.6)
+    runner = run.runner()
+    deck = startup.ramp_deck(run, NETLIST, iref.POWER_ON)
+    figures = {}
+    for name, text in (("klu", deck), ("sparse", deck.replace(iref.KLU + "\n", ""))):
+        figures[name] = startup.read_ramp(runner.run(name, text), runner.folder(name))
+    assert iref.KLU in deck
+    assert figures["klu"][0] == pytest.approx(figures["sparse"][0], rel=1e-3)
+    assert figures["klu"][1] == pytest.approx(figures["sparse"][1], rel=1e-3)

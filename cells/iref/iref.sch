@@ -8,7 +8,7 @@ T {core: M1 diode, M2 short, R1 with six trim segments at the vdd end} 0 -160 0 
 T {mirror, output copy and OTA (tail on vg, NMOS pair, input y non-inverting)} 0 180 0 0 0.3 0.3 {}
 T {start-up pull-down and k devices with their gate switches} 0 480 0 0 0.3 0.3 {}
 T {trim inverters, R1 switches and segments} 0 780 0 0 0.3 0.3 {}
-T {Cc, Cx, C1 and the start-up gate capacitor} 0 1080 0 0 0.3 0.3 {}
+T {Cc with its nulling resistor Rz, Cx and the start-up gate capacitor} 0 1080 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 80 0 0 {name=p3 lab=iout}
@@ -28,9 +28,9 @@ C {lab_pin.sym} 500 -30 0 1 {name=lMSEs lab=vdd}
 C {lab_pin.sym} 500 30 0 1 {name=lMSEd lab=su}
 C {lab_pin.sym} 460 0 0 0 {name=lMSEg lab=x}
 C {lab_pin.sym} 500 0 0 1 {name=lMSEb lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MSU l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=lMSUs lab=vdd}
-C {lab_pin.sym} 740 30 0 1 {name=lMSUd lab=vg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MSU[1:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 1 {name=lMSUs lab=sumid,vdd}
+C {lab_pin.sym} 740 30 0 1 {name=lMSUd lab=vg,sumid}
 C {lab_pin.sym} 700 0 0 0 {name=lMSUg lab=su}
 C {lab_pin.sym} 740 0 0 1 {name=lMSUb lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MPA l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -166,18 +166,18 @@ C {lab_pin.sym} 1200 930 0 1 {name=lRS4m lab=s4[1:15],r5}
 C {sg13g2_pr/rhigh.sym} 1320 900 0 0 {name=RS5[31:0] w=1u l=1.89u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 870 0 1 {name=lRS5p lab=r5,s5[1:31]}
 C {lab_pin.sym} 1320 930 0 1 {name=lRS5m lab=s5[1:31],r6}
-C {sg13g2_pr/rhigh.sym} 1440 900 0 0 {name=RF[45:0] w=1u l=1.89u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1440 870 0 1 {name=lRFp lab=r6,f[1:45]}
-C {lab_pin.sym} 1440 930 0 1 {name=lRFm lab=f[1:45],src}
+C {sg13g2_pr/rhigh.sym} 1440 900 0 0 {name=RF[41:0] w=1u l=1.89u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 870 0 1 {name=lRFp lab=r6,f[1:41]}
+C {lab_pin.sym} 1440 930 0 1 {name=lRFm lab=f[1:41],src}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CC model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=lCCp lab=vg}
-C {lab_pin.sym} 0 1230 0 1 {name=lCCm lab=y}
+C {lab_pin.sym} 0 1230 0 1 {name=lCCm lab=yc}
+C {sg13g2_pr/rhigh.sym} 120 1200 0 0 {name=RZ[19:0] w=0.5u l=12.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 1170 0 1 {name=lRZp lab=yc,z[1:19]}
+C {lab_pin.sym} 120 1230 0 1 {name=lRZm lab=z[1:19],y}
 C {sg13g2_pr/cap_cmim.sym} 240 1200 0 0 {name=CX model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 1170 0 1 {name=lCXp lab=x}
 C {lab_pin.sym} 240 1230 0 1 {name=lCXm lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 480 1200 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 1170 0 1 {name=lC1p lab=vg}
-C {lab_pin.sym} 480 1230 0 1 {name=lC1m lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=CSU model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 1 {name=lCSUp lab=su}
 C {lab_pin.sym} 720 1230 0 1 {name=lCSUm lab=vss}

@@ -4,7 +4,8 @@
 XM1 x x vdd vdd sg13_hv_pmos w=200u l=5u ng=20 m=1
 XM2 y x src vdd sg13_hv_pmos w=32u l=0.8u ng=4 m=1
 XMSE su x vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
-XMSU vg su vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMSU[1] vg su sumid vdd sg13_hv_pmos w=0.5u l=10u ng=1 m=1
+XMSU[0] sumid su vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 m=1
 XMPA a a vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 XMPC c a vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 XMPB b b vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
@@ -136,54 +137,69 @@ XRS5[3] s5[28] s5[29] vss rhigh w=1u l=1.89u m=1 b=0
 XRS5[2] s5[29] s5[30] vss rhigh w=1u l=1.89u m=1 b=0
 XRS5[1] s5[30] s5[31] vss rhigh w=1u l=1.89u m=1 b=0
 XRS5[0] s5[31] r6 vss rhigh w=1u l=1.89u m=1 b=0
-XRF[45] r6 f[1] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[44] f[1] f[2] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[43] f[2] f[3] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[42] f[3] f[4] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[41] f[4] f[5] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[40] f[5] f[6] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[39] f[6] f[7] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[38] f[7] f[8] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[37] f[8] f[9] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[36] f[9] f[10] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[35] f[10] f[11] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[34] f[11] f[12] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[33] f[12] f[13] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[32] f[13] f[14] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[31] f[14] f[15] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[30] f[15] f[16] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[29] f[16] f[17] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[28] f[17] f[18] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[27] f[18] f[19] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[26] f[19] f[20] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[25] f[20] f[21] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[24] f[21] f[22] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[23] f[22] f[23] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[22] f[23] f[24] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[21] f[24] f[25] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[20] f[25] f[26] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[19] f[26] f[27] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[18] f[27] f[28] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[17] f[28] f[29] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[16] f[29] f[30] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[15] f[30] f[31] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[14] f[31] f[32] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[13] f[32] f[33] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[12] f[33] f[34] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[11] f[34] f[35] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[10] f[35] f[36] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[9] f[36] f[37] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[8] f[37] f[38] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[7] f[38] f[39] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[6] f[39] f[40] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[5] f[40] f[41] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[4] f[41] f[42] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[3] f[42] f[43] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[2] f[43] f[44] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[1] f[44] f[45] vss rhigh w=1u l=1.89u m=1 b=0
-XRF[0] f[45] src vss rhigh w=1u l=1.89u m=1 b=0
-XCC vg y cap_cmim w=25.8u l=25.8u m=1
+XRF[41] r6 f[1] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[40] f[1] f[2] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[39] f[2] f[3] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[38] f[3] f[4] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[37] f[4] f[5] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[36] f[5] f[6] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[35] f[6] f[7] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[34] f[7] f[8] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[33] f[8] f[9] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[32] f[9] f[10] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[31] f[10] f[11] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[30] f[11] f[12] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[29] f[12] f[13] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[28] f[13] f[14] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[27] f[14] f[15] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[26] f[15] f[16] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[25] f[16] f[17] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[24] f[17] f[18] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[23] f[18] f[19] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[22] f[19] f[20] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[21] f[20] f[21] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[20] f[21] f[22] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[19] f[22] f[23] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[18] f[23] f[24] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[17] f[24] f[25] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[16] f[25] f[26] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[15] f[26] f[27] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[14] f[27] f[28] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[13] f[28] f[29] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[12] f[29] f[30] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[11] f[30] f[31] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[10] f[31] f[32] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[9] f[32] f[33] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[8] f[33] f[34] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[7] f[34] f[35] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[6] f[35] f[36] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[5] f[36] f[37] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[4] f[37] f[38] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[3] f[38] f[39] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[2] f[39] f[40] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[1] f[40] f[41] vss rhigh w=1u l=1.89u m=1 b=0
+XRF[0] f[41] src vss rhigh w=1u l=1.89u m=1 b=0
+XCC vg yc cap_cmim w=25.8u l=25.8u m=1
+XRZ[19] yc z[1] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[18] z[1] z[2] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[17] z[2] z[3] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[16] z[3] z[4] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[15] z[4] z[5] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[14] z[5] z[6] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[13] z[6] z[7] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[12] z[7] z[8] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[11] z[8] z[9] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[10] z[9] z[10] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[9] z[10] z[11] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[8] z[11] z[12] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[7] z[12] z[13] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[6] z[13] z[14] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[5] z[14] z[15] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[4] z[15] z[16] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[3] z[16] z[17] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[2] z[17] z[18] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[1] z[18] z[19] vss rhigh w=0.5u l=12.5u m=1 b=0
+XRZ[0] z[19] y vss rhigh w=0.5u l=12.5u m=1 b=0
 XCX x vdd cap_cmim w=57.7u l=57.7u m=1
-XC1 vg vss cap_cmim w=10u l=10u m=1
 XCSU su vss cap_cmim w=15u l=15u m=1
 .ends

@@ -8,8 +8,8 @@ from mesabias.spice import Runner, SpiceError
 
 BITS = 11
 PORTS = ["vdd", "vss", "iout", *(f"trim[{bit}]" for bit in reversed(range(BITS)))]
-# typical die of the sizing study: k code 16, R1 code 41
-POWER_ON = 16 << 6 | 41
+# typical die of the trim coverage on the schematic: k code 16, R1 code 38
+POWER_ON = 16 << 6 | 38
 LOAD = "XLOAD iout iout load load sg13_hv_pmos w=40u l=10u ng=4 m=1"
 # a live reference carries tens to hundreds of nA; the zero state leaks far below this
 LIVE = (10e-9, 1e-6)
@@ -226,6 +226,28 @@ def break_at_vg(text):
     start, end = subcircuit(lines)
     move_channels(lines, start, end, ("b", "c"), "vg", "vgo")
     lines[end:end] = ["Vprobe vg vgo dc 0 ac 1", "Iprobe 0 vg dc 0 ac 0"]
+    return "\n".join(lines) + "\n"
+
+
+def split_startup(text):
+    """The iref subcircuit with the vg end of the start-up branch (every PMOS device with its channel on vg and
+    its gate off the OTA's node b) moved to vgleak, and Vleak from vgleak to vg, whose current is the branch's
+    current into vg."""
+    lines = text.splitlines()
+    start, end = subcircuit(lines)
+    found = []
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if len(fields) < 6 or fields[0][0] not in "XxMm" or "sg13_hv_pmos" not in fields:
+            continue
+        drain, gate, source = fields[1:4]
+        if base(gate) != "b" and "vg" in (base(drain), base(source)):
+            fields[1:4] = ["vgleak" if base(node) == "vg" else node for node in (drain, gate, source)]
+            lines[index] = " ".join(fields)
+            found.append(fields[0])
+    if not found:
+        raise BenchError("no PMOS device but the OTA's has its channel on vg, so there is no start-up branch")
+    lines[end:end] = ["Vleak vgleak vg 0"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from mesabias.benches import iref
 from mesabias.spice import SpiceError, values
@@ -13,6 +13,7 @@ LIVE_TEMP = iref.START_TEMP
 # and the crossings ss_bcs and ff_wcs at 2.5 and 3.6 V (schematic at commit 2d0aa17). The range holds that with
 # 7 % to spare at the top, and the zero state and a start-up device left on both lie far outside it.
 RANGE = (60e-9, 160e-9)
+RAMP_GMIN = 1e-15
 # a start-up figure without a live reference counts as a full-scale error
 NO_DC_ERROR = 100.0
 
@@ -26,6 +27,7 @@ class Result:
     in_band: bool
     in_range: bool
     started: bool
+    leak: float = math.nan
 
     @property
     def valid(self):
@@ -36,11 +38,13 @@ def dc_deck(run, netlist, code):
     """The live state followed from 27 C to the run's temperature: its first point gives the 27 C current, its
     last the DC value and the start-up gate."""
     if run.temp == iref.START_TEMP:
-        picks = ["let iout_dc = i(vload)", "let start_gate = v(xdut.su)", "let iout_live = i(vload)"]
+        picks = ["let iout_dc = i(vload)", "let start_gate = v(xdut.su)", "let iout_live = i(vload)",
+                 "let leak = i(v.xdut.vleak)"]
     else:
         picks = ["let last = length(i(vload)) - 1", "let iout_dc = i(vload)[last]",
-                 "let start_gate = v(xdut.su)[last]", "let iout_live = i(vload)[0]"]
-    control = [*iref.follow_lines(run.temp), *picks, "print iout_dc start_gate iout_live"]
+                 "let start_gate = v(xdut.su)[last]", "let iout_live = i(vload)[0]",
+                 "let leak = i(v.xdut.vleak)[last]"]
+    control = [*iref.follow_lines(run.temp), *picks, "print iout_dc start_gate iout_live leak"]
     lines = [f"* iref dc followed from the live state, code {code}", *iref.dut_lines(run, netlist, code),
              iref.nodeset(run.vdd), ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -54,10 +58,13 @@ def ramp_deck(run, netlist, code):
                f"meas tran gate_end find v(xdut.su) at={stop:g}",
                "let iout_high = high", "let iout_low = low", "let start_gate_end = gate_end",
                "print iout_high iout_low start_gate_end"]
-    # reltol tighter than the default: with a start-up device left on, the default stopped on a time step too small
+    # reltol tighter than the default: with a start-up device left on, the default stopped on a time step too small.
+    # gmin below the default: the middle node of the off start-up stack is held by leakage alone, and with KLU and
+    # gmin at 1e-12 S it drifted to vss while iout settled 0.8 % off its DC value at ss and -40 C, where the
+    # sparse solver and KLU at 1e-15 S agree with the DC value.
     lines = [f"* iref start-up from a {RAMP * 1e3:g} ms supply ramp, code {code}",
-             *iref.dut_lines(run, netlist, code, ramp=RAMP), ".option reltol=1e-4", iref.KLU, ".control", *control,
-             ".endc", ".end"]
+             *iref.dut_lines(run, netlist, code, ramp=RAMP), f".option reltol=1e-4 gmin={RAMP_GMIN:g}", iref.KLU,
+             ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -66,8 +73,8 @@ def read_dc(log, where):
     # to vdd that fallback gave iout of -0.9 to 1.2 uA, which is no solution of the cell.
     if "transient op" in log.lower():
         raise SpiceError(f"{where}: the operating point was reached only by the transient fallback")
-    found = values(log, ["iout_dc", "start_gate", "iout_live"], where)
-    return found["iout_dc"], found["iout_live"]
+    found = values(log, ["iout_dc", "start_gate", "iout_live", "leak"], where)
+    return found["iout_dc"], found["iout_live"], found["leak"]
 
 
 def read_ramp(log, where):
@@ -99,16 +106,18 @@ def judge(low, high, dc, live, start_gate, vdd, band=BAND, span=RANGE):
 def measure(run, code=iref.POWER_ON):
     runner = run.runner()
     netlist, dc_netlist = iref.merged_netlists(run)
+    split = run.folder / "iref_merged_dc_leak.spice"
+    split.write_text(iref.split_startup(dc_netlist.read_text()))
     try:
-        log = runner.run("dc", dc_deck(run, dc_netlist, code), seed=run.seed)
-        dc, live = read_dc(log, runner.folder("dc"))
+        log = runner.run("dc", dc_deck(run, split, code), seed=run.seed)
+        dc, live, leak = read_dc(log, runner.folder("dc"))
     except SpiceError as error:
         print(f"no DC value: {error}".splitlines()[0])
-        dc, live = None, None
+        dc, live, leak = None, None, math.nan
 
     log = runner.run("ramp", ramp_deck(run, netlist, code), seed=run.seed)
     low, high, start_gate = read_ramp(log, runner.folder("ramp"))
-    return judge(low, high, dc, live, start_gate, run.vdd)
+    return replace(judge(low, high, dc, live, start_gate, run.vdd), leak=leak)
 
 
 def held(flag):
@@ -131,6 +140,9 @@ def main():
         iref.report("iout_dc_na", result.dc * 1e9)
     if not math.isnan(result.live):
         iref.report("iout_live_na", result.live * 1e9)
+    # the start-up branch's current into vg at the DC value, with its device off
+    if not math.isnan(result.leak):
+        iref.report("startup_leak_pa", result.leak * 1e12)
 
 
 if __name__ == "__main__":

@@ -26,8 +26,8 @@ RING_SPACE = 0.6
 RING_CLEAR = 1.5
 PIN_LENGTH = 1.0
 # tracks of the channel under the band, top down: the trim bits on the left, the k gates and the loop nets
-# on the right of the switches' trim pins
-RIGHT_TRACKS = [f"kg[{bit}]" for bit in range(K_BITS)] + ["vg", "x", "y", "tail"]
+# on the right of the switches' trim pins; y takes the lowest track with a free one above it, away from vg
+RIGHT_TRACKS = [f"kg[{bit}]" for bit in range(K_BITS)] + ["vg", "x", "tail", None, "y"]
 # tracks between the switches and the resistor above them
 RESISTOR_TRACKS = ["r1", "r2", "r3", "r4", "r5", "r6", "src"]
 # where the k gates meet the mirror's top row, relative to its middle
@@ -155,7 +155,8 @@ def route_channel(layout, top, groups, band, die, columns):
     for bit in range(BITS):
         levels[f"trim[{bit}]"] = pdk.on_grid(band - PITCH * (bit + 1))
     for index, net in enumerate(RIGHT_TRACKS):
-        levels[net] = pdk.on_grid(band - PITCH * (index + 1))
+        if net:
+            levels[net] = pdk.on_grid(band - PITCH * (index + 1))
 
     # trim bits to the left edge
     for bit in range(BITS):
@@ -237,7 +238,8 @@ def route_capacitors(layout, top, groups):
     columns = {net: pdk.on_grid(left + 1.0 + PITCH * index) for index, net in enumerate(("vg", "x", "y", "vdd"))}
     tops = {}
     for net in ("vg", "x", "y", "vdd"):
-        boxes = [box for metal, box in capacitors.pins[net] if metal == "Metal5"]
+        # y leaves the nulling resistor on Metal2, the plates on Metal5
+        boxes = [box for metal, box in capacitors.pins[net] if metal in ("Metal5", "Metal2")]
         nearest_pin = min(boxes, key=lambda box: box.left)
         site = routing.landing(layout, capacitors.cell, net, centre(nearest_pin), capacitors.trans)
         point = rise(top, layout, site, "Metal4")
@@ -300,15 +302,16 @@ def route_supplies(layout, top, groups, vss_ring, vdd_ring):
     start = land(layout, top, resistor, "vss", centre(resistor.pin("vss", "Metal1")))
     to_side(layout, top, start, vss_ring, "top")
 
-    # the capacitors: vdd up its column, vss to the right side
+    # the capacitors: vdd up its column, the nulling resistor's ring up to the top side
     column = pdk.on_grid(ota.box.right + 1.0 + PITCH * 3)
     start = land(layout, top, capacitors, "vdd", centre(capacitors.pin("vdd", "Metal5")), "Metal4")
     wire(top, layout, "Metal4", start, (column, start[1]))
     routing.pad(top, layout, "Metal3", column, start[1])
     via(top, layout, "Metal3", column, start[1])
     to_side(layout, top, (column, start[1]), vdd_ring, "top")
-    start = land(layout, top, capacitors, "vss", centre(capacitors.pin("vss", "Metal5")), "Metal4")
-    to_side(layout, top, start, vss_ring, "right")
+    strap = capacitors.pin("vss", "Metal1")
+    start = land(layout, top, capacitors, "vss", (strap.left, strap.top))
+    to_side(layout, top, start, vss_ring, "top")
 
 
 def route_output(layout, top, groups, die, vss_ring, vdd_ring):

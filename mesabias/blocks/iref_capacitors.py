@@ -5,19 +5,22 @@ from pathlib import Path
 
 import klayout.db as db
 
-from mesabias import pdk
+from mesabias import pdk, routing
 from mesabias.blocks.iref_groups import SOURCE, count, length, read
-from mesabias.primitives.capacitor_array import capacitor_block
+from mesabias.blocks.iref_resistor import read_units
 from mesabias.pdk import rectangle
+from mesabias.primitives.capacitor_array import capacitor_block
+from mesabias.primitives.resistor_array import resistor_array
 
 # unit side in um, columns and rows of each capacitor
-UNITS = {"XCX": (40.8, 2, 1), "XCC": (11.54, 5, 1), "XC1": (10.0, 1, 1)}
+UNITS = {"XCX": (40.8, 2, 1), "XCC": (11.54, 5, 1)}
 TOLERANCE = 0.01
+# the nulling resistor in series with Cc, one letter for its units
+NULLING = {"Z": "XRZ"}
 
-# Blocks side by side keep 1 um of Metal5 between a sheet and the next block's pins, so that their TopMetal1
-# stays 1.64 um (TM1.b) apart. Rows of blocks need the space of wide Metal5 (Mn.f, M5.f in the deck).
+# Rows of blocks need the space of wide Metal5 (Mn.f, M5.f in the deck). Cc's pins keep this much more from the
+# resistor's ring.
 SIDE_GAP = 1.0
-JOIN = 2.0
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -95,58 +98,87 @@ def check_split(capacitor, side, columns, rows):
     return drawn
 
 
-def first_plate(layout, block, right=False):
-    """MIM of the unit at the bottom left of a block, or at the bottom right."""
-    plates = [polygon.bbox() for polygon in db.Region(block.cell.begin_shapes_rec(pdk.layer(layout, "MIM"))).each()]
-    bottom = min(box.bottom for box in plates)
-    row = sorted((box for box in plates if box.bottom == bottom), key=lambda box: box.left)
-    return (row[-1] if right else row[0]).to_dtype(layout.dbu)
+def place(cell, block, left, bottom, trans=db.DTrans()):
+    """An instance of block turned by trans with the lower left corner of its box at (left, bottom)."""
+    box = block.cell.dbbox().transformed(trans)
+    placed = db.DTrans(db.DVector(left - box.left, bottom - box.bottom)) * trans
+    cell.insert(db.DCellInstArray(block.cell.cell_index(), placed))
+    return placed
 
 
-def place(cell, block, left, bottom):
-    box = block.cell.dbbox()
-    offset = db.DVector(left - box.left, bottom - box.bottom)
-    cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(offset)))
-    return offset
+def nulling(capacitor, source=SOURCE):
+    """Unit count, unit size (w, l) and the far end of the nulling resistor, which runs from the capacitor's
+    bottom plate."""
+    counts, size, ends = read_units(source, NULLING)
+    nets = ends["Z"]
+    if len(nets) != 2 or capacitor.bottom not in nets:
+        raise ValueError(f"the nulling resistor runs between {', '.join(sorted(nets))}, not from the bottom plate "
+                         f"{capacitor.bottom} of {capacitor.name}")
+    return counts["Z"], size, (nets - {capacitor.bottom}).pop()
+
+
+def metal2_pin(layout, cell, net):
+    found = [box for metal, box in routing.pins(layout, cell).get(net, []) if metal == "Metal2"]
+    if len(found) != 1:
+        raise ValueError(f"{cell.name} has {len(found)} Metal2 pins of {net}, expected one")
+    return found[0]
+
+
+def unlabel(layout, cell, net):
+    """Labels and pin shapes of an inner net, which would otherwise become a port of the group."""
+    for metal in ("Metal1", "Metal2", "Metal5"):
+        texts = cell.shapes(pdk.layer(layout, f"{metal}.text"))
+        named = [shape for shape in texts.each() if shape.is_text() and shape.text.string == net]
+        spots = [shape.text.position() for shape in named]
+        pins = cell.shapes(pdk.layer(layout, f"{metal}.pin"))
+        for shape in [shape for shape in pins.each() if any(shape.polygon.inside(spot) for spot in spots)]:
+            pins.erase(shape)
+        for shape in named:
+            texts.erase(shape)
 
 
 def iref_capacitors(layout, units=None, source=SOURCE, name="iref_capacitors"):
-    """Cx below, Cc and C1 side by side above it, each a cap_cmim block with its pins on Metal5 at its left."""
+    """Cx below, and above it the nulling resistor beside Cc, whose bottom plate takes the resistor's inner end;
+    each capacitor a cap_cmim block with its pins on Metal5 at its left."""
     units = dict(UNITS if units is None else units)
     found = capacitors(list(units), source)
     if sorted(units) != sorted(UNITS):
         raise ValueError(f"the group holds {' '.join(UNITS)}, not {' '.join(units)}")
-    if found["XCC"].top != found["XC1"].top:
-        raise ValueError("the top plates of Cc and C1 are joined in the group, so they must share a net")
     for key, (side, columns, rows) in units.items():
         check_split(found[key], side, columns, rows)
+    plate = found["XCC"].bottom
+    units_z, (w, l), far = nulling(found["XCC"], source)
 
     blocks = {}
     for key, (side, columns, rows) in units.items():
         capacitor = found[key]
         blocks[key] = capacitor_block(layout, f"{name}_{key.lower()}", side, columns, rows, top=capacitor.top,
                                       bottom=capacitor.bottom)
+    resistor = resistor_array(layout, f"{name}_nulling", w, l, "Z" * units_z, chain=(far, "Z", plate))
 
-    # Cx along the bottom, Cc and C1 in a row above it
+    # Cx along the bottom, above it the resistor turned over so that its pins face up
     cell = layout.create_cell(name)
     place(cell, blocks["XCX"], 0.0, 0.0)
     row = blocks["XCX"].cell.dbbox().height() + pdk.rule("Mn.f")
-    cc = place(cell, blocks["XCC"], 0.0, row)
-    c1 = place(cell, blocks["XC1"], blocks["XCC"].cell.dbbox().width() + SIDE_GAP, row)
+    flip = place(cell, resistor, 0.0, row, db.DTrans.M0)
+    joint = flip * metal2_pin(layout, resistor.cell, plate).center()
 
-    # top plates of Cc and C1 joined on TopMetal1, from the last Cc unit to C1
-    last = first_plate(layout, blocks["XCC"], right=True).moved(cc)
-    other = first_plate(layout, blocks["XC1"]).moved(c1)
-    low = max(last.bottom, other.bottom) + 0.1
-    high = min(last.top, other.top) - 0.1
-    middle = (low + high) / 2
-    if high - low < JOIN:
-        raise ValueError("a join of the top plates of Cc and C1 this wide would leave their plates")
-    rectangle(cell, layout, "TopMetal1", last.center().x, middle - JOIN / 2, other.center().x, middle + JOIN / 2)
+    # Cc right of the resistor, its plate tab level with the joint, which a stack and Metal5 reach
+    block = blocks["XCC"]
+    box = block.cell.dbbox()
+    tab = block.pins[plate].to_dtype(layout.dbu)
+    left = resistor.cell.dbbox().transformed(flip).right + SIDE_GAP
+    offset = place(cell, block, left, pdk.on_grid(joint.y - (tab.center().y - box.bottom))).disp
+    tab = tab.moved(offset)
+    routing.stack(cell, layout, joint.x, tab.center().y, "Metal2", "Metal5")
+    rectangle(cell, layout, "Metal2", joint.x - routing.PAD[0] / 2, min(joint.y, tab.center().y),
+              joint.x + routing.PAD[0] / 2, max(joint.y, tab.center().y))
+    rectangle(cell, layout, "Metal5", joint.x - routing.PAD[1] / 2, tab.bottom, tab.left, tab.top)
 
-    # pins come up into the group's own cell, and the blocks go
+    # pins come up into the group's own cell, the blocks go, and the joint stays unlabelled
     cell.flatten(1, False)
-    for block in blocks.values():
-        layout.prune_cell(block.cell.cell_index(), -1)
+    for item in [*blocks.values(), resistor]:
+        layout.prune_cell(item.cell.cell_index(), -1)
+    unlabel(layout, cell, plate)
     box = cell.dbbox()
     return Group(cell, units, box.width(), box.height())

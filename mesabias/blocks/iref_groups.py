@@ -10,8 +10,8 @@ GROUPS = {
     "iref_mirror": ("XM3", "XM4", "XMO", "XMT", "XMK0[n]", "XMK1[n]", "XMK2[n]", "XMK3", "XMK4[n]"),
     "iref_ota": ("XMA", "XMB", "XMPA", "XMPB", "XMPC", "XMPD", "XMNC", "XMND"),
     "iref_resistor": ("XRS0", "XRS1[n]", "XRS2[n]", "XRS3[n]", "XRS4[n]", "XRS5[n]", "XRF[n]"),
-    "iref_switches": ("XMS[n]", "XMIP[n]", "XMIN[n]", "XMKP[n]", "XMKN[n]", "XMSE", "XMSU", "XMSD", "XCSU"),
-    "iref_capacitors": ("XCC", "XCX", "XC1"),
+    "iref_switches": ("XMS[n]", "XMIP[n]", "XMIN[n]", "XMKP[n]", "XMKN[n]", "XMSE", "XMSU[n]", "XMSD", "XCSU"),
+    "iref_capacitors": ("XCC", "XCX", "XRZ[n]"),
     "pair_core": ("XM1", "XM2"),
 }
 

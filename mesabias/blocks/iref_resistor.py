@@ -15,8 +15,8 @@ CHAIN = ("vdd", "0", "r1", "1", "r2", "2", "r3", "3", "r4", "4", "r5", "5", "r6"
 
 # half of the drawn palindrome, from the left end to the middle unit of segment 0; taken from the evenly spread
 # order by swaps that keep five link tracks a side and bring the mean square distance of segments 3, 4, 5 and F
-# from the middle within 0.4 % of each other, where the even spread needs six tracks
-HALF = "F45F5F3F54F5F5FF425F351F55FF244F3F5FF45F4F55FF5F3FF545"
+# from the middle within 0.2 % of each other, where the even spread needs six tracks
+HALF = "F45F5F3F54F5F5FF42535F551F244F3F5FF45F4F55F5FFF3F545"
 PATTERN = HALF + "0" + HALF[::-1]
 
 

@@ -86,7 +86,8 @@ def plan(source=SOURCE):
         raise ValueError(f"{len(k_switches)} k switches and {len(k_pulls)} pull-downs cannot pair up")
     if not switches or not inverters_p:
         raise ValueError("the netlist holds no R1 switch or no inverter")
-    for name in switches + inverters_p + inverters_n + k_switches + k_pulls + ["XMSE", "XMSU", "XMSD"]:
+    startup = indexed(table, "XMSU")
+    for name in switches + inverters_p + inverters_n + k_switches + k_pulls + startup + ["XMSE", "XMSD"]:
         unit(table, name)
     if "XCSU" not in table:
         raise ValueError("XCSU is not a device of the reference's netlist")
@@ -95,10 +96,14 @@ def plan(source=SOURCE):
     for before, after in zip(switches, switches[1:]):
         if table[before]["nets"][0] != table[after]["nets"][2]:
             raise ValueError(f"{after} does not start where {before} ends, so the chain cannot run along one row")
+    # the start-up units in series on one gate, the highest index at vg
+    for lower, upper in zip(startup, startup[1:]):
+        if table[upper]["nets"][1:3] != (table[lower]["nets"][1], table[lower]["nets"][0]):
+            raise ValueError(f"{upper} and {lower} are not one series stack on one gate")
     k_pairs = [name for pair in zip(k_switches, k_pulls) for name in pair]
     rows = {
         "switch": ("pmos", [name for name in switches for _ in range(table[name]["ng"])]),
-        "inverter_p": ("pmos", inverters_p + ["XMSU", "XMSE"]),
+        "inverter_p": ("pmos", inverters_p + startup[::-1] + ["XMSE"]),
         "inverter_n": ("nmos", inverters_n + k_pairs),
         "pull_down": ("nmos", ["XMSD"]),
     }
@@ -216,7 +221,7 @@ def iref_switches(layout, source=SOURCE, name="iref_switches"):
 
     # inverter pmos with the start-up pair, turned over so its buses face the nmos row
     row_p, letters_p = draw_row(layout, f"{name}_inverter_p", "pmos", table, rows["inverter_p"][1],
-                                reach={table["XMSU"]["nets"][0]: [k_drain]})
+                                reach={table[indexed(table, "XMSU")[-1]]["nets"][0]: [k_drain]})
     row_s, letters_s = draw_row(layout, f"{name}_switch", "pmos", table, rows["switch"][1])
 
     # rows of the nmos ring
@@ -310,7 +315,7 @@ def iref_switches(layout, source=SOURCE, name="iref_switches"):
                                 bottom_pin + PIN_LENGTH)
 
     # vg: start-up drain to the k switch drains and down to the edge
-    vg = table["XMSU"]["nets"][0]
+    vg = table[indexed(table, "XMSU")[-1]]["nets"][0]
     metal2(top, layout, k_drain, bus_level(row_p, vg, trans_p, dbu), bottom_pin + PIN_LENGTH)
     via1(top, layout, k_drain, bus_level(row_p, vg, trans_p, dbu))
     pins[vg] = pin(top, layout, "Metal2", vg, k_drain - PIN_WIDTH / 2, bottom_pin, k_drain + PIN_WIDTH / 2,

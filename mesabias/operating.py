@@ -25,7 +25,7 @@ EQUATION_LIMIT = 0.10
 
 def deck(corner, vdd, code=iref.POWER_ON, temp=27):
     lines = [f"* iref operating point, {corner.name}", *devices.header(corner), f".lib cornerCAP.lib cap_{corner.res}",
-             f".include {NETLIST}", *iref.cell_lines(vdd, code), iref.NODESET, ".control", f"option temp = {temp:g}",
+             f".include {NETLIST}", *iref.cell_lines(vdd, code), iref.nodeset(vdd), ".control", f"option temp = {temp:g}",
              "op", "let iout = i(vload)", "let idd = -i(vdd) - i(vload)", "print iout idd",
              *(f"let v_{node} = v(xdut.{node})" for node in NODES), "print " + " ".join(f"v_{node}" for node in NODES),
              "show all : " + " ".join(PARAMETERS), ".endc", ".end"]

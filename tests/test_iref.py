@@ -43,7 +43,7 @@ def test_break_at_vg_fails_without_the_cell_or_its_output_devices():
 def test_trim_sources_and_their_range():
     lines = iref.trim_sources(iref.POWER_ON, 3.3)
     high = sorted(int(line.split()[1][5:-1]) for line in lines if line.endswith(" 3.3"))
-    assert high == [0, 3, 5, 10] and iref.POWER_ON == 1065
+    assert high == [1, 2, 5, 10] and iref.POWER_ON == 1062
     assert all(line.endswith(" 0") for line in iref.trim_sources(0, 3.3))
     assert all(line.endswith(" 2.5") for line in iref.trim_sources(2047, 2.5))
     for code in (-1, 2048):
@@ -252,7 +252,7 @@ def gm_deck():
               for value in ("gm", "cgg")]
     corner = CORNERS["tt"]
     lines = ["* small-signal values at tt", *devices.header(corner), ".lib cornerCAP.lib cap_typ", f".include {NETLIST}",
-             *iref.cell_lines(3.3, iref.POWER_ON), iref.NODESET, ".control", "op",
+             *iref.cell_lines(3.3, iref.POWER_ON), iref.nodeset(3.3), ".control", "op",
              *(f"let v{index} = {probe}" for index, probe in enumerate(probes)),
              "print " + " ".join(f"v{index}" for index in range(len(probes))), ".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -275,19 +275,36 @@ def mim(text, name):
     return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
 
 
-def hand_loop(small, cc, cx):
-    """Crossover and margin of the OTA's gm into Cc, with the poles at x and at the OTA's mirror node."""
+def hand_loop(small, cc, cx, rz=0.0):
+    """Crossover and margin of the OTA's gm into Cc, with the poles at x and at the OTA's mirror node, and the
+    zero that a nulling resistor rz larger than 1/gm of M4 puts at 1 / (2 pi Cc (rz - 1/gm))."""
     unity = small["xmb"][0] / (2 * math.pi * cc)
     pole_x = small["xm1"][0] / (2 * math.pi * (cx + small["xm1"][1] + small["xmb"][1]))
     pole_mirror = small["xmpa"][0] / (2 * math.pi * 2 * small["xmpa"][1])
-    low, high = unity / 10, unity
+    gm4 = small["xm4"][0] if "xm4" in small else 0.0
+    zero = 1 / (2 * math.pi * cc * (rz - 1 / gm4)) if rz * gm4 > 1 else math.inf
+    low, high = unity / 10, unity * 10
     for _ in range(60):
         middle = math.sqrt(low * high)
-        gain = unity / middle / math.hypot(1, middle / pole_x) / math.hypot(1, middle / pole_mirror)
+        gain = (unity / middle / math.hypot(1, middle / pole_x) / math.hypot(1, middle / pole_mirror) *
+                math.hypot(1, middle / zero))
         low, high = (middle, high) if gain > 1 else (low, middle)
     crossover = math.sqrt(low * high)
-    margin = 90 - math.degrees(math.atan(crossover / pole_x)) - math.degrees(math.atan(crossover / pole_mirror))
+    margin = (90 - math.degrees(math.atan(crossover / pole_x)) - math.degrees(math.atan(crossover / pole_mirror)) +
+              math.degrees(math.atan(crossover / zero)))
     return crossover, margin
+
+
+def nulling(text):
+    """The nulling resistor of the netlist from its drawn squares and the sizing study's rhigh at tt."""
+    squares = 0.0
+    for line in text.splitlines():
+        if line.startswith("XRZ["):
+            fields = dict(field.split("=") for field in line.split()[5:] if "=" in field)
+            squares += float(fields["l"].rstrip("u")) / float(fields["w"].rstrip("u"))
+    if not squares:
+        raise ValueError("the netlist has no nulling resistor")
+    return squares * SIZING["resistors"]["typ"]["ohm_per_square"]
 
 
 def hand_misses(crossover, margin, hand):
@@ -318,6 +335,12 @@ def test_hand_loop_by_hand():
                                   1e-12, 5e-12)
     assert crossover == pytest.approx(1e6 / math.sqrt((1 + math.sqrt(5)) / 2), rel=1e-6)
     assert margin == pytest.approx(90 - math.degrees(math.atan(crossover / 1e6)), abs=1e-3)
+    # a zero at the pole cancels it: 1 MHz and 90 degrees again; 1/gm of M4 of 1 Mohm against 1 pF puts the zero
+    # of 2 Mohm at 1 / (2 pi 1 us)
+    small = {"xmb": (2 * math.pi * 1e-6, 0), "xm1": (2 * math.pi * 5e-6, 0), "xmpa": far, "xm4": (1e-6, 0)}
+    crossover, margin = hand_loop(small, 1e-12, 5e-12, rz=1e6 + 1e6 / (2 * math.pi))
+    assert crossover == pytest.approx(1e6, rel=1e-6) and margin == pytest.approx(90, abs=1e-3)
+    assert hand_loop(small, 1e-12, 5e-12, rz=0.5e6) == hand_loop({**small, "xm4": (0, 0)}, 1e-12, 5e-12)
 
 
 def test_mim_of_the_netlist():
@@ -339,7 +362,7 @@ def probe(folder, scale=1.0):
     text = NETLIST.read_text()
     if scale != 1.0:
         side = 25.8 * math.sqrt(scale)
-        text = text.replace("XCC vg y cap_cmim w=25.8u l=25.8u", f"XCC vg y cap_cmim w={side:.4f}u l={side:.4f}u")
+        text = text.replace("XCC vg yc cap_cmim w=25.8u l=25.8u", f"XCC vg yc cap_cmim w={side:.4f}u l={side:.4f}u")
         assert text != NETLIST.read_text()
     netlist = folder / "iref.spice"
     netlist.write_text(text)
@@ -350,7 +373,7 @@ def probe(folder, scale=1.0):
 
 def test_loop_probe_against_hand_poles_and_the_study(small_signal, tmp_path):
     text = NETLIST.read_text()
-    hand = hand_loop(small_signal, mim(text, "XCC"), mim(text, "XCX"))
+    hand = hand_loop(small_signal, mim(text, "XCC"), mim(text, "XCX"), nulling(text))
     crossover, margin = probe(tmp_path)
     assert hand_misses(crossover, margin, hand) == []
     study = SIZING["loop"]["chosen"]["tt_27"]["phase_margin"]
@@ -360,7 +383,7 @@ def test_loop_probe_against_hand_poles_and_the_study(small_signal, tmp_path):
 @pytest.mark.parametrize("scale", [0.5, 2.0])
 def test_hand_comparison_fails_with_cc_off_by_two(small_signal, tmp_path, scale):
     text = NETLIST.read_text()
-    hand = hand_loop(small_signal, mim(text, "XCC"), mim(text, "XCX"))
+    hand = hand_loop(small_signal, mim(text, "XCC"), mim(text, "XCX"), nulling(text))
     crossover, margin = probe(tmp_path, scale)
     assert any(miss.startswith("crossover") for miss in hand_misses(crossover, margin, hand))
 

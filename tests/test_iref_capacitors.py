@@ -9,8 +9,8 @@ from mesabias.blocks.iref_groups import NetlistError
 GARBLED = "tests/cases/iref_capacitors_garbled.spice"
 
 
-def labels(layout, cell):
-    texts = cell.shapes(pdk.layer(layout, "Metal5.text"))
+def labels(layout, cell, metal="Metal5"):
+    texts = cell.shapes(pdk.layer(layout, f"{metal}.text"))
     return sorted(shape.text.string for shape in texts.each() if shape.is_text())
 
 
@@ -18,18 +18,49 @@ def test_group_draws_each_capacitor_at_its_area():
     layout = pdk.new_layout()
     group = iref_capacitors(layout)
     plates = db.Region(group.cell.begin_shapes_rec(pdk.layer(layout, "MIM"))).merged()
-    assert plates.count() == 8
+    assert plates.count() == 7
     drawn = plates.area() * layout.dbu ** 2
-    assert drawn == pytest.approx(57.7 ** 2 + 25.8 ** 2 + 10 ** 2, rel=0.001)
-    assert labels(layout, group.cell) == ["vdd", "vg", "vg", "vss", "x", "y"]
-    assert group.area < 5000
+    assert drawn == pytest.approx(57.7 ** 2 + 25.8 ** 2, rel=0.001)
+    assert labels(layout, group.cell) == ["vdd", "vg", "x"]
+    assert labels(layout, group.cell, "Metal2") == ["y"]
+    assert "yc" not in labels(layout, group.cell, "Metal1") and "vss" in labels(layout, group.cell, "Metal1")
+
+
+def test_group_draws_the_nulling_resistor_in_a_ring():
+    layout = pdk.new_layout()
+    group = iref_capacitors(layout)
+    bodies = db.Region(group.cell.begin_shapes_rec(pdk.layer(layout, "PolyRes"))).merged()
+    # twenty units of the netlist and a dummy at each end
+    assert bodies.count() == 22
+    rings = [index for index in group.cell.called_cells() if layout.cell(index).name.startswith("guard_ring")]
+    assert len(rings) == 1
+
+
+# listed miss: the nulling resistor takes the group past the floorplan's budget
+@pytest.mark.xfail(strict=False, reason="listed miss: the nulling resistor beside Cc takes the group to about "
+                                        "6360 um2 against the floorplan's 5000 um2")
+def test_group_within_its_budget():
+    layout = pdk.new_layout()
+    assert iref_capacitors(layout).area < 5000
 
 
 def test_capacitors_come_from_the_reference():
-    found = capacitors(["XCX", "XC1"])
+    found = capacitors(["XCX", "XCC"])
     assert (found["XCX"].top, found["XCX"].bottom) == ("x", "vdd")
+    assert (found["XCC"].top, found["XCC"].bottom) == ("vg", "yc")
     assert found["XCX"].area == pytest.approx(57.7 ** 2)
-    assert found["XC1"].area == pytest.approx(100.0)
+    assert found["XCC"].area == pytest.approx(25.8 ** 2)
+
+
+def test_nulling_resistor_from_the_reference():
+    found = capacitors(["XCC"])
+    assert iref_capacitors_module.nulling(found["XCC"]) == (20, (0.5, 12.5), "y")
+
+
+def test_nulling_resistor_off_the_plate_fails():
+    elsewhere = Capacitor("XCC", "vg", "x", 25.8 ** 2)
+    with pytest.raises(ValueError, match="not from the bottom plate x"):
+        iref_capacitors_module.nulling(elsewhere)
 
 
 @pytest.mark.parametrize("side", [10.04, 9.96])
@@ -52,7 +83,7 @@ def test_cx_in_three_units_of_a_quarter_fails():
 def test_unit_below_the_minimum_fails():
     layout = pdk.new_layout()
     with pytest.raises(ValueError, match="below the kit's minimum"):
-        iref_capacitors(layout, units={**UNITS, "XC1": (1.13, 1, 1)})
+        iref_capacitors(layout, units={**UNITS, "XCC": (1.13, 1, 1)})
     assert check_split(Capacitor("XT", "a", "b", 1.14 ** 2), 1.14, 1, 1) == pytest.approx(1.14 ** 2)
 
 

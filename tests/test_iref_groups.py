@@ -20,7 +20,7 @@ def test_committed_schematics_equal_the_generator(name):
 def test_every_device_of_the_reference_is_in_one_group():
     ports, instances = iref_groups.read(iref_groups.SOURCE.read_text())
     counted = sum(len(iref_groups.group(ports, instances, name)[1]) for name in iref_groups.GROUPS)
-    assert counted == len(instances) == 185
+    assert counted == len(instances) == 201
 
 
 def test_ports_are_the_nets_that_leave_the_group(monkeypatch, tmp_path):

@@ -30,7 +30,7 @@ def texts(cell, layout, name):
 
 def test_segments_share_one_centroid(tmp_path):
     result = centroid.check(str(samples.write("iref_resistor", tmp_path)), "iref_resistor")
-    assert sorted(group.units for group in result.groups) == [1, 2, 4, 8, 16, 32, 46]
+    assert sorted(group.units for group in result.groups) == [1, 2, 4, 8, 16, 32, 42]
     assert result.ok, result.summary()
 
 
@@ -50,13 +50,13 @@ def test_pins_at_the_edge_and_area():
 
 def test_pattern_is_the_palindrome_of_the_netlist_counts():
     counts, size, _ = block.read_units()
-    assert counts == {"0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "5": 32, "F": 46}
+    assert counts == {"0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "5": 32, "F": 42}
     assert size == (1.0, 1.89)
-    assert block.PATTERN == block.PATTERN[::-1] and block.PATTERN[54] == "0"
+    assert block.PATTERN == block.PATTERN[::-1] and block.PATTERN[52] == "0"
     assert Counter(block.PATTERN) == Counter(counts)
     even = block.interleave(counts)
     block.check_pattern(even, counts)
-    assert Counter(even[:54]) == Counter({letter: count // 2 for letter, count in counts.items()})
+    assert Counter(even[:52]) == Counter({letter: count // 2 for letter, count in counts.items()})
 
 
 # refused patterns and units
@@ -69,7 +69,7 @@ def swapped(pattern, first, second):
 
 def test_odd_segment_away_from_the_middle():
     with pytest.raises(ValueError, match="segment 0 has an odd unit count away from the middle"):
-        block.iref_resistor(pdk.new_layout(), pattern=swapped(block.PATTERN, 53, 54))
+        block.iref_resistor(pdk.new_layout(), pattern=swapped(block.PATTERN, 51, 52))
 
 
 def test_pattern_that_is_no_palindrome():

@@ -33,8 +33,8 @@ def test_group_labels_every_port_once():
     assert labels(layout, group.cell) == sorted(PORTS)
     gates = (db.Region(group.cell.begin_shapes_rec(pdk.layer(layout, "GatPoly")))
              & db.Region(group.cell.begin_shapes_rec(pdk.layer(layout, "Activ")))).merged()
-    # 59 fingers and two dummies in each of the four rows
-    assert gates.count() == 67
+    # 60 fingers and two dummies in each of the four rows
+    assert gates.count() == 68
 
 
 def test_trim_pins_run_in_order_along_the_bottom():

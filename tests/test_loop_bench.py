@@ -17,9 +17,9 @@ def k_device_held_off(text):
 
 
 def r1_fixed_part_of_40_units(text):
-    lines = [line for line in text.splitlines() if not re.match(r"XRF\[4[0-5]\] ", line)]
-    shortened = "\n".join(line.replace("XRF[39] f[6] f[7]", "XRF[39] r6 f[7]") for line in lines) + "\n"
-    assert shortened.count("\nXRF[") == 40 and "XRF[39] r6 f[7]" in shortened
+    lines = [line for line in text.splitlines() if not re.match(r"XRF\[4[01]\] ", line)]
+    shortened = "\n".join(line.replace("XRF[39] f[2] f[3]", "XRF[39] r6 f[3]") for line in lines) + "\n"
+    assert shortened.count("\nXRF[") == 40 and "XRF[39] r6 f[3]" in shortened
     return shortened
 
 
@@ -28,8 +28,8 @@ def r1_fixed_part_of_40_units(text):
 # those recomputed from the complete output when the bench still failed on that warning. Since the bench follows
 # the live state from 27 C and sets every net, neither run of these cases warns, and the cases hold the margins.
 @pytest.mark.parametrize("edit, corner, temp, vdd, margin", [
-    (k_device_held_off, "fs", -40, 2.5, 58.41),
-    (r1_fixed_part_of_40_units, "sf", 125, 3.6, 58.22),
+    (k_device_held_off, "fs", -40, 2.5, 76.15),
+    (r1_fixed_part_of_40_units, "sf", 125, 3.6, 67.89),
 ], ids=["k_device_held_off", "r1_fixed_40_units"])
 def test_loop_bench_holds_the_margin_of_cases_that_once_hit_a_singular_matrix(tmp_path, edit, corner, temp, vdd,
                                                                               margin):

@@ -24,7 +24,7 @@ RING_UNITS = {"mirror_n4": 7, "mirror_p2": 5, "row_p2": 5, "row_n3": 5, "pair_ot
 
 # resistor bodies and MIM plates inside the ring of each passive sample, dummies counted
 PASSIVE_UNITS = {"res_ratio": {"gate": 0, "rhigh": 26, "mim": 0}, "cap_ratio": {"gate": 0, "rhigh": 0, "mim": 32},
-                 "iref_resistor": {"gate": 0, "rhigh": 111, "mim": 0}}
+                 "iref_resistor": {"gate": 0, "rhigh": 107, "mim": 0}}
 
 
 @pytest.mark.parametrize("name", sorted(RING_UNITS))

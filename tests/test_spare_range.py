@@ -110,18 +110,16 @@ def test_garbled_table_fails(change, message):
 
 def test_committed_table_is_read_as_made():
     found = trim_report.spare_range_of(COMMITTED)
-    assert found["least"]["r1"]["spare"] == 0 and found["least"]["r1"]["at"] == ["ss minus"]
-    assert found["cases"]["ff"]["plus"] == {"r1": 7, "k": 7}
+    assert found["least"]["r1"]["spare"] == 3 and found["least"]["r1"]["at"] == ["ff plus"]
+    assert found["cases"]["ff"]["plus"] == {"r1": 3, "k": 7}
+    assert found["cases"]["ss"]["minus"] == {"r1": 4, "k": 7}
 
 
-# listed miss: the design itself is at the end of the R1 range
-@pytest.mark.xfail(strict=False, reason="listed miss: the minus die at ss takes R1 code 63, a spare of 0 against "
-                                        f"{SPARE_R1}, so the check cannot tell a short R1 from the design")
 def test_unchanged_design_keeps_the_spare_range():
     assert trim_report.spare_range_of(COMMITTED)["met"]
 
 
-def test_fixed_part_of_r1_six_units_short_fails_the_spare_range(tmp_path):
+def test_fixed_part_of_r1_two_units_short_fails_the_spare_range(tmp_path):
     netlist = patched(tmp_path, ROOT / "tests" / "cases" / "r1_fixed_40_units.patch")
     assert netlist.read_text().count("\nXRF[") == 40
 

@@ -24,12 +24,12 @@ let r_seg2 = (v(r2) - v(r3)) / 1u
 let r_seg3 = (v(r3) - v(r4)) / 1u
 let r_seg4 = (v(r4) - v(r5)) / 1u
 let r_seg5 = (v(r5) - v(r6)) / 1u
-let seg0_signed_pct = (r_seg0 / r_fixed * 46 - 1) * 100
-let seg1_signed_pct = (r_seg1 / r_fixed * 23 - 1) * 100
-let seg2_signed_pct = (r_seg2 / r_fixed * 11.5 - 1) * 100
-let seg3_signed_pct = (r_seg3 / r_fixed * 5.75 - 1) * 100
-let seg4_signed_pct = (r_seg4 / r_fixed * 2.875 - 1) * 100
-let seg5_signed_pct = (r_seg5 / r_fixed * 1.4375 - 1) * 100
+let seg0_signed_pct = (r_seg0 / r_fixed * 42 - 1) * 100
+let seg1_signed_pct = (r_seg1 / r_fixed * 21 - 1) * 100
+let seg2_signed_pct = (r_seg2 / r_fixed * 10.5 - 1) * 100
+let seg3_signed_pct = (r_seg3 / r_fixed * 5.25 - 1) * 100
+let seg4_signed_pct = (r_seg4 / r_fixed * 2.625 - 1) * 100
+let seg5_signed_pct = (r_seg5 / r_fixed * 1.3125 - 1) * 100
 
 * the row holds the larger of the two drawn ratios' errors
 let ratio_error_pct = (abs(ratio_signed_pct) + abs(seg5_signed_pct) + abs(abs(ratio_signed_pct) - abs(seg5_signed_pct))) / 2

@@ -65,9 +65,6 @@ def cell_lines(vdd, code, ramp=None):
             "Xdut " + " ".join(PORTS) + " iref"]
 
 
-# vg of the live state lies near 0.35 to 0.6 V; without a nodeset the op failed at ss, 2.5 V and -40 C. The
-# operating table and the small-signal tests of the schematic were made with this nodeset.
-NODESET = ".nodeset v(xdut.vg)=0.5"
 # KLU, for the AC and transient runs. On the extracted netlist, with its coupling capacitors, the AC sweeps of the
 # loop ran nine times faster than with the default sparse solver and gave the same phase margin, and the start-up
 # ramp at tt, -40 C and 2.5 V 7.6 times faster with the same current to 3e-7. It stays out of the DC runs: at
@@ -78,6 +75,9 @@ KLU = ".option klu"
 START_TEMP = 27
 
 
+# A nodeset on vg alone sent the op of the schematic at tt, 27 C and 3.3 V to a false point (1.31 uA, the start-up
+# gate at 2.54 V) once R1's fixed part was 42 units, so the operating table and the small-signal tests take all
+# five nets as the benches do.
 def nodeset(vdd):
     """The live state: x and y one source-gate drop below vdd, src near vdd, the start-up gate at vdd."""
     return (f".nodeset v(xdut.vg)=0.5 v(xdut.x)={vdd - 0.65:g} v(xdut.y)={vdd - 0.65:g} "

@@ -9,9 +9,9 @@ WINDOW = (2.0e-3, 2.2e-3)
 MAX_STEP = 5e-6
 BAND = 0.10
 LIVE_TEMP = iref.START_TEMP
-# The 27 C current of the power-on code ran from 69.5 nA (ss, 3.6 V) to 148.1 nA (ff, 2.5 V) over the five corners
-# and the crossings ss_bcs and ff_wcs at 2.5 and 3.6 V (schematic at commit 2d0aa17). The range holds that with
-# 7 % to spare at the top, and the zero state and a start-up device left on both lie far outside it.
+# The 27 C current of the power-on code ran from 70.6 nA (ss, 3.6 V) to 150.4 nA (ff, 2.5 V) over the five corners
+# and the crossings ss_bcs and ff_wcs at 2.5 and 3.6 V (schematic at commit 8d550a6). The range holds that with
+# 6 % to spare at the top, and the zero state and a start-up device left on both lie far outside it.
 RANGE = (60e-9, 160e-9)
 RAMP_GMIN = 1e-15
 # a start-up figure without a live reference counts as a full-scale error

@@ -14,7 +14,6 @@ LIVE_TEMP = iref.START_TEMP
 # 6 % to spare at the top, and the zero state and a start-up device left on both lie far outside it.
 RANGE = (60e-9, 160e-9)
 RAMP_GMIN = 1e-15
-RAMP_CHGTOL = 1e-16
 # a start-up figure without a live reference counts as a full-scale error
 NO_DC_ERROR = 100.0
 
@@ -59,11 +58,11 @@ def ramp_deck(run, netlist, code):
                f"meas tran gate_end find v(xdut.su) at={stop:g}",
                "let iout_high = high", "let iout_low = low", "let start_gate_end = gate_end",
                "print iout_high iout_low start_gate_end"]
-    # reltol and chgtol tighter than the default: with a start-up device left on, the defaults stopped on a time
-    # step too small. gmin below the default: the middle node of the off start-up stack is held by leakage alone, and
-    # with KLU and gmin at 1e-12 S it drifted to vss while iout settled 0.8 % off its DC value at ss and -40 C,
-    # where the sparse solver and KLU at 1e-15 S agree with the DC value.
-    options = f".option reltol=1e-4 chgtol={RAMP_CHGTOL:g} gmin={RAMP_GMIN:g}"
+    # reltol tighter than the default and Gear integration: with a start-up device left on, the trapezoidal rule
+    # stopped on a time step too small in some cases. gmin below the default: the middle node of the off start-up
+    # stack is held by leakage alone, and with KLU and gmin at 1e-12 S it drifted to vss while iout settled 0.8 % off
+    # its DC value at ss and -40 C, where the sparse solver and KLU at 1e-15 S agree with the DC value.
+    options = f".option reltol=1e-4 gmin={RAMP_GMIN:g} method=gear"
     lines = [f"* iref start-up from a {RAMP * 1e3:g} ms supply ramp, code {code}",
              *iref.dut_lines(run, netlist, code, ramp=RAMP), options, iref.KLU, ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

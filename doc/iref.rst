@@ -28,16 +28,16 @@ Ports
      - input
      - k code, 0 or vdd; a 1 adds its device to M3 and raises the current
 
-Code 0 gives the largest R1, the smallest k and the lowest current. The benches apply the power-on code 1065 (k code 16, R1 code 41), the code of the typical die of the sizing study.
+Code 0 gives the largest R1, the smallest k and the lowest current. The benches apply the power-on code 1062 (k code 16, R1 code 38), the code that the trim search chooses for the typical die on the schematic (Coverage, code map and search time).
 
 Circuit
 -------
 
-M1 (sg13_hv_pmos, 200 um by 5 um in 20 fingers) is diode connected from vdd to x, and M2 (32 um by 0.8 um in four fingers) carries the current from src, the foot of R1, into y. R1 is 46 fixed rhigh units and six binary segments of 1 to 32 units, each unit 1 um wide and 1.89 um long, with the segments at the vdd end. Each segment is shorted by an sg13_hv_pmos switch of 40 um by 0.45 um whose gate is the complement of its bit. M4 is an sg13_hv_nmos of 40 um by 10 um in 16 fingers on y, M3 is its equal on x, and the five k devices in parallel with M3 are fingers of 2.5 um by 10 um (bit 0 eight in series, bit 1 four, bit 2 two, bit 3 one, bit 4 two in parallel). Each k device has its gate passed to vg by an NMOS switch and pulled to vss by a second one. The complements of the eleven bits come from inverters of the same devices. The output copy MO equals M4.
+M1 (sg13_hv_pmos, 200 um by 5 um in 20 fingers) is diode connected from vdd to x, and M2 (32 um by 0.8 um in four fingers) carries the current from src, the foot of R1, into y. R1 is 42 fixed rhigh units and six binary segments of 1 to 32 units, each unit 1 um wide and 1.89 um long, with the segments at the vdd end. Each segment is shorted by an sg13_hv_pmos switch of 40 um by 0.45 um whose gate is the complement of its bit. M4 is an sg13_hv_nmos of 40 um by 10 um in 16 fingers on y, M3 is its equal on x, and the five k devices in parallel with M3 are fingers of 2.5 um by 10 um (bit 0 eight in series, bit 1 four, bit 2 two, bit 3 one, bit 4 two in parallel). Each k device has its gate passed to vg by an NMOS switch and pulled to vss by a second one. The complements of the eleven bits come from inverters of the same devices. The output copy MO equals M4.
 
-The OTA is a symmetrical OTA with an NMOS input pair (10 um by 2 um), y on the non-inverting side. Its tail is an NMOS of 5 um by 10 um in two fingers on vg, so it carries about 12.5 nA, half the 25 nA of the plan, because the full tail left 43 degrees at ff, -40 °C and code 2047. The PMOS loads and the NMOS mirror are 2 um by 2 um, small enough that the mirror poles lie well above the crossover. A cap_cmim Cc of 1.0 pF runs from vg to y, Cx of 5.0 pF from x to vdd and C1 of 0.15 pF from vg to vss. No nulling resistor is needed.
+The OTA is a symmetrical OTA with an NMOS input pair (10 um by 2 um), y on the non-inverting side. Its tail is an NMOS of 5 um by 10 um in two fingers on vg, so it carries about 12.5 nA, half the 25 nA of the plan, because the full tail left 43 degrees at ff, -40 °C and code 2047. The PMOS loads and the NMOS mirror are 2 um by 2 um, small enough that the mirror poles lie well above the crossover. A cap_cmim Cc of 1.0 pF runs from vg to yc, and the nulling resistor Rz, 20 rhigh units of 0.5 um by 12.5 um in series (about 0.74 MOhm at 27 °C), from yc to y. Rz is larger than 1/gm of M4 (about 0.3 to 0.4 MOhm), so the zero of Cc lies in the left half plane. Cx of 5.0 pF runs from x to vdd. There is no capacitor from vg to vss (C1, below).
 
-The start-up device (sg13_hv_pmos, 0.5 um by 20 um) injects into vg while its gate su is low. The sense device (2 um by 2 um, gate on x) pulls su to vdd once M1 carries current, and an NMOS of 10 um by 1 um with its gate on vss pulls su down by its leakage while the sense device is off. A cap_cmim of 0.34 pF holds su low while the supply ramps, because the coupling of the start-up device's gate otherwise lifted su to about 70 % of vdd and the reference stayed off at -40 °C.
+The start-up device, two sg13_hv_pmos units of 0.5 um by 10 um in series with one gate (the PCell's largest length is 10 um), injects into vg while its gate su is low. The sense device (2 um by 2 um, gate on x) pulls su to vdd once M1 carries current, and an NMOS of 10 um by 1 um with its gate on vss pulls su down by its leakage while the sense device is off. A cap_cmim of 0.34 pF holds su low while the supply ramps, because the coupling of the start-up device's gate otherwise lifted su to about 70 % of vdd and the reference stayed off at -40 °C.
 
 Operating point
 ---------------
@@ -48,18 +48,20 @@ The table is made by ``python -m mesabias.operating`` with the power-on code at 
 
 The kit gives two figures for the thick oxide. Its README ("IHP Open Source PDK", section "SG13G2 Process Node") describes "a thick oxide for a 3.3 V supply voltage". Its PSP 103.6 model parameters (library SG13G2_dev, revision 210511, section "High Voltage (hv) MOS Transistors") give sg13g2_hv_nmos_psp and sg13g2_hv_pmos_psp, the models of sg13_hv_nmos and sg13_hv_pmos, VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX of 3.0 V and VDB_MAX and VSB_MAX of 1.6 V. The card switches its own check of these figures off (SWSOA = 0), and the header of the same section states a maximum drain-source voltage of 3.3. The project takes the 3.3 V supply of the README as the rating. The card's 1.6 V cannot be a rating at that supply, because an off NMOS with its drain at vdd already holds 3.3 V across its drain junction. Both figures are marked in the table.
 
-At 3.6 V and the power-on code, the inverters, the k switches, the R1 switches that are on and the start-up pull-down hold the full 3.6 V across gate and channel or across drain and source, 0.3 V over the rating. M3, M4, MO, the k devices on x, the OTA and the start-up device reach 3.01 to 3.16 V at ff, over the card's 3.0 V but under the rating. VDB or VSB exceeds the card's 1.6 V in 27 of the 72 devices, by up to 2.0 V. These misses are listed in ``signoff/pending``.
+At 3.6 V and the power-on code, the inverters, the k switches, the R1 switches that are on and the start-up pull-down hold the full 3.6 V across gate and channel or across drain and source, 0.3 V over the rating. M3, M4, MO, the k devices on x, the OTA and the upper unit of the start-up device reach 3.01 to 3.16 V at ff, over the card's 3.0 V but under the rating. VDB or VSB exceeds the card's 1.6 V in 27 of the 74 devices, by up to 2.0 V. These misses are listed in ``signoff/pending``.
 
 Loop and start-up
 -----------------
 
-Bench ``loop`` (``mesabias/benches/loop.py``) breaks the loop at vg by Middlebrook's double injection between the OTA's output devices and the rest of vg, on the netlist that signoff supplies, and prints ``phase_margin_deg`` for code 0 and code 2047. For each code a first run follows the live state from 27 °C to the run's temperature by a DC sweep of temperature in steps of 1 K, from nodesets on vg, x, y, src and su, and the loop run sets a nodeset on every net of the cell at the end of that sweep (Layout, operating point of the extracted netlist). Bench ``startup`` (``mesabias/benches/startup.py``) ramps the supply and the trim pins over 1 ms with the power-on code and prints ``error_pct``, the largest deviation of the iout current over 2.0 to 2.2 ms from its DC value at the same code, corner, supply and temperature. The DC value is the end of the same sweep of temperature from 27 °C, and its first point is the 27 °C current. The DC value counts as live only when it lies within 10 % of the 27 °C current, the 27 °C current lies within 60 to 160 nA, and the start-up gate su ends within 0.2 V of vdd. Otherwise the error is taken against the 27 °C current clamped into that range and counts as at least 100 %, as does a DC value that cannot be solved. Because the band comes from the run itself and not from a table of corner names, the bench runs at any corner that a configuration or a crossing run names. Besides ``error_pct`` the bench prints ``startup_gate_v``, ``iout_dc_na``, the 27 °C current ``iout_live_na`` and whether each condition held.
+Bench ``loop`` (``mesabias/benches/loop.py``) breaks the loop at vg by Middlebrook's double injection between the OTA's output devices and the rest of vg, on the netlist that signoff supplies, and prints ``phase_margin_deg`` for code 0 and code 2047. For each code a first run follows the live state from 27 °C to the run's temperature by a DC sweep of temperature in steps of 1 K, from nodesets on vg, x, y, src and su, and the loop run sets a nodeset on every net of the cell at the end of that sweep (Layout, operating point of the extracted netlist). Bench ``startup`` (``mesabias/benches/startup.py``) ramps the supply and the trim pins over 1 ms with the power-on code and prints ``error_pct``, the largest deviation of the iout current over 2.0 to 2.2 ms from its DC value at the same code, corner, supply and temperature. The DC value is the end of the same sweep of temperature from 27 °C, and its first point is the 27 °C current. The DC value counts as live only when it lies within 10 % of the 27 °C current, the 27 °C current lies within 60 to 160 nA, and the start-up gate su ends within 0.2 V of vdd. Otherwise the error is taken against the 27 °C current clamped into that range and counts as at least 100 %, as does a DC value that cannot be solved. Because the band comes from the run itself and not from a table of corner names, the bench runs at any corner that a configuration or a crossing run names. Besides ``error_pct`` the bench prints ``startup_gate_v``, ``iout_dc_na``, the 27 °C current ``iout_live_na``, whether each condition held, and ``startup_leak_pa``, the current of the start-up branch into vg at the DC value. The DC run measures it through a source of 0 V that the bench places between vg and the start-up device's end on vg (``iref.split_startup``), and ``tests/test_startup.py`` compares it once with the two start-up units alone at the bias of the followed state (within 2 %).
 
-The range is set by the 27 °C current of the power-on code at the five corners and the crossings ss_bcs and ff_wcs, each at 2.5 and 3.6 V, solved by the bench's DC run on the schematic at commit 2d0aa17. It ran from 69.5 nA (ss, 3.6 V) to 148.1 nA (ff, 2.5 V), and ``tests/test_startup.py`` repeats these two cases and requires each to lie at least 5 % inside the range. The zero state leaks below 1 nA, and with the start-up gate tied to vss the 27 °C current is 8.6 to 23.6 uA, so both lie far outside.
+The ramp runs with KLU, a reltol of 1e-4, gmin at 1e-15 S and Gear integration. With the trapezoidal rule the ramp of a start-up fault stopped on a time step too small in up to two of the 20 cases of the row, in cases that moved with the tolerances: at tt and ss, -40 °C and 3.6 V on the schematic with the start-up gate tied to vss at the default chgtol, and at ss, -40 °C and 2.5 V and sf, -40 °C and 3.6 V on the extracted netlist with a chgtol of 1e-16 C, while an abstol of 1e-14 A stopped the ramp with the gate tied to vdd. With Gear integration the ramp completed in all 20 cases of the row for the design and for both start-up faults, on the schematic and on the extracted netlists of the faults, and the design's worst error stayed at 0.0140 % (runs outside CI on the tree of commit 711d747 with Gear in place). The node between the two start-up units is held by their leakage alone once su reaches vdd, and with KLU at the default gmin of 1e-12 S it drifted to vss in the transient while iout settled 0.8 % from its DC value at ss, -40 °C and 3.6 V (1.17 % on the extracted netlist). The sparse solver, KLU at 1e-15 S and KLU with the source of 0 V in place all settled at the DC value, within 0.01 %, so the error was the solver's and not the circuit's (runs outside CI at commit 8d550a6). ``tests/test_startup.py`` runs the bench's ramp at that case with KLU and with the sparse solver and requires the same current within 0.1 %.
+
+The range is set by the 27 °C current of the power-on code at the five corners and the crossings ss_bcs and ff_wcs, each at 2.5 and 3.6 V, solved by the bench's DC run on the schematic at commit 8d550a6. It ran from 70.6 nA (ss, 3.6 V) to 150.4 nA (ff, 2.5 V), and ``tests/test_startup.py`` repeats these two cases and requires each to lie at least 5 % inside the range. The zero state leaks below 1 nA, and with the start-up gate tied to vss the 27 °C current is 8.6 to 23.6 uA, so both lie far outside.
 
 Every bench loads iout with a diode-connected sg13_hv_pmos of 40 um by 10 um to vdd.
 
-``signoff run signoff/iref.toml`` on the schematic at commit 29aaec8, at the five corners, at -40 and 125 °C and at 2.5 and 3.6 V:
+``signoff sim signoff/iref.toml BENCH --schematic`` at commit 92e90e8, at the five corners, at -40 and 125 °C and at 2.5 and 3.6 V:
 
 .. list-table::
    :header-rows: 1
@@ -70,20 +72,65 @@ Every bench loads iout with a diode-connected sg13_hv_pmos of 40 um by 10 um to 
      - where
    * - stability
      - at least 45 degrees
-     - 54.3 degrees (range 54.3 to 70.8)
-     - ff, -40 °C, 2.5 V, code 2047
+     - 64.57 degrees (range 64.57 to 78.50)
+     - ff, 125 °C, 2.5 V, code 2047
    * - startup
      - at most 2 %
-     - 0.00014 %
-     - ff, -40 °C, 3.6 V
+     - 0.0126 %
+     - ss, 125 °C, 3.6 V
 
-The deliberate test bugs of ``tests/faults/`` are run by the same command. The capacitors cut to 0.1 pF fail the stability row (21.8 degrees at worst), and the start-up gate tied to vss or to vdd fails the start-up row. With the band of the 27 °C current, the start-up bench alone on a patched copy of the schematic (commit 2d0aa17, the five corners at -40 and 125 °C and at 2.5 and 3.6 V) gave at least 4100 % for the gate tied to vss in every case. The gate tied to vdd gave 100 % in 18 cases, while at ff and sf at 125 °C and 3.6 V leakage alone started the reference and the row was met. The capacitor cut does not fail the start-up row, because the loop stays stable with 22 to 55 degrees and the output settles well within 1 ms. ``tests/test_iref.py`` holds that case as an expected failure, and it is listed in ``signoff/pending``.
+Before the nulling resistor (commit 29aaec8) the schematic kept 54.3 degrees at worst, at ff, -40 °C, 2.5 V and code 2047. The deliberate test bugs of ``tests/faults/`` are run by ``signoff run signoff/iref.toml`` on the extracted layout (Faults). Cc and Cx cut to 0.1 pF fail the stability row (20.27 degrees at worst), and the start-up gate tied to vss or to vdd fails the start-up row. With the band of the 27 °C current, the start-up bench alone on a patched copy of the schematic (commit 2d0aa17, the five corners at -40 and 125 °C and at 2.5 and 3.6 V) gave at least 4100 % for the gate tied to vss in every case. The gate tied to vdd gave 100 % in 18 cases, while at ff and sf at 125 °C and 3.6 V leakage alone started the reference and the row was met. The capacitor cut does not fail the start-up row, because the loop stays stable with 20.3 to 50.5 degrees and the output settles well within 1 ms. ``tests/test_iref.py`` holds that case as an expected failure, and it is listed in ``signoff/pending``.
 
-A loop run must report 1, 321 and 321 data rows for its operating point and its two AC analyses, and fails on an aborted analysis or on any of ngspice's error lines. A singular matrix alone is not a failure. ngspice warns of one when a pivot falls below its absolute tolerance (pivtol, 1e-13 by default) during the first Newton iterations of the operating point, then converges by gmin stepping. This was seen with two netlist changes that leave the loop alone (runs outside CI on 2026-12-24 at commit 2d0aa17, code 2047). With one k device (bit 3) held off, at fs, -40 °C and 2.5 V, the warning named the two internal nodes of the kit's resistor model in one unit of the fixed part of R1. With the fixed part shortened to 40 units, at sf, 125 °C and 3.6 V, it named a node inside the 4-unit segment, which its closed switch shorts at that code. No node floats. The warning goes with pivtol at 1e-18 (k device) or 1e-20 (R1), or with pivrel at 1e-2, and the operating point is the same (143.02 and 221.70 nA) with and without it. The bench then gave 58.41 and 58.22 degrees. Extraction changes the netlist in many such small ways, which is why the bench does not stop on the warning. Since the bench sets every net from the state that it followed from 27 °C, neither change brings the warning any more, and ``tests/test_loop_bench.py`` runs both and requires the same margins within 0.05 degrees.
+The start-up branch's current into vg at 125 °C, ``startup_leak_pa`` of the start-up bench at the power-on code, from ``signoff sim signoff/iref.toml startup --schematic`` and ``signoff run signoff/iref.toml`` at commit 92e90e8. The plan allows 1 nA.
 
-The probe is compared in ``tests/test_iref.py`` with a hand calculation at tt, 27 °C and 3.3 V. The OTA's gm over 2π Cc gives the unity-gain frequency, and the crossover is where the gain falls to one with the poles at x (gm of M1 against Cx and the gate capacitance of M1 and the OTA input) and at the OTA's mirror node. Cc and Cx are taken from the drawn sizes of the netlist with the kit's typical 1.5 fF/um2 and 0.04 fF/um, and gm and the gate capacitances from an operating point. The hand figures are 28.9 kHz and 65.7 degrees, and the probe gives 24.9 kHz and 63.1 degrees (``make test`` on 2026-12-24, at the power-on code). The crossover must lie within 25 % of the hand figure and the margin within 10 degrees. The hand figure leaves out the signal that reaches the OTA's other input through x and the current of M2 into y, which take the 13 % off the crossover. A Cc of half or twice its area moves the probe's crossover to 45.7 and 13.9 kHz, ratios of 1.58 and 0.48, and both cases are tests that must fail the comparison. The margin must also lie within 15 degrees of the 58.3 degrees that the sizing study gave with its stand-in OTA.
+.. list-table::
+   :header-rows: 1
 
-C1 is not needed by the loop. The gates of M3, M4, MO and the OTA tail load vg with 1.77 pF at tt and 27 °C and 2.34 pF at ff and -40 °C besides Cc, so the 0.15 pF of C1 adds less than a tenth. A study script run outside CI on 2026-12-24 at commit 2d0aa17 compared the schematic netlist with a copy that lacks C1. The loop bench ran at the five corners and the crossings ss_bcs and ff_wcs, at -40, 27 and 125 °C and at 2.5 and 3.6 V, with codes 0 and 2047 in each of the 42 cases. Without C1 the margin of every case and code was 0.46 to 0.68 degrees higher and the crossover 0.6 to 1.2 % higher. The other figures were taken at tt, 27 °C and 3.3 V with the power-on code and at ff, -40 °C and 2.5 V, the case of least margin. The supply gain is the AC current in vload per volt on vdd relative to the DC current, with the trim pins at 1 following vdd. A code step switches the trim pins in 10 ns at the live operating point, and settling is counted until iout stays within 1 % of its value at the end of the run, 1 to 1.2 ms after the event. The transients used Gear integration, because the trapezoidal rule left a ringing of about 1 % on i(vload) after a code step.
+   * - corner
+     - schematic, 2.5 V (pA)
+     - schematic, 3.6 V (pA)
+     - extracted, 2.5 V (pA)
+     - extracted, 3.6 V (pA)
+   * - tt
+     - 2.86
+     - 5.00
+     - 2.80
+     - 4.08
+   * - ss
+     - 2.47
+     - 3.43
+     - 2.47
+     - 3.34
+   * - ff
+     - 4.01
+     - 10.24
+     - 3.48
+     - 6.06
+   * - sf
+     - 3.18
+     - 6.58
+     - 3.02
+     - 4.71
+   * - fs
+     - 2.66
+     - 3.96
+     - 2.65
+     - 3.64
+
+The largest is 10.2 pA, a hundredth of the allowance, so the split of the start-up device into two units of 10 um leaves its leakage far below the limit. At -40 °C the extracted branch carries 1 to 90 fA. At 3.6 V the extracted figures lie up to 40 % below the schematic's, which was not traced further.
+
+A loop run must report 1, 321 and 321 data rows for its operating point and its two AC analyses, and fails on an aborted analysis or on any of ngspice's error lines. A singular matrix alone is not a failure. ngspice warns of one when a pivot falls below its absolute tolerance (pivtol, 1e-13 by default) during the first Newton iterations of the operating point, then converges by gmin stepping. This was seen with two netlist changes that leave the loop alone (runs outside CI on 2026-12-24 at commit 2d0aa17, code 2047). With one k device (bit 3) held off, at fs, -40 °C and 2.5 V, the warning named the two internal nodes of the kit's resistor model in one unit of the fixed part of R1. With the fixed part of 46 units then drawn shortened to 40, at sf, 125 °C and 3.6 V, it named a node inside the 4-unit segment, which its closed switch shorts at that code. No node floats. The warning goes with pivtol at 1e-18 (k device) or 1e-20 (R1), or with pivrel at 1e-2, and the operating point is the same (143.02 and 221.70 nA) with and without it. The bench then gave 58.41 and 58.22 degrees. Extraction changes the netlist in many such small ways, which is why the bench does not stop on the warning. Since the bench sets every net from the state that it followed from 27 °C, neither change brings the warning any more. ``tests/test_loop_bench.py`` runs both on the present schematic, with the fixed part of 42 units cut to 40, and holds their margins (76.15 and 67.89 degrees) within 0.05 degrees.
+
+The probe is compared in ``tests/test_iref.py`` with a hand calculation at tt, 27 °C and 3.3 V. The OTA's gm over 2π Cc gives the unity-gain frequency, and the crossover is where the gain falls to one with the poles at x (gm of M1 against Cx and the gate capacitance of M1 and the OTA input) and at the OTA's mirror node, and the zero that Rz places at 1/(2π Cc (Rz - 1/gm4)). Cc and Cx are taken from the drawn sizes of the netlist with the kit's typical 1.5 fF/um2 and 0.04 fF/um, Rz from its drawn squares and the sizing study's 1480 Ohm per square (0.74 MOhm), and gm and the gate capacitances from an operating point. With 1/gm of M4 at 0.39 MOhm the zero lies at 448 kHz. The hand figures are 29.3 kHz and 69.4 degrees, and the probe gives 25.0 kHz and 71.5 degrees (the deck and probe of ``tests/test_iref.py`` at commit 163678e, at the power-on code). The crossover must lie within 25 % of the hand figure and the margin within 10 degrees. The hand figure leaves out the signal that reaches the OTA's other input through x and the current of M2 into y, which take the 13 % off the crossover. A Cc of half or twice its area moves the probe's crossover to 46.1 and 13.7 kHz, ratios of 1.57 and 0.47, and both cases are tests that must fail the comparison. The margin must also lie within 15 degrees of the 58.3 degrees that the sizing study gave with its stand-in OTA.
+
+The loop-breaking sweep in ``tests/test_iref.py`` drives vg from a source inside a copy of the cell and reads the current that the OTA returns into vg. The source ramps from 1.2 V down to 0 over 1e4 s in a transient run, read at 481 points (2.5 mV apart). At every corner and at -40, 27 and 125 °C the returned current changes sign once above the leakage of the zero state, and at 27 °C that point lies within 2 mV of vg in the table above with the iout current within 3 %. A case fails if any point gives a negative iout, which no sinking output can, or if ngspice reaches the first point only by its transient fallback.
+
+The sweep was a DC sweep before, and it failed in two ways, both at the start-up gate's switching point (vg between 0.1 and 0.24 V, where the sense device turns off and the gate swings across the supply at currents of picoamperes). Newton's method, gmin stepping and source stepping all failed there, and the transient operating point that ngspice then took was no solution: the same vg solved alone gave iout of -1.55 uA at tt and -40 °C, against 0.1 pA on the ramp. At tt and -40 °C the sweep had also stopped on a singular matrix at the nodes of one rhigh unit of R1. Raising itl1 and itl2 to 1000, gminsteps to 50, a tighter reltol or a smaller step did not remove these points, and rshunt removed most of them only by moving the current (by 40 % at 1e10 Ohm). On the ramp no point needs the fallback. Its crossings matched those of the DC sweep within 0.1 mV at all 15 cases, and a ramp of 1e3 s moved them by up to 1.7 mV and the current there by up to 4.6 %, so 1e4 s is used (runs outside CI on 2026-12-24, on the schematic netlist of commit 2d0aa17).
+
+C1
+~~
+
+The first schematic had a cap_cmim C1 of 0.15 pF from vg to vss, and the design has removed it, because the loop does not need it. The gates of M3, M4, MO and the OTA tail load vg with 1.77 pF at tt and 27 °C and 2.34 pF at ff and -40 °C besides Cc, so C1 added less than a tenth. A study script run outside CI on 2026-12-24 at commit 2d0aa17, before the nulling resistor, compared the schematic netlist with a copy that lacks C1. The loop bench ran at the five corners and the crossings ss_bcs and ff_wcs, at -40, 27 and 125 °C and at 2.5 and 3.6 V, with codes 0 and 2047 in each of the 42 cases. Without C1 the margin of every case and code was 0.46 to 0.68 degrees higher and the crossover 0.6 to 1.2 % higher. The other figures were taken at tt, 27 °C and 3.3 V with the power-on code and at ff, -40 °C and 2.5 V, the case of least margin. The supply gain is the AC current in vload per volt on vdd relative to the DC current, with the trim pins at 1 following vdd. A code step switches the trim pins in 10 ns at the live operating point, and settling is counted until iout stays within 1 % of its value at the end of the run, 1 to 1.2 ms after the event. The transients used Gear integration, because the trapezoidal rule left a ringing of about 1 % on i(vload) after a code step.
 
 .. list-table::
    :header-rows: 1
@@ -157,11 +204,7 @@ C1 is not needed by the loop. The gates of M3, M4, MO and the OTA tail load vg w
      - 0.171 %/V, 239.6 nA
      - 0.171 %/V, 239.6 nA
 
-Above 1 MHz the supply gain rises by 20 dB a decade. It is the current into about 12 fF at iout, which follows vdd through the diode load of the bench. When a k switch closes, the gate of its k device shares charge with vg, so iout falls to about a tenth, recovers over about 10 us and overshoots by about 20 % before it settles. C1 makes the dip of vg at a k code step 5 to 30 % smaller and leaves the settling time the same or longer. C1 costs about half a degree of margin, and apart from the code steps it moves no figure by more than 0.4 dB, 1 mV on vg, 0.05 % of iout or 2 us of settling. No row of the specification fails without C1, and the removal is listed in ``signoff/pending``.
-
-The loop-breaking sweep in ``tests/test_iref.py`` drives vg from a source inside a copy of the cell and reads the current that the OTA returns into vg. The source ramps from 1.2 V down to 0 over 1e4 s in a transient run, read at 481 points (2.5 mV apart). At every corner and at -40, 27 and 125 °C the returned current changes sign once above the leakage of the zero state, and at 27 °C that point lies within 2 mV of vg in the table above with the iout current within 3 %. A case fails if any point gives a negative iout, which no sinking output can, or if ngspice reaches the first point only by its transient fallback.
-
-The sweep was a DC sweep before, and it failed in two ways, both at the start-up gate's switching point (vg between 0.1 and 0.24 V, where the sense device turns off and the gate swings across the supply at currents of picoamperes). Newton's method, gmin stepping and source stepping all failed there, and the transient operating point that ngspice then took was no solution: the same vg solved alone gave iout of -1.55 uA at tt and -40 °C, against 0.1 pA on the ramp. At tt and -40 °C the sweep had also stopped on a singular matrix at the nodes of one rhigh unit of R1. Raising itl1 and itl2 to 1000, gminsteps to 50, a tighter reltol or a smaller step did not remove these points, and rshunt removed most of them only by moving the current (by 40 % at 1e10 Ohm). On the ramp no point needs the fallback. Its crossings matched those of the DC sweep within 0.1 mV at all 15 cases, and a ramp of 1e3 s moved them by up to 1.7 mV and the current there by up to 4.6 %, so 1e4 s is used (runs outside CI on 2026-12-24, on the schematic netlist of commit 2d0aa17).
+Above 1 MHz the supply gain rises by 20 dB a decade. It is the current into about 12 fF at iout, which follows vdd through the diode load of the bench. When a k switch closes, the gate of its k device shares charge with vg, so iout falls to about a tenth, recovers over about 10 us and overshoots by about 20 % before it settles. C1 makes the dip of vg at a k code step 5 to 30 % smaller and leaves the settling time the same or longer. C1 costs about half a degree of margin, and apart from the code steps it moves no figure by more than 0.4 dB, 1 mV on vg, 0.05 % of iout or 2 us of settling. No row of the specification fails without C1, so it is removed, and its 100 um2 of MIM leave the capacitor group. On the extracted netlist of commit a32d311 the removal raised the least margin from 49.68 to 50.15 degrees, and with a nulling resistor of 0.5 um by 300 um from 58.24 to 58.75 degrees (Compensation after extraction). The deeper dip of vg at a k code step (102 against 95 mV at tt) lasts about 10 us and recovers within the 34 us of settling, and no row holds it. The fault ``compensation_cut`` now cuts Cc and Cx alone.
 
 Trim
 ----
@@ -192,7 +235,7 @@ The supply bench trims at 27 °C and the run's supply, then sweeps the supply fr
 Trimmed figures
 ---------------
 
-``signoff run signoff/iref.toml`` on the schematic at commit c469f5d gave the figures below. The line sensitivity is the largest of -40, 27 and 125 °C at the corner's supply, and the supply current the range over the same temperatures at 3.3 V.
+``signoff sim signoff/iref.toml trim --schematic`` and ``signoff sim signoff/iref.toml supply --schematic`` at commit 92e90e8 gave the figures below. The line sensitivity is the largest of -40, 27 and 125 °C at the corner's supply, and the supply current the range over the same temperatures at 3.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -204,39 +247,39 @@ Trimmed figures
      - line sensitivity (%/V)
      - supply current (nA)
    * - tt
-     - 1066 (16, 42)
+     - 1062 (16, 38)
      - 100.73
      - 99.9
      - 0.327 at 125 °C
      - 236.2 to 239.6
    * - ss
-     - 1339 (20, 59)
+     - 1335 (20, 55)
      - 99.08
-     - 102.4
-     - 0.284 at 125 °C
+     - 102.2
+     - 0.285 at 125 °C
      - 235.3 to 238.6
    * - ff
-     - 717 (11, 13)
-     - 99.73
-     - 92.1
-     - 0.424 at 125 °C
-     - 230.4 to 233.7
+     - 713 (11, 9)
+     - 99.78
+     - 93.3
+     - 0.447 at 125 °C
+     - 230.5 to 233.8
    * - sf
-     - 871 (13, 39)
-     - 99.97
-     - 98.7
-     - 0.360 at 125 °C
-     - 232.4 to 235.4
+     - 867 (13, 35)
+     - 100.03
+     - 97.3
+     - 0.384 at 125 °C
+     - 232.5 to 235.6
    * - fs
-     - 1197 (18, 45)
-     - 100.60
-     - 89.6
-     - 0.311 at 125 °C
-     - 237.8 to 240.8
+     - 1193 (18, 41)
+     - 100.68
+     - 87.9
+     - 0.335 at 125 °C
+     - 238.0 to 241.0
 
-The limits are 98 to 102 nA (iref_typical at tt, search at every corner), 200 ppm/K, 2 %/V and 600 nA. The worst cases are 99.08 nA at ss, 102.4 ppm/K at ss, 0.424 %/V at ff and 125 °C and 240.8 nA at fs and 27 °C. The supply current is close to (1 + k) times the current of R1 plus twice the OTA tail, about 236 nA at tt, and ``tests/test_iref_trim.py`` holds the bench figure within 3 % of the sum of the currents of M1, M2 and twice the tail from a separate operating point.
+The limits are 98 to 102 nA (iref_typical at tt, search at every corner), 200 ppm/K, 2 %/V and 600 nA. The worst cases are 99.08 nA at ss, 102.2 ppm/K at ss, 0.447 %/V at ff and 125 °C and 241.0 nA at fs and 27 °C. The k codes are those of the first schematic, and each R1 code is four lower, because the fixed part is four units shorter. The supply current is close to (1 + k) times the current of R1 plus twice the OTA tail, about 236 nA at tt, and ``tests/test_iref_trim.py`` holds the bench figure within 3 % of the sum of the currents of M1, M2 and twice the tail from a separate operating point.
 
-The 40 mismatch samples at tt (rows mismatch and tc_mismatch, seeds 1 to 40 of signoff) trim to 99.21 to 100.79 nA, and their box coefficients run from 79.3 ppm/K (sample 12) to 114.0 ppm/K (sample 22). The trimmed Monte Carlo of the sizing study, with the held core and the stand-in OTA, gave 82.9 to 105.9 ppm/K.
+The 40 mismatch samples at tt (rows mismatch and tc_mismatch, seeds 1 to 40 of signoff) trim to 99.27 to 100.72 nA on the schematic at commit 92e90e8, and their box coefficients run from 81.8 to 117.3 ppm/K (sample 1). The trimmed Monte Carlo of the sizing study, with the held core and the stand-in OTA, gave 82.9 to 105.9 ppm/K.
 
 A trimmed die is characterised at 27 °C for its current and at -40 and 125 °C as well for its k code, so the trim of a real die needs the current at those three temperatures at least.
 
@@ -249,13 +292,13 @@ The coverage table of the sizing study is repeated on the schematic, with the dr
 
 .. include:: iref_trim.rst
 
-The worst case of the table is -0.92 % (ss, nominal die) for the current and 109.2 ppm/K (ff with rhigh wcs, plus die) for the coefficient. The die at minus three sigma at ss uses R1 code 63, the end of the range, as it did in the sizing study.
+The worst case of the table is -0.92 % (ss, nominal die) for the current and 109.6 ppm/K (ff with rhigh wcs, plus die) for the coefficient. With the fixed part of 42 units the die at minus three sigma at ss takes R1 code 59, where the 46 units of the first schematic pushed it to code 63, the end of the range.
 
 The spare range of a case is the distance of its R1 code from 0 and 63 and of its k code from 0 and 31, whichever is less. The report requires at least 3 R1 codes and 2 k codes in every case of the table. Three sigma of offset moves the chosen code by 4 to 7 R1 codes and 3 to 4 k codes, so a die at four sigma needs about two R1 codes and one or two k codes beyond the table, and one more R1 code is kept for the drawn R1, whose resistance the schematic table cannot show. ``python -m mesabias.trim_report --spare doc/iref_trim.json`` checks a saved table alone and exits 1 when it misses a limit or cannot read the table.
 
-The design misses the R1 limit. The die at minus three sigma at ss takes R1 code 63 and has no code to spare, while the die at plus three sigma at ff keeps 7 R1 codes and every case keeps at least 7 k codes. The run of the report with the fixed part of R1 at 43 units instead of 46, outside CI on 2026-12-24 on the schematic netlist of commit 2d0aa17, trimmed all 21 cases within 0.80 % of 100 nA and at most 109.3 ppm/K and left 3 R1 codes at ss minus and 4 at ff plus, which keeps both limits. The fixed part is not changed before the layout, and the miss is listed in ``signoff/pending``. With the fixed part shortened to 40 units (``tests/cases/r1_fixed_40_units.patch``), ``tests/test_spare_range.py`` runs the report's 21 cases and requires the die at plus three sigma at ff to fall below 3 spare R1 codes, where the design keeps 7. The check alone cannot tell that case from the design, because both miss the limit at present.
+The design keeps both limits. The least R1 spare is 3 codes, at the die at plus three sigma at ff (R1 code 3), and the die at minus three sigma at ss keeps 4 (R1 code 59), while every case keeps at least 7 k codes. The first schematic, with 46 fixed units, left the die at minus three sigma at ss at R1 code 63 with no code to spare. A run of the report with 43 fixed units, outside CI on 2026-12-24 on the schematic netlist of commit 2d0aa17, kept 3 codes at ss minus and 4 at ff plus, and 42 units keep 4 and 3. 42 is taken because the fixed part must have an even count to share the centroid of the array with segment 0 (R1 array in ``doc/primitives.rst``). With the fixed part shortened to 40 units (``tests/cases/r1_fixed_40_units.patch``), ``tests/test_spare_range.py`` runs the report's 21 cases and requires the die at plus three sigma at ff to fall below 3 spare R1 codes, where the design keeps 3, and the check of the committed table to pass. The spare-range check alone therefore tells the short fixed part from the design.
 
-A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and about 400 DC points, and 1.9 to 3.2 s on one core on the schematic (``python -m mesabias.trim_report`` at commit a9ff4c2), of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
+A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and 377 to 399 DC points, and 2.4 to 3.8 s of wall time on the schematic (``python -m mesabias.trim_report`` at commit d10ac88, pinned to two cores while other runs used the rest of the machine), of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
 
 Run times
 ---------
@@ -308,7 +351,7 @@ The fault entries run their rows again on their own extracted layouts: the S3/S4
 Faults
 ------
 
-Each fault is a patch of the schematic and its committed netlist, and where a group generator does not follow the netlist by reading it, of the generator too. Signoff applies the patch to a copy of the project, rebuilds ``build/gds/iref.gds`` there with ``make build/gds/iref.gds``, extracts the faulted layout and runs the row that the fault must break. Each was run by ``signoff run signoff/iref.toml`` at commit fb3b88d on the extracted netlist.
+Each fault is a patch of the schematic and its committed netlist, and where a group generator does not follow the netlist by reading it, of the generator too. Signoff applies the patch to a copy of the project, rebuilds ``build/gds/iref.gds`` there with ``make build/gds/iref.gds``, extracts the faulted layout and runs the row that the fault must break. Each was run by ``signoff run signoff/iref.toml`` at commit 92e90e8 on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -317,25 +360,25 @@ Each fault is a patch of the schematic and its committed netlist, and where a gr
      - patch
      - fails
    * - ``compensation_cut_stability``
-     - Cc, Cx and C1 cut to 0.1 pF each, in the schematic and in the capacitor group's units (``tests/faults/compensation_cut.patch``)
-     - stability, 19.35 degrees at ff, -40 °C and 2.5 V, 33 of 40 values under 45
+     - Cc and Cx cut to 0.1 pF each, in the schematic and in the capacitor group's units (``tests/faults/compensation_cut.patch``)
+     - stability, 20.27 degrees at ff, -40 °C and 2.5 V, 35 of 40 values under 45
    * - ``startup_gate_vss``
      - the start-up gate tied to vss, in the schematic and by a riser from its bus to the ptap ring in the switch group (``tests/faults/startup_gate_vss.patch``)
-     - startup, 4135 to 17947 % in all 20 cases
+     - startup, 4202 to 18220 % in all 20 cases
    * - ``startup_gate_vdd``
      - the start-up gate tied to vdd, in the schematic, which the switch group follows (``tests/faults/startup_gate_vdd.patch``)
      - startup, 100 % in 13 of 20 cases
    * - ``s3s4_times_four``
      - M3 four times wider, which the mirror group follows (``tests/faults/s3s4_times_four.patch``)
-     - tc, 3969.5 to 4068.4 ppm/K at the five corners
+     - tc, 3976.9 to 4074.7 ppm/K at the five corners
    * - ``s3s4_times_four_current``
      - the same patch
-     - iref_typical, 174.7 nA
+     - iref_typical, 181.8 nA
    * - ``r1_half_width``
      - R1 and its segments at half their width, which the resistor group follows (``tests/faults/r1_half_width.patch``)
-     - iref_typical, 67.4 nA with R1 code 63 (code 1151)
+     - iref_typical, 73.9 nA
 
-R1 at half width keeps its temperature coefficient, and the search still finds k code 17 at 105.7 ppm/K, so that fault has no entry on the tc row. With the start-up gate on vdd, leakage alone starts the reference in 7 of the 20 cases, and the row fails on the other 13.
+R1 at half width keeps its temperature coefficient, so that fault has no entry on the tc row (at commit fb3b88d the search found k code 17 at 105.7 ppm/K with it). With the start-up gate on vdd, leakage alone starts the reference in 7 of the 20 cases, and the row fails on the other 13.
 
 Floorplan
 ---------
@@ -372,37 +415,43 @@ The layout is drawn in groups, each a sample cell of ``signoff/primitives.toml``
    * - ``iref_resistor``
      - R1: XRF, XRS0 to XRS5
      - ``mesabias/blocks/iref_resistor.py``
-     - 181.5 by 13.7
-     - 2489.6
+     - 175.1 by 13.7
+     - 2401.8
      - 2500
    * - ``iref_switches``
      - MS, MIP, MIN, MKP, MKN, MSE, MSU, MSD, CSU
      - ``mesabias/blocks/iref_switches.py``
-     - 75.5 by 44.5
-     - 3364.0
+     - 76.8 by 45.2
+     - 3470.2
      - 2500
    * - ``iref_capacitors``
-     - Cx, Cc, C1
+     - Cx, Cc, Rz
      - ``mesabias/blocks/iref_capacitors.py``
-     - 88.4 by 55.3
-     - 4892.1
+     - 99.6 by 63.8
+     - 6355.9
      - 5000
    * - groups
      -
      -
      -
-     - 24102.2
+     - 25584.4
      - 26000
-   * - routing, supply ring
+   * - routing, supply rings
      -
+     - ``mesabias/blocks/iref.py``
      -
-     -
-     - not drawn yet
+     - 12083.8
      - 3000
+   * - top cell ``iref``
+     -
+     -
+     - 323.8 by 116.3
+     - 37668.2
+     - 29000
 
-The groups take 24102 um2 against 26000 um2, which leaves 4898 um2 of the 29000 um2 budget for the wiring and the supply ring of the top cell, and 15898 um2 under the stretch row of 40000 um2. The switch group is 864 um2 (35 %) over its 2500 um2. Its NMOS pull-down of the start-up gate (10 um by 1 um) is one finger as tall as ten inverter devices, so it sits in a ptap ring of its own (about 11 um by 16 um). The start-up capacitor (15 um by 15 um) stands beside the rows, the k gate switches take their gates from five of the inverters, so their trim and complement buses nest over about ten tracks, and the complements of the R1 bits cross from the inverters to the switch gates in a channel of five more tracks. The capacitors are drawn beside the devices. The kit's deck allows a cap_cmim over active devices, gates, wiring and rings (``doc/primitives.rst``, MIM over devices), so the top cell may place them over other groups and save up to their 4892 um2.
+The groups take 25584 um2 against 26000 um2, which leaves 3416 um2 of the floorplan's budget of 29000 um2 for the wiring and the supply rings of the top cell, and 14416 um2 under the stretch row of 40000 um2. The switch group is 970 um2 (39 %) over its 2500 um2, and the capacitor group 1356 um2 (27 %) over its 5000 um2, because the nulling resistor stands beside Cc in a ptap ring of its own (27 um by 19 um) and Cc's row sits level with it. Its NMOS pull-down of the start-up gate (10 um by 1 um) is one finger as tall as ten inverter devices, so it sits in a ptap ring of its own (about 11 um by 16 um). The start-up capacitor (15 um by 15 um) stands beside the rows, the k gate switches take their gates from five of the inverters, so their trim and complement buses nest over about ten tracks, and the complements of the R1 bits cross from the inverters to the switch gates in a channel of five more tracks. The capacitors are drawn beside the devices. The kit's deck allows a cap_cmim over active devices, gates, wiring and rings (``doc/primitives.rst``, MIM over devices), so the top cell may place them over other groups and save up to the 4790 um2 of their blocks.
 
-The long groups set the shape of the top cell. The mirror is a strip of 313.6 um, because its 67 units of 10 um length sit in three device rows, and the resistor is one row of 111 units. The switches face the mirror with kg[0] to kg[4] and the resistor with r1 to r6, and the trim pins leave the switch group in order along its lower edge.
+The long groups set the shape of the top cell. The mirror is a strip of 313.6 um, because its 67 units of 10 um length sit in three device rows, and the resistor is one row of 107 units. The switches face the mirror with kg[0] to kg[4] and the resistor with r1 to r6, and the trim pins leave the switch group in order along its lower edge.
 
 The groups already load the high-impedance nodes before any routing of the top cell. Their extracted netlists of ``.ci/run`` at commit a848e9b put 172.1 fF on y (74.4 fF of it to vg), 396.1 fF on vg and 323.0 fF on x, most of it on the buses of the mirror group, whose M4 and M3 units spread over two rows of 280 um. ``studies/group_wiring/group_wiring.py`` adds every wiring capacitance of the groups to the schematic and runs the loop bench at code 2047. At ff, -40 °C and 2.5 V the margin falls from 54.27 to 50.24 degrees with the groups' wiring, and to 46.96 degrees with twice that wiring, which stands for routing of the top cell as large again (``studies/group_wiring/README.md``). The stability row therefore leaves room for routing of the top cell of about the groups' own wiring on y and vg, and the routing of step 8 must keep the y and vg wires short, as the layout plan requires.
 
@@ -420,7 +469,7 @@ The groups already load the high-impedance nodes before any routing of the top c
 
 .. figure:: pictures/iref_resistor.png
 
-   ``iref_resistor``: 109 rhigh units and two dummies in one row, with the Metal2 pins of the taps across the ring.
+   ``iref_resistor``: 105 rhigh units and two dummies in one row, with the Metal2 pins of the taps across the ring.
 
 .. figure:: pictures/iref_switches.png
 
@@ -428,27 +477,27 @@ The groups already load the high-impedance nodes before any routing of the top c
 
 .. figure:: pictures/iref_capacitors.png
 
-   ``iref_capacitors``: Cx in two units below, Cc in five units and C1 above, with the pins of each block on its left.
+   ``iref_capacitors``: Cx in two units below, the nulling resistor in its ptap ring and Cc in five units above, with the pins of each block on its left.
 
 Layout
 ------
 
 ``mesabias/blocks/iref.py`` draws the top cell ``iref`` (``python -m mesabias.blocks.iref build/gds/iref.gds``, a step of ``make``) from the six groups and the helpers of ``mesabias/routing.py``. The top cell holds only the groups, the wiring and the supply rings. Metal1 and Metal2 stay inside the groups, Metal3 runs vertically and Metal4 horizontally between them, and ``tests/test_iref_block.py`` requires both, the pins at the edge and the trim pins in order.
 
-The mirror group lies along the bottom, mirrored so that its pins face up. Above it a channel of thirteen tracks of 0.8 um carries the trim nets to the left edge and kg[0] to kg[4], vg, x, y and the tail to their groups. The band above the channel holds, from left to right, the switches, the core pair, the OTA and the capacitors, with 5 um columns between the capacitor blocks for vg, x, y and vdd. The resistor lies over the switches, the pair and the OTA, with its own channel for r1 to r6 and src. A vss ring closes around the groups and a vdd ring around it, each on Metal3 at the sides and Metal4 at the top and bottom with Via3 in the corners. trim[0] to trim[10] leave on Metal4 in order along the left edge, vss on Metal4 and vdd on Metal3 at the left, and iout on Metal4 at the right. ``tests/test_iref_block.py`` also requires that y, vg, x and src run on Metal3 or Metal4 nowhere within 2 um of a trim net or its complement over more than 1 um.
+The mirror group lies along the bottom, mirrored so that its pins face up. Above it a channel of thirteen tracks of 0.8 um carries the trim nets to the left edge and kg[0] to kg[4], vg, x, the tail and y to their groups. y takes the lowest track, with a free track between it and the tail, so that it runs beside no other net of the loop. The band above the channel holds, from left to right, the switches, the core pair, the OTA and the capacitor group, with 5 um columns between the OTA and the capacitor group for vg, x, y and vdd. y reaches its column from the nulling resistor's pin at the left of the capacitor group, and Cc's bottom plate joins the resistor's other end inside the group on a node (yc) that no wire of the top cell touches. The nulling resistor's ptap ring goes up to the top side of the vss ring on Metal3. The resistor lies over the switches, the pair and the OTA, with its own channel for r1 to r6 and src. A vss ring closes around the groups and a vdd ring around it, each on Metal3 at the sides and Metal4 at the top and bottom with Via3 in the corners. trim[0] to trim[10] leave on Metal4 in order along the left edge, vss on Metal4 and vdd on Metal3 at the left, and iout on Metal4 at the right. ``tests/test_iref_block.py`` also requires that y, vg, x and src run on Metal3 or Metal4 nowhere within 2 um of a trim net or its complement over more than 1 um.
 
 .. figure:: pictures/iref.png
 
    ``iref``: the mirror at the bottom, the channel, then the switches, the core pair, the OTA and the capacitors, the resistor at the top left, inside the vss and vdd rings.
 
-The top cell is 323.8 um by 115.7 um, 37461 um2 (``iref.area_um2`` of ``signoff run signoff/iref.toml`` at commit fb3b88d). That meets the stretch row of at most 40000 um2 and misses the plan's budget of about 29000 um2 by 8461 um2, which ``signoff/pending`` lists. The groups take 24102 um2 and the channels, the gaps and the two rings the rest. The mirror sets the width: at 313.6 um plus the rings, 29000 um2 leaves 89.5 um of height, while the mirror, the capacitor group and the resistor alone stack 99.4 um. Meeting the budget needs the capacitors over other groups, which the kit's deck allows (Floorplan), or a mirror of another shape.
+The top cell is 323.8 um by 116.3 um, 37668 um2 (``iref.area_um2`` of ``signoff run signoff/iref.toml`` at commit a24426d), 207 um2 more than before the nulling resistor, because the capacitor group now sets the top of the band. That meets the stretch row of at most 40000 um2 and misses the floorplan's budget of 29000 um2 (Floorplan) by 8668 um2, which ``signoff/pending`` lists. The groups take 25584 um2 and the channels, the gaps and the two rings the rest. The mirror sets the width: at 313.6 um plus the rings, 29000 um2 leaves 89.5 um of height, while the mirror (30.4 um) and the band above it (the capacitor group of 63.8 um, and the switch group with the resistor over it) alone stack about 95 um. Meeting the budget needs the capacitors over other groups, which the kit's deck allows (Floorplan), or a mirror of another shape.
 
-``signoff run signoff/iref.toml`` at commit fb3b88d passed drc, lvs and pex on ``iref`` (185 devices and 14 ports in LVS). ``make check`` runs the ring check with ``--each`` on the top cell, and the centroid check on the flattened top cell for M3, M4, MO and MT of the mirror on vg, for M1 and M2 of the core pair and for the OTA's input pair, and all pass. The kit's antenna deck (Antenna check of the primitives' manual) found no marker on any of its 31 rules (``make antenna`` at commit fb3b88d).
+``signoff run signoff/iref.toml`` at commit 92e90e8 passed drc, lvs and pex on ``iref`` (201 devices and 14 ports in LVS, 1854 fF of wiring). ``make check`` runs the ring check with ``--each`` on the top cell, with the MIM plates left out because the capacitors stand outside every ring, and it closes all nine rings around the 191 gates and 129 rhigh bodies (``make check`` at commit 92e90e8). It also runs the centroid check on the flattened top cell for M3, M4, MO and MT of the mirror on vg, for M1 and M2 of the core pair and for the OTA's input pair, and all pass. The kit's antenna deck (Antenna check of the primitives' manual) found no marker on any of its 31 rules (``make antenna`` in the same run).
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-``python -m mesabias.wiring NETLIST --nets y,vg,x,src`` sums the capacitors of the extracted netlist on each net and names the largest shares. On the netlist that pex wrote in ``signoff run signoff/iref.toml`` at commit fb3b88d:
+``python -m mesabias.wiring NETLIST --nets y,vg,x,src,yc`` sums the capacitors of the extracted netlist on each net and names the largest shares. On the netlist that pex wrote in ``signoff run signoff/iref.toml`` at commit 92e90e8, with the first layout's figures (commit fb3b88d) beside them:
 
 .. list-table::
    :header-rows: 1
@@ -457,24 +506,124 @@ Extracted capacitance
      - top cell (fF)
      - largest shares (fF)
      - groups alone (fF)
+     - first layout, top cell (fF)
    * - y
+     - 177.2
+     - vg 69.2, vss 39.2, iout 27.5
+     - 149.7
      - 218.9
-     - vg 76.9, vss 42.5, iout 27.5
-     - 172.1
    * - vg
+     - 449.2
+     - vss 245.0, y 69.2, x 68.5
+     - 390.5
      - 452.3
-     - vss 243.0, y 76.9, x 73.3
-     - 396.1
    * - x
+     - 375.4
+     - vdd 149.7, vg 68.5, vss 59.7
+     - 320.3
      - 381.8
-     - vdd 149.7, vg 73.3, vss 56.9
-     - 323.0
    * - src
+     - 33.6
+     - x 12.3, y 11.5, vss 4.1
+     - 26.8
      - 34.2
-     - x 12.3, y 11.5, vss 4.3
+   * - yc
+     - 19.5
+     - vss 11.7, vg 7.6
+     - 19.2
      -
 
-The groups alone are the figures of their own extracted netlists (Floorplan). The wiring of the top cell adds 46.8 fF on y, 56.2 fF on vg and 58.8 fF on x.
+The groups alone are the sums over the groups' own extracted netlists of ``signoff run signoff/primitives.toml`` at commit a24426d, taken by the reader of ``studies/group_wiring/group_wiring.py`` with the substrate as vss. The wiring of the top cell adds 27.5 fF on y, 58.7 fF on vg and 55.1 fF on x, where the first layout added 46.8, 56.2 and 58.8 fF. Cc's bottom plate and its tab now load yc, the node between Cc and Rz, with 19.5 fF, which sets a pole of Rz with yc near 11 MHz, far above the crossover.
+
+Compensation after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout (commit a32d311, Cc of 1.0 pF straight from vg to y, C1 of 0.15 pF) kept 49.68 degrees at ff, -40 °C, 2.5 V and code 2047 after extraction, against 54.27 on the schematic. ``studies/compensation/compensation.py`` scaled Cc, Cx and C1 in that extracted netlist and put resistors in series with Cc (``studies/compensation/README.md``). More Cc helped at -40 °C and hardly at 125 °C, more Cx helped at 125 °C, and no capacitor change alone reached 55 degrees within the area of the capacitor group. At -40 °C the right-half-plane zero of Cc at gm of M4 over Cc costs the margin, and at 125 °C the path through x does. An rhigh of 0.5 um by 300 um in series with Cc and C1 removed gave 58.75 degrees at worst over the five corners, both temperatures and both supplies, so the design takes Rz of 20 units of 0.5 um by 12.5 um and removes C1. The y track of the channel was also moved to the bottom track with a free track above it, and Cc's bottom plate, which carries the plate's capacitance to the substrate, now sits on yc. Together these took y from 218.9 to 177.2 fF and its share to vg from 76.9 to 69.2 fF (Extracted capacitance).
+
+``python -m mesabias.loop_probe NETLIST RUNFOLDER --net y --add 0 150f 400f`` adds an ideal capacitor of the probe from a named net to vss inside the extracted netlist and runs the loop bench at codes 0 and 2047 at the five corners, at -40 and 125 °C and at 2.5 and 3.6 V. It ran on the netlist that ``signoff extract signoff/iref.toml iref`` wrote for the layout of commit 8d550a6, which ``signoff run signoff/iref.toml`` at commit 711d747 extracts alike (58.31 degrees at worst in both). The least margin of the two codes in each case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature (°C)
+     - vdd (V)
+     - as drawn
+     - 150 fF on y
+     - 400 fF on y
+     - 400 fF on vg
+   * - tt
+     - -40
+     - 2.5
+     - 68.01
+     - 65.53
+     - 60.64
+     - 66.31
+   * - tt
+     - 125
+     - 2.5
+     - 60.46
+     - 57.43
+     - 52.78
+     - 59.03
+   * - ss
+     - -40
+     - 2.5
+     - 68.98
+     - 66.75
+     - 63.24
+     - 67.37
+   * - ss
+     - 125
+     - 2.5
+     - 61.77
+     - 59.01
+     - 54.74
+     - 60.36
+   * - ff
+     - -40
+     - 2.5
+     - 66.21
+     - 62.48
+     - 56.45
+     - 64.41
+   * - ff
+     - 125
+     - 2.5
+     - 58.31
+     - 54.94
+     - 49.88
+     - 56.85
+   * - ff
+     - 125
+     - 3.6
+     - 59.19
+     - 55.81
+     - 50.74
+     - 57.78
+   * - sf
+     - 125
+     - 2.5
+     - 60.90
+     - 57.83
+     - 53.16
+     - 59.42
+   * - fs
+     - 125
+     - 2.5
+     - 60.06
+     - 57.03
+     - 52.41
+     - 58.64
+   * - all 20 cases
+     -
+     -
+     - 58.31
+     - 54.94
+     - 49.88
+     - 56.85
+
+The cases at 3.6 V lie within 0.9 degrees of those at 2.5 V, and ff at 125 °C and 3.6 V is given as the largest such step. The same probe on the first layout gave 46.9 degrees at least with 150 fF on y and 42.7 degrees with 400 fF, with four cases under 45. y still carries the risk, 8.4 degrees for 400 fF against 1.5 degrees on vg, but now 400 fF more on y leaves every case above 45 degrees. ``tests/test_loop_probe.py`` holds the capacitor's placement and requires the probe with no capacitor to give the loop bench's own margin on the schematic.
 
 Operating point of the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -492,7 +641,7 @@ Three more changes keep the extracted benches within twice their time on the sch
 Schematic and extracted figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The schematic column is ``signoff sim signoff/iref.toml BENCH --schematic`` at commit fb3b88d, the run of the run times above, and the extracted column ``signoff run signoff/iref.toml`` at commit fb3b88d. Both cover the same corners, temperatures, supplies and 40 samples. The worst figure of each row is given with where it occurred.
+The schematic column is ``signoff sim signoff/iref.toml BENCH --schematic`` at commit 92e90e8 and the extracted column ``signoff run signoff/iref.toml`` at commit 92e90e8. The last column is the first layout, without the nulling resistor and with C1, the 46 fixed units of R1 and the start-up device of 20 um, extracted in ``signoff run signoff/iref.toml`` at commit fb3b88d. All cover the same corners, temperatures, supplies and 40 samples. The worst figure of each row is given with where it occurred.
 
 .. list-table::
    :header-rows: 1
@@ -501,53 +650,66 @@ The schematic column is ``signoff sim signoff/iref.toml BENCH --schematic`` at c
      - limit
      - schematic
      - extracted
+     - first layout, extracted
    * - iref_typical
      - 98 to 102 nA
      - 100.728 nA (tt)
      - 100.728 nA (tt)
+     - 100.728 nA (tt)
    * - tc
      - at most 200 ppm/K
-     - 102.42 ppm/K (ss)
+     - 102.19 ppm/K (ss)
+     - 103.16 ppm/K (ss)
      - 103.41 ppm/K (ss)
    * - line
      - at most 2 %/V
-     - 0.4239 %/V (ff, 125 °C)
+     - 0.4472 %/V (ff, 125 °C)
+     - 0.4478 %/V (ff, 125 °C)
      - 0.4245 %/V (ff, 125 °C)
    * - supply_current
      - at most 600 nA
-     - 240.84 nA (fs, 27 °C, 3.3 V)
+     - 241.03 nA (fs, 27 °C, 3.3 V)
+     - 241.03 nA (fs, 27 °C, 3.3 V)
      - 241.79 nA (ss, 27 °C, 3.3 V)
    * - startup
      - at most 2 %
-     - 0.0127 % (ss, 125 °C, 3.6 V)
+     - 0.0126 % (ss, 125 °C, 3.6 V)
+     - 0.0140 % (ss, 125 °C, 3.6 V)
      - 0.0140 % (ss, 125 °C, 3.6 V)
    * - mismatch
      - 97 to 103 nA
-     - 99.21 nA (sample 20), 40 from 99.21 to 100.79
+     - 99.27 nA (sample 22), 40 from 99.27 to 100.72
+     - 99.21 nA (sample 9), 40 from 99.21 to 100.72
      - 100.717 nA (sample 4), 40 from 99.33 to 100.72
    * - tc_mismatch
      - at most 200 ppm/K
-     - 113.98 ppm/K (sample 22)
+     - 117.29 ppm/K (sample 1)
+     - 118.11 ppm/K (sample 2)
      - 120.51 ppm/K (sample 32)
    * - search
      - 98 to 102 nA
-     - 99.082 nA (ss)
+     - 99.083 nA (ss)
+     - 99.083 nA (ss)
      - 99.082 nA (ss)
    * - stability
      - at least 45 degrees
-     - 54.27 degrees (ff, -40 °C, 2.5 V, code 2047)
+     - 64.57 degrees (ff, 125 °C, 2.5 V, code 2047)
+     - 58.31 degrees (ff, 125 °C, 2.5 V, code 2047)
      - 49.68 degrees (ff, -40 °C, 2.5 V, code 2047)
    * - monotonic
      - no step down
      - not built (the trim register)
      - not built
+     - not built
    * - tc_stretch (stretch)
      - at most 50 ppm/K
-     - 102.42 ppm/K (ss), missed
+     - 102.19 ppm/K (ss), missed
+     - 103.16 ppm/K (ss), missed
      - 103.41 ppm/K (ss), missed
    * - area (stretch)
      - at most 40000 um2
      - 
+     - 37668 um2
      - 37461 um2
 
-The stability margin is the one figure that extraction moved by much: from 54.27 to 49.68 degrees at ff, -40 °C, 2.5 V and code 2047, about half of the 9.27 degrees that the schematic kept above the limit. The study of the groups' wiring predicted 50.24 degrees from the groups' capacitance alone (Floorplan), and the top cell's wiring on y and vg adds about 0.6 degrees more. The drop comes from the capacitance on vg and y, which the loop sees at its output and at the OTA's input; the row holds with about 4.7 degrees to spare. The mismatch rows give other samples than the schematic's, because the extraction writes each finger as a device of its own with its own draws: the 40 samples trim within 99.33 to 100.72 nA, and their worst coefficient is 120.51 ppm/K (sample 32) against 113.98 ppm/K. The other rows moved by at most 1 % of their figure, except the start-up error, which went from 0.0127 to 0.0140 % against its limit of 2 %.
+Extraction takes 6.3 degrees off the stability margin, from 64.57 to 58.31 degrees at ff, 125 °C, 2.5 V and code 2047, and the design keeps 13.3 degrees above the limit where the first layout kept 4.7. The worst case moved from -40 °C to 125 °C, because the nulling resistor removed the right-half-plane zero that set the cold cases, and at 125 °C the path through x sets the margin (Compensation after extraction). The mismatch rows give other samples than the schematic's, because the extraction writes each finger as a device of its own with its own draws. The other rows moved by at most 1 % of their figure on extraction, except the start-up error, which went from 0.0126 to 0.0140 % against its limit of 2 %. Against the first layout the line sensitivity at ff and 125 °C rose from 0.4245 to 0.4478 %/V on the extracted netlist, and the schematic gives 0.4472 %/V, so the change comes with the new schematic and not with its layout.

@@ -152,7 +152,7 @@ OTA group
 Switch group
 ------------
 
-``mesabias/blocks/iref_switches.py`` draws ``iref_switches`` (schematic ``cells/iref_switches.spice``). The ntap ring holds the six R1 switches (24 fingers of 10 um by 0.45 um) above a channel of five Metal1 tracks that carries trimb[0] to trimb[5] to their gates, and below it the inverter PMOS MIP[0] to MIP[10], the start-up device MSU and the sense device MSE, turned over so that their buses face down. The ptap ring below holds the inverter NMOS MIN[0] to MIN[10] and the k gate switches, each MKP followed by its MKN. MIP[i] and MIN[i] share a column, so trim[i] and trimb[i] run as straight Metal2 lines between the rings. The pull-down MSD (10 um by 1 um) has a ptap ring of its own joined to the other on Metal1, and the start-up capacitor CSU (a ``capacitor_block`` of 15 um) stands to the right, reached through via stacks to its Metal5 pins. The pins r1 to r6 leave on Metal2 at the top edge, and trim[0] to trim[10], kg[0] to kg[4], vg and x on Metal2 at the bottom edge, in that order. The group is 75.5 um by 44.5 um (3364 um2). ``device_row`` gained two options for it, ``pack``, which lets buses of spans that do not overlap share a track, and ``reach``, which extends a bus to where a wire from another row lands. A unit below the kit's minimum, a finger count that does not split a width, an unknown device name and netlists whose devices the rows cannot take raise ``ValueError`` (``tests/test_iref_switches.py``).
+``mesabias/blocks/iref_switches.py`` draws ``iref_switches`` (schematic ``cells/iref_switches.spice``). The ntap ring holds the six R1 switches (24 fingers of 10 um by 0.45 um) above a channel of five Metal1 tracks that carries trimb[0] to trimb[5] to their gates, and below it the inverter PMOS MIP[0] to MIP[10], the two units of the start-up device (MSU[1] on vg and MSU[0] on vdd, 0.5 um by 10 um each, whose middle node sumid runs on a bus of its own) and the sense device MSE, turned over so that their buses face down. The ptap ring below holds the inverter NMOS MIN[0] to MIN[10] and the k gate switches, each MKP followed by its MKN. MIP[i] and MIN[i] share a column, so trim[i] and trimb[i] run as straight Metal2 lines between the rings. The pull-down MSD (10 um by 1 um) has a ptap ring of its own joined to the other on Metal1, and the start-up capacitor CSU (a ``capacitor_block`` of 15 um) stands to the right, reached through via stacks to its Metal5 pins. The pins r1 to r6 leave on Metal2 at the top edge, and trim[0] to trim[10], kg[0] to kg[4], vg and x on Metal2 at the bottom edge, in that order. The group is 76.8 um by 45.2 um (3470 um2). The start-up units must form one series stack on one gate, or the plan raises ``ValueError``. ``device_row`` gained two options for it, ``pack``, which lets buses of spans that do not overlap share a track, and ``reach``, which extends a bus to where a wire from another row lands. A unit below the kit's minimum, a finger count that does not split a width, an unknown device name and netlists whose devices the rows cannot take raise ``ValueError`` (``tests/test_iref_switches.py``).
 
 Interdigitated rhigh array
 --------------------------
@@ -174,7 +174,7 @@ Capacitor block
 Reference capacitors
 --------------------
 
-``mesabias/blocks/iref_capacitors.py`` draws the layout group ``iref_capacitors`` (Cx, Cc and C1 of ``cells/iref_capacitors.spice``) as three capacitor blocks. The nets and plate areas are read from ``cells/iref/iref.spice``, and each capacitor is split into equal units whose total area must lie within 1 % of the schematic's, which is what LVS allows after it merges the parallel units.
+``mesabias/blocks/iref_capacitors.py`` draws the layout group ``iref_capacitors`` (Cx, Cc and the nulling resistor Rz of ``cells/iref_capacitors.spice``) as two capacitor blocks and an rhigh chain. The nets and plate areas are read from ``cells/iref/iref.spice``, and each capacitor is split into equal units whose total area must lie within 1 % of the schematic's, which is what LVS allows after it merges the parallel units.
 
 .. list-table::
    :header-rows: 1
@@ -190,17 +190,12 @@ Reference capacitors
      - 2 by 1 of 40.8
      - 3329.28
    * - Cc (XCC)
-     - vg / y
+     - vg / yc
      - 25.8 by 25.8
      - 5 by 1 of 11.54
      - 665.86
-   * - C1 (XC1)
-     - vg / vss
-     - 10 by 10
-     - 1 of 10
-     - 100
 
-Cx lies along the bottom, and Cc and C1 share a row above it, so that the group is 88.4 um wide and 55.34 um high (4892 um2). Estimated from the block outlines, a square Cx of one unit of 57.7 um with Cc and C1 stacked beside it takes about 5100 um2, and Cx as 2 by 2 units of 28.85 um about 5400 um2, because Cc and C1 fill the strip beside a square Cx only in part. Cc is cut into five units, so that its row is hardly higher than C1. The top plates of Cc and C1 (vg) are joined by a TopMetal1 strap from the last Cc unit to C1. Blocks side by side keep 1 um of Metal5 between a sheet and the next block's pins, so that their TopMetal1 stays 1.64 um apart, and the two rows keep 0.6 um between the wide Metal5 sheets (M5.f).
+Rz (XRZ[19:0]) runs from yc to y as 20 rhigh units of 0.5 um by 12.5 um, drawn by ``resistor_array`` as the chain ``("y", "Z", "yc")`` with a dummy at each end and a ptap ring of its own (26.6 um by 18.6 um). The unit count, unit size and ends are read from the netlist by the reader of the R1 group, and a resistor that does not end on Cc's bottom plate raises ``ValueError``. Cx lies along the bottom. Above it the resistor is turned over so that its pins face up, with its y pin at the left of the group, where the top cell's y column lands, and Cc stands to its right. Cc's row is placed so that its bottom-plate tab lies level with the resistor's yc pin, which a stack from Metal2 to Metal5 and a Metal5 strap join to the tab. The labels of yc are removed after the blocks are flattened, so yc is no port of the group, and the group's pins are vg, x and vdd on Metal5, y on Metal2 and vss on the resistor's ring. The group is 99.6 um wide and 63.8 um high (6356 um2), over its 5000 um2 of the floorplan, which ``tests/test_iref_capacitors.py`` holds as an expected failure. The two rows keep 0.6 um between the wide Metal5 sheets (M5.f).
 
 A unit below the kit's minimum side (1.14 um), a unit above the largest (73.03 um, the PCell's 8 pF at 1.5 fF/um2, which is below the deck's 5625 um2 of MIM.g), a split more than 1 % off the schematic's area and a device name that is not a cap_cmim of ``cells/iref/iref.spice`` raise ``ValueError``. The extraction uses ``parasitics = "c"``.
 
@@ -318,7 +313,7 @@ Sample cells
      - ptap
      - 3129.9
    * - ``iref_capacitors``
-     - Cx, Cc and C1 of the reference as capacitor blocks
+     - Cx and Cc of the reference as capacitor blocks, and its nulling resistor Rz
      - 40.8, 11.54 and 10
      - see above
      - none
@@ -336,7 +331,7 @@ Sample cells
      - ptap
      - 9541.4
    * - ``iref_resistor``
-     - R1 of the reference, 109 rhigh units in series, see R1 array
+     - R1 of the reference, 105 rhigh units in series, see R1 array
      - 1 / 1.89
      - ``HALF + "0" + HALF[::-1]``
      - ptap
@@ -380,7 +375,7 @@ The pictures are made from the GDS of each new sample cell by ``make pictures`` 
 
 .. figure:: pictures/iref_capacitors.png
 
-   ``iref_capacitors``: Cx in two units below, Cc in five units and C1 above, with the pins of each block on its left.
+   ``iref_capacitors``: Cx in two units below, the nulling resistor in its ptap ring and Cc in five units above, with the pins of each block on its left.
 
 .. figure:: pictures/cap_over_row.png
 
@@ -388,7 +383,7 @@ The pictures are made from the GDS of each new sample cell by ``make pictures`` 
 
 .. figure:: pictures/iref_resistor.png
 
-   ``iref_resistor``: 109 rhigh units and two dummies in one row, with the Metal2 pins of the taps across the ring.
+   ``iref_resistor``: 105 rhigh units and two dummies in one row, with the Metal2 pins of the taps across the ring.
 
 .. figure:: pictures/iref_mirror.png
 
@@ -439,15 +434,15 @@ R1 array
      - r6
    * - ``F``
      - XRF
-     - 46
+     - 42
      - r6
      - src
 
-The pattern is a palindrome of 109 letters with the single unit of segment 0 in the middle, so every segment has half of its units on each side and all seven segments share one centroid. The half ``HALF`` of the module was taken from an even spread of each segment over the half by swapping units. It needs five link tracks on each side of the row where the even spread needs six, and the mean square distance from the middle of segments 3, 4, 5 and F agrees within 0.4 %. The cell is 181.46 um wide and 13.72 um high including the ring (2489.6 um²), and the pins of r1 to r6, vdd and src end on the top and bottom edges of the ring in Metal2, where wiring on Metal3 can reach them. The strap that ties the left dummy to the ring carries the label of vss.
+The pattern is a palindrome of 105 letters with the single unit of segment 0 in the middle, so every segment has half of its units on each side and all seven segments share one centroid. A fixed part of an odd count (43 units) could not share that centroid, because segment 0 already takes the middle unit, so the fixed part is 42 units. The half ``HALF`` of the module comes from the half of the 46-unit design, from which two units of F were taken out and three pairs of units swapped, by a search that built each candidate and kept those with the same height. It needs five link tracks on each side of the row where the even spread needs six, and the mean square distance from the middle of segments 3, 4, 5 and F agrees within 0.2 %. The search itself is not part of the project. The cell is 175.06 um wide and 13.72 um high including the ring (2401.8 um²), and the pins of r1 to r6, vdd and src end on the top and bottom edges of the ring in Metal2, where wiring on Metal3 can reach them. The strap that ties the left dummy to the ring carries the label of vss.
 
 ``iref_resistor(layout)`` raises ``ValueError`` for a pattern that is not a palindrome or has an odd segment away from the middle, for a second segment of odd count when the pattern is spread from the counts (``pattern=None``), for a unit narrower than 0.5 um or shorter than 0.96 um (``rhigh_minW`` and ``rhigh_minL`` of the kit) and for a device name that is not in the netlist. The cases are in ``tests/test_iref_resistor.py``.
 
-``iref_resistor`` passed drc, lvs (109 devices and 9 ports) and pex in ``.ci/run`` at commit 9d45520. ``signoff extract`` of the cell took 2.6 s to 3.3 s with ``parasitics = "rc"`` and 1.0 s to 1.1 s with ``"c"`` on the tree of commit 5d8c4cb.
+``iref_resistor`` passed drc, lvs and pex in ``signoff run signoff/primitives.toml`` at commit a24426d. ``signoff extract`` of the cell took 2.6 s to 3.3 s with ``parasitics = "rc"`` and 1.0 s to 1.1 s with ``"c"`` on the tree of commit 5d8c4cb.
 
 Mirror bench
 ------------
@@ -636,7 +631,7 @@ The figures below come from ``signoff run signoff/primitives.toml`` at commit de
      - 0.467 %
      - 0.5 %
 
-The resistor_ratio row above was measured before the bench held the R1 array. The figures of the R1 array below come from ``signoff run signoff/primitives.toml`` of ``.ci/run`` at commit 9d45520, on the extracted netlists with wire resistance. Segment 5 decides resistor_ratio at every corner.
+The resistor_ratio row above was measured before the bench held the R1 array. The figures of the R1 array below come from ``signoff run signoff/primitives.toml`` at commit a24426d, on the extracted netlists with wire resistance, with the fixed part of 42 units. Segment 5 is held against 32/42 of the fixed part, and at every corner the ratio of ``res_ratio`` now decides resistor_ratio, by 0.0004 to 0.0005 points over segment 5.
 
 .. list-table::
    :header-rows: 1
@@ -647,9 +642,9 @@ The resistor_ratio row above was measured before the bench held the R1 array. Th
      - ff, rhigh bcs, 3.6 V, -40 °C
      - limit
    * - resistor_ratio (``ratio_error_pct``)
-     - 0.0283 %
-     - 0.0288 %
-     - 0.0318 %
+     - 0.0173 %
+     - 0.0175 %
+     - 0.0194 %
      - 0.5 %
    * - ``ratio_signed_pct`` (res_ratio)
      - -0.0173 %
@@ -657,37 +652,37 @@ The resistor_ratio row above was measured before the bench held the R1 array. Th
      - -0.0194 %
      - in resistor_ratio
    * - ``seg5_signed_pct`` (32 units)
-     - 0.0283 %
-     - 0.0288 %
-     - 0.0318 %
+     - 0.0169 %
+     - 0.0172 %
+     - 0.0190 %
      - in resistor_ratio
    * - ``seg4_signed_pct`` (16 units)
+     - 0.095 %
+     - 0.097 %
      - 0.107 %
-     - 0.109 %
-     - 0.120 %
      - not held
    * - ``seg3_signed_pct`` (8 units)
-     - 0.227 %
-     - 0.231 %
-     - 0.255 %
+     - 0.221 %
+     - 0.225 %
+     - 0.249 %
      - not held
    * - ``seg2_signed_pct`` (4 units)
-     - 0.354 %
-     - 0.360 %
-     - 0.398 %
+     - 0.350 %
+     - 0.356 %
+     - 0.394 %
      - not held
    * - ``seg1_signed_pct`` (2 units)
-     - 0.801 %
-     - 0.815 %
-     - 0.901 %
+     - 0.702 %
+     - 0.714 %
+     - 0.790 %
      - not held
    * - ``seg0_signed_pct`` (1 unit)
-     - 0.287 %
-     - 0.292 %
-     - 0.323 %
+     - 0.248 %
+     - 0.252 %
+     - 0.279 %
      - not held
 
-Each segment carries the wiring between its taps, which weighs more on a short segment. Segment 1 takes the longest junction tracks of the chain, 51.2 um of Metal1 from the middle unit to its first unit (r1) and 8 um to segment 2 (r2), and reads 0.8 % high. The figures of segments 0 to 4 are printed and held by no row.
+Each segment carries the wiring between its taps, which weighs more on a short segment. Segment 1 takes the longest junction tracks of the chain and reads 0.7 % high (0.8 % with the fixed part of 46 units at commit 9d45520, when its tracks were 51.2 um of Metal1 from the middle unit to r1 and 8 um to r2). The figures of segments 0 to 4 are printed and held by no row.
 
 The stretch row pair_sigma gives 1.37 mV over 40 samples at tt (limit 2 mV), which is met. Its figure is the spread of a magnitude. The signed offset of a pair of 20 um² a side is expected at √2 times A_VT over the root of the area, 2.26 mV with the NMOS A_VT of 7.15 mV um in ``doc/sizing.rst``, and the spread of the magnitude of a normal variable is 0.60 times that, 1.36 mV.
 

@@ -46,15 +46,16 @@ The reference is laid out in groups, each a sample cell of `signoff/primitives.t
 | `mesabias/blocks/iref_ota.py` | `iref_ota`: the common-centroid input pair, the NMOS mirror and the PMOS loads of the OTA |
 | `mesabias/blocks/iref_resistor.py` | `iref_resistor`: R1 as one interleaved rhigh chain of its fixed part and six segments, with a pin at every tap |
 | `mesabias/blocks/iref_switches.py` | `iref_switches`: the R1 switches, the inverters, the k gate switches and the start-up devices with the start-up capacitor |
-| `mesabias/blocks/iref_capacitors.py` | `iref_capacitors`: Cx, Cc and C1 as capacitor blocks |
+| `mesabias/blocks/iref_capacitors.py` | `iref_capacitors`: Cx and Cc as capacitor blocks, and the nulling resistor in series with Cc as an rhigh chain in a ptap ring |
 | `mesabias/blocks/iref.py` | `iref`: the top cell, which places the six groups, wires them on Metal3 and Metal4 and closes the vss and vdd rings around them (`python -m mesabias.blocks.iref build/gds/iref.gds`) |
 | `mesabias/routing.py` | the wiring helpers of the blocks: straight wires, via stacks, labelled pins, the landing of a wire on a group's pin and a supply ring |
 | `mesabias/wiring.py` | the capacitance of each named net in an extracted netlist with its largest shares (`python -m mesabias.wiring NETLIST --nets y,vg,x,src`) |
+| `mesabias/loop_probe.py` | the loop bench on an extracted netlist with a capacitor added from a named net, at the five corners, both temperatures and both supplies (`python -m mesabias.loop_probe NETLIST RUNFOLDER --net y --add 0 150f 400f`) |
 
 | module | does |
 |---|---|
 | `mesabias/benches/loop.py` | bench `loop`: the loop broken at vg by Middlebrook's double injection, `phase_margin_deg` for codes 0 and 2047 |
-| `mesabias/benches/startup.py` | bench `startup`: a 1 ms supply ramp with the power-on code, `error_pct` against the DC value, which counts only within 10 % of the 27 °C current of the same run and with that current within 60 to 160 nA |
+| `mesabias/benches/startup.py` | bench `startup`: a 1 ms supply ramp with the power-on code, `error_pct` against the DC value, which counts only within 10 % of the 27 °C current of the same run and with that current within 60 to 160 nA, and `startup_leak_pa`, the start-up branch's current into vg at the DC value |
 | `mesabias/benches/trim.py` | bench `trim`: the trim search, then `iref_na`, `tc_ppm` and the chosen `code` |
 | `mesabias/benches/supply.py` | bench `supply`: the trim search, then `line_pct_per_v` from 2.5 to 3.6 V and `idd_na`, the current of the cell's vdd pin |
 | `mesabias/benches/die.py` | one die in one ngspice session: the trim pins on sources that follow vdd, operating points, temperature and supply sweeps, the code map |

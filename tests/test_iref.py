@@ -400,7 +400,7 @@ def patched(folder, patch):
 
 
 # listed miss: the capacitor cut does not make the start-up settle late
-@pytest.mark.xfail(strict=True, reason="the loop stays stable with Cc, Cx and C1 at 0.1 pF (22 to 55 degrees), so "
+@pytest.mark.xfail(strict=True, reason="the loop stays stable with Cc and Cx at 0.1 pF (20 to 51 degrees), so "
                                        "the output settles within 1 ms and the start-up row cannot catch the cut")
 def test_compensation_cut_fails_the_startup_figure(tmp_path):
     netlist = patched(tmp_path, ROOT / "tests" / "faults" / "compensation_cut.patch")

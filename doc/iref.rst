@@ -303,7 +303,7 @@ A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and 377 to 399 DC
 Run times
 ---------
 
-The times below are those of ``signoff sim signoff/iref.toml BENCH -j 1``, once with ``--schematic`` and once on the extracted netlist, each pinned to one core of its own (``taskset -c N``) at commit fb3b88d, with other runs on the remaining cores. ``signoff sim`` runs the 27 °C point of the tc and search rows and the 3.3 V point of the supply current apart from the corner's own run, so it counts more runs than ``signoff run`` makes.
+The times below are those of ``signoff sim signoff/iref.toml BENCH -j 1``, once with ``--schematic`` and once on the extracted netlist, each pinned to one core of its own (``taskset -c N``) at commit 92e90e8. The supply, start-up and loop benches ran beside the other benches and a sign-off run on the remaining cores. The two trim runs of the table ran together on two cores with the rest of the machine idle, and an earlier pair beside other runs gave 159.8 and 320.0 s. ``signoff sim`` runs the 27 °C point of the tc and search rows and the 3.3 V point of the supply current apart from the corner's own run, so it counts more runs than ``signoff run`` makes.
 
 .. list-table::
    :header-rows: 1
@@ -317,34 +317,34 @@ The times below are those of ``signoff sim signoff/iref.toml BENCH -j 1``, once 
      - extracted over schematic
    * - trim (5 corners twice and 40 samples)
      - 50
-     - 108.5
-     - 180.3
-     - 2.17
-     - 3.61
-     - 1.66
+     - 150.2
+     - 306.0
+     - 3.00
+     - 6.12
+     - 2.04
    * - supply (5 corners at 3 temperatures, at the corner's supply and at 3.3 V)
      - 30
-     - 93.6
-     - 84.9
-     - 3.12
-     - 2.83
-     - 0.91
+     - 127.2
+     - 134.2
+     - 4.24
+     - 4.47
+     - 1.06
    * - startup (5 corners, 2 temperatures, 2 supplies)
      - 20
-     - 25.8
-     - 34.6
-     - 1.29
-     - 1.73
-     - 1.34
+     - 40.8
+     - 41.3
+     - 2.04
+     - 2.06
+     - 1.01
    * - loop (5 corners, 2 temperatures, 2 supplies, codes 0 and 2047 in each run)
      - 20
-     - 46.4
-     - 54.9
-     - 2.32
-     - 2.74
-     - 1.18
+     - 78.5
+     - 90.9
+     - 3.92
+     - 4.54
+     - 1.16
 
-Every bench stays within twice its time on the schematic. Three changes of the benches brought them there (Layout, operating point of the extracted netlist). At commit ad6187a, whose DC runs kept the wiring capacitors and whose start-up ramp ran with the sparse solver, the start-up bench took 110.2 s and the supply bench 296.9 s on the extracted netlist, 4.5 and 3.6 times their times on the schematic, and 35 trim runs took 10.5 minutes before the run was stopped. The trim search on the extracted netlist now takes about 3.0 s at tt (17 simulations, 28 analyses, 393 DC points), against 1.5 s on the schematic.
+The supply, start-up and loop benches stay within twice their time on the schematic, and the trim bench does not (2.04 and 2.00 in the two pairs of runs, against 1.66 at commit fb3b88d), which ``signoff/pending`` lists. One trim search at tt took 5.2 and 6.2 s in two runs on the extracted netlist, 2.3 and 2.5 s on the schematic, and 4.9 s on the extracted netlist of the first layout (runs on one core at commit dc091e6). The first layout's search took 3.0 s at commit fb3b88d, so this machine ran about 1.6 times slower than the one of those figures. With the nulling resistor and its capacitor taken out of the extracted netlist the search took 4.9 s, and what else the extracted search spends its time on was not traced. The trim bench keeps the fingers apart for mismatch, so its extracted netlist holds every finger as a device of its own. Three changes of the benches brought the others within the factor (Layout, operating point of the extracted netlist). At commit ad6187a, whose DC runs kept the wiring capacitors and whose start-up ramp ran with the sparse solver, the start-up bench took 110.2 s and the supply bench 296.9 s on the extracted netlist, 4.5 and 3.6 times their times on the schematic, and 35 trim runs took 10.5 minutes before the run was stopped.
 
 The fault entries run their rows again on their own extracted layouts: the S3/S4 and R1 faults seven trim runs, the capacitor cut 20 loop runs and the two start-up faults 20 start-up runs each. On two cores (``taskset -c 0,1``) ``signoff run signoff/iref.toml`` took 5 minutes 19 s at commit fb3b88d, of which 216 s for the rows and 103 s for the six fault entries.
 

@@ -74,6 +74,8 @@ def test_unknown_device_name_fails(tmp_path):
     (r"XMIN\[10\] [^\n]*\n", "", "cannot share columns"),
     (r"(XMS\[3\]) r4 (trimb\[3\]) r3", r"\1 r4 \2 r2", "does not start where"),
     (r"XMKN\[4\] [^\n]*\n", "", "cannot pair up"),
+    (r"XMSU\[0\] sumid su vdd", "XMSU[0] sumid x vdd", "not one series stack on one gate"),
+    (r"XMSU\[0\] sumid su vdd", "XMSU[0] vg su vdd", "not one series stack on one gate"),
 ])
 def test_pattern_the_rows_cannot_take_fails(tmp_path, old, new, message):
     with pytest.raises(ValueError, match=message):

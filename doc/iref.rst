@@ -346,7 +346,7 @@ The times below are those of ``signoff sim signoff/iref.toml BENCH -j 1``, once 
 
 The supply, start-up and loop benches stay within twice their time on the schematic, and the trim bench does not (2.04 and 2.00 in the two pairs of runs, against 1.66 at commit fb3b88d), which ``signoff/pending`` lists. One trim search at tt took 5.2 and 6.2 s in two runs on the extracted netlist, 2.3 and 2.5 s on the schematic, and 4.9 s on the extracted netlist of the first layout (runs on one core at commit dc091e6). The first layout's search took 3.0 s at commit fb3b88d, so this machine ran about 1.6 times slower than the one of those figures. With the nulling resistor and its capacitor taken out of the extracted netlist the search took 4.9 s, and what else the extracted search spends its time on was not traced. The trim bench keeps the fingers apart for mismatch, so its extracted netlist holds every finger as a device of its own. Three changes of the benches brought the others within the factor (Layout, operating point of the extracted netlist). At commit ad6187a, whose DC runs kept the wiring capacitors and whose start-up ramp ran with the sparse solver, the start-up bench took 110.2 s and the supply bench 296.9 s on the extracted netlist, 4.5 and 3.6 times their times on the schematic, and 35 trim runs took 10.5 minutes before the run was stopped.
 
-The fault entries run their rows again on their own extracted layouts: the S3/S4 and R1 faults seven trim runs, the capacitor cut 20 loop runs and the two start-up faults 20 start-up runs each. On two cores (``taskset -c 0,1``) ``signoff run signoff/iref.toml`` took 5 minutes 19 s at commit fb3b88d, of which 216 s for the rows and 103 s for the six fault entries.
+The fault entries run their rows again on their own extracted layouts: the S3/S4 and R1 faults seven trim runs, the capacitor cut 20 loop runs and the two start-up faults 20 start-up runs each. In ``.ci/run`` on two cores (``taskset -c 0,1``) at commit ae4e527 the checks of ``signoff run signoff/iref.toml`` took 448 s, of which 298 s for the rows and 134 s for the six fault entries, against 216 s and 103 s at commit fb3b88d.
 
 Faults
 ------

@@ -630,7 +630,7 @@ Operating point of the extracted netlist
 
 An op straight at ss, -40 °C, 2.5 V and code 2047 on the extracted netlist, from the nodesets on vg, x, y, src and su or on vg alone, ended at a point with y near 0.01 V, the start-up gate at 1.78 V and iout of 445 nA with KLU or 478 nA with the sparse solver. The schematic at the same point, and at ff, solved the live state from every nodeset tried. Two solvers that disagree by 7 % on iout do not describe one solution, and a transient of 3 ms from that point, with every net of the cell set there, returned to the live state (114.4 nA, the start-up gate at vdd), so the point is not a state that the cell keeps. These runs were made outside CI at commit 6e31119 and are not repeated by a test, because a test has no extracted netlist.
 
-The benches therefore find the live state by following it. A DC sweep of temperature from 27 °C, where every corner's op lands in the live state from the nodesets on vg, x, y, src and su, runs in steps of 1 K to the run's temperature, and its end must be live. The loop bench then sets a nodeset on every net of the cell at that state, except the taps inside R1, whose voltages follow from their ends and on which KLU cannot set a nodeset in the schematic. The start-up bench takes the DC value and the 27 °C current from the same sweep. The supply bench trims as before and sweeps the supply in a second session from the followed state of the trimmed code. The trim search keeps the nodesets on five nets: a nodeset on every net from the power-on code sent the op at code 805 (sf, 27 °C) to ngspice's transient fallback, which a session and the sweep that follows the live state now reject. ``tests/test_live_state.py`` holds the sweep, the reader of its raw file, and the supply sweep from the followed state against the session of five nodesets at ss, -40 °C and 2.5 V (within 1e-5).
+The benches therefore find the live state by following it. A DC sweep of temperature from 27 °C, where every corner's op lands in the live state from the nodesets on vg, x, y, src and su, runs in steps of 1 K to the run's temperature, and its end must be live. The loop bench then sets a nodeset on every net of the cell at that state, except the taps inside R1, whose voltages follow from their ends and on which KLU cannot set a nodeset in the schematic. The start-up bench takes the DC value and the 27 °C current from the same sweep. The supply bench trims as before and sweeps the supply in a second session from the followed state of the trimmed code. The trim search keeps the nodesets on five nets: a nodeset on every net from the power-on code sent the op at code 805 (sf, 27 °C) to ngspice's transient fallback, which a session and the sweep that follows the live state now reject. ``tests/test_live_state.py`` holds the sweep, the reader of its raw file, and the supply sweep from the followed state against the session of five nodesets at ss, -40 °C and 3.6 V (within 1e-5). At 2.5 V the session of five nodesets no longer solves on the schematic with the fixed part of 42 units and falls to the transient fallback, while the followed state solves, and that case stays in the test as an expected failure.
 
 Three more changes keep the extracted benches within twice their time on the schematic:
 

@@ -248,6 +248,21 @@ def test_supply_sweep_from_the_followed_state_matches_the_session_of_the_search(
         assert followed[1] == pytest.approx(five[1], rel=1e-5) and followed[2] == pytest.approx(five[2], rel=1e-5)
 
 
+# listed miss: the case that the test above held until R1's fixed part was 42 units
+@pytest.mark.xfail(strict=False, reason="listed miss: at ss, -40 C and 2.5 V the session of the five nodesets falls to "
+                                        "the transient fallback on the schematic, so it no longer gives a sweep to "
+                                        "hold the followed state against")
+def test_supply_sweep_from_the_followed_state_matches_the_session_of_the_search_at_2v5(tmp_path):
+    run = trim_report.make_run(tmp_path, CORNERS["ss"], NETLIST, -40, vdd=2.5)
+    state = iref.live_state(run, run.runner(), NETLIST, 1335, "state")
+    sweeps = []
+    for name, found in (("five", None), ("followed", state)):
+        with die.session(run, name=name, limit=2, code=1335, state=found) as opened:
+            sweeps.append(die.Die(opened, 2.5, 1335).supply(1335, -40))
+    for five, followed in zip(*sweeps):
+        assert followed[1] == pytest.approx(five[1], rel=1e-5) and followed[2] == pytest.approx(five[2], rel=1e-5)
+
+
 def test_followed_state_solves_where_the_five_nodesets_do_not(tmp_path):
     # at 2.5 V the op of the five nodesets falls to the transient fallback on the schematic with the trimmed
     # code of the ss die, and the session refuses it

@@ -234,31 +234,21 @@ def test_die_deck_takes_the_nodesets_of_a_state_or_the_five_nets():
     assert iref.nodeset(3.3) not in held
 
 
-def test_supply_sweep_from_the_followed_state_matches_the_session_of_the_search(tmp_path):
-    """At ss, -40 C and 3.6 V the second session, from the followed state, gives the sweep of a session with the
-    five nodesets, which the schematic solves straight there."""
-    run = trim_report.make_run(tmp_path, CORNERS["ss"], NETLIST, -40, vdd=3.6)
+# listed miss at 2.5 V: the case that this test held until R1's fixed part was 42 units
+@pytest.mark.parametrize("vdd", [3.6, pytest.param(2.5, marks=pytest.mark.xfail(
+    strict=False, reason="listed miss: at ss, -40 C and 2.5 V the session of the five nodesets falls to the "
+                         "transient fallback on the schematic, so it no longer gives a sweep to hold the followed "
+                         "state against"))])
+def test_supply_sweep_from_the_followed_state_matches_the_session_of_the_search(tmp_path, vdd):
+    """At ss and -40 C the second session, from the followed state, gives the sweep of a session with the five
+    nodesets, which the schematic solves straight at 3.6 V."""
+    run = trim_report.make_run(tmp_path, CORNERS["ss"], NETLIST, -40, vdd=vdd)
     state = iref.live_state(run, run.runner(), NETLIST, 1335, "state")
     sweeps = []
     for name, found in (("five", None), ("followed", state)):
         with die.session(run, name=name, limit=2, code=1335, state=found) as opened:
-            sweeps.append(die.Die(opened, 3.6, 1335).supply(1335, -40))
+            sweeps.append(die.Die(opened, vdd, 1335).supply(1335, -40))
     assert [point[0] for point in sweeps[0]] == [point[0] for point in sweeps[1]]
-    for five, followed in zip(*sweeps):
-        assert followed[1] == pytest.approx(five[1], rel=1e-5) and followed[2] == pytest.approx(five[2], rel=1e-5)
-
-
-# listed miss: the case that the test above held until R1's fixed part was 42 units
-@pytest.mark.xfail(strict=False, reason="listed miss: at ss, -40 C and 2.5 V the session of the five nodesets falls to "
-                                        "the transient fallback on the schematic, so it no longer gives a sweep to "
-                                        "hold the followed state against")
-def test_supply_sweep_from_the_followed_state_matches_the_session_of_the_search_at_2v5(tmp_path):
-    run = trim_report.make_run(tmp_path, CORNERS["ss"], NETLIST, -40, vdd=2.5)
-    state = iref.live_state(run, run.runner(), NETLIST, 1335, "state")
-    sweeps = []
-    for name, found in (("five", None), ("followed", state)):
-        with die.session(run, name=name, limit=2, code=1335, state=found) as opened:
-            sweeps.append(die.Die(opened, 2.5, 1335).supply(1335, -40))
     for five, followed in zip(*sweeps):
         assert followed[1] == pytest.approx(five[1], rel=1e-5) and followed[2] == pytest.approx(five[2], rel=1e-5)
 

@@ -12,9 +12,9 @@ PYTEST_ARGS ?=
 # bench scripts that signoff starts as python3 take the environment's interpreter
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv gds netlists check antenna test pytest signoff sizing operating trim_report pictures clean
+.PHONY: all venv gds netlists cosim check antenna test pytest signoff sizing operating trim_report pictures clean
 
-all: venv gds netlists
+all: venv gds netlists cosim
 
 venv: $(VENV)/stamp
 
@@ -34,6 +34,12 @@ build/xschem/iref.spice: cells/iref/iref.sch
 	mkdir -p build/xschem
 	xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/xschem --netlist_filename iref.raw.spice $<
 	sed -e '1i * netlisted by xschem from cells/iref/iref.sch (make netlists)' -e '/^\*\* sch_path/d' build/xschem/iref.raw.spice > $@
+
+# the trim register as a d_cosim library, built by Verilator through ngspice's vlnggen script
+cosim: build/cosim/trim_register.so
+
+build/cosim/trim_register.so: rtl/trim_register.v mesabias/cosim.py | $(VENV)/stamp
+	$(PYTHON) -m mesabias.cosim build/cosim $<
 
 build/gds/%.gds: $(SOURCES) | $(VENV)/stamp
 	$(PYTHON) -m mesabias.samples build/gds $*

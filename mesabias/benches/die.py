@@ -58,11 +58,11 @@ class Die:
         for current, gate, vdd in zip(found["i(vload)"], found["v(xdut.su)"], supplies):
             iref.check_live(current, gate, vdd, where)
 
-    def current(self, code):
+    def current(self, code, temp=ROOM):
         self.apply(code)
-        self.session.command(f"option temp={ROOM}")
+        self.session.command(f"option temp={temp:g}")
         found = self.session.analysis("op", ["i(vload)", "v(xdut.su)"])
-        self.live(found, [self.vdd], f"code {code} at {ROOM} C")
+        self.live(found, [self.vdd], f"code {code} at {temp:g} C")
         return found["i(vload)"][0]
 
     def ratio(self, code):

@@ -4,7 +4,7 @@ mesabias is a Python library of layout generators for the thick-oxide devices of
 
 ## Required tools
 
-The kit ihp-sg13g2 must be installed under `PDK_ROOT`. The flow uses ngspice, xschem, Magic, Netgen and KLayout, and Python 3.11 or newer with the packages of `pyproject.toml`.
+The kit ihp-sg13g2 must be installed under `PDK_ROOT`. The flow uses ngspice, xschem, Magic, Netgen and KLayout, and Python 3.11 or newer with the packages of `pyproject.toml`. The trim register needs Verilator, a C++ compiler and make, which ngspice's vlnggen script calls, and Icarus Verilog for its tests. The versions in use are ngspice 45, Verilator 5.046 and Icarus Verilog 13.0.
 
 The sign-off command `signoff` is required. A configuration is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and that is not a sign-off.
 
@@ -14,7 +14,7 @@ On a fresh machine, from the root of a clone:
 
 | command | does |
 |---|---|
-| `make` | builds every layout, netlist and view from source into `build/`, including the netlist of each xschem schematic |
+| `make` | builds every layout, netlist and view from source into `build/`, including the netlist of each xschem schematic and the trim register's d_cosim library |
 | `make test` | runs the tests, the ring check on the sample cells with a ring, the centroid check on the pairs and arrays, the kit's antenna deck on the top cell `iref` and `signoff run` on every configuration |
 
 `make` creates the virtual environment `.venv` when it is missing, installs the package with its test extras into it, and runs every Python step of the flow through it. No other set-up is needed.
@@ -38,6 +38,8 @@ The sample cells (a 1:4 NMOS mirror in a ptap ring, a 1:2 PMOS mirror and a PMOS
 
 The schematic of the reference is `cells/iref/iref.sch` (xschem, kit symbols). `make netlists` writes its netlist to `build/xschem/iref.spice`, and the committed copy `cells/iref/iref.spice` must equal it (the `rebuilt` check of `signoff/iref.toml`). `doc/iref.rst` is the start of its manual.
 
+The trim register `rtl/trim_register.v` shifts a code in serially and loads it into the reference's trim pins on a strobe, with a power-on code at reset. `doc/trim_register.rst` gives its ports and timing, and `tests/test_trim_register.py` runs it in Icarus Verilog.
+
 The reference is laid out in groups, each a sample cell of `signoff/primitives.toml` signed off on its own. `python -m mesabias.blocks.iref_groups` writes the schematic of each group (`cells/iref_mirror.spice`, `iref_ota`, `iref_resistor`, `iref_switches`, `iref_capacitors`) from `cells/iref/iref.spice`, and `tests/test_iref_groups.py` requires the committed files to equal its output. The floorplan with the area of each group is in `doc/iref.rst`.
 
 | module | draws |
@@ -57,14 +59,16 @@ The reference is laid out in groups, each a sample cell of `signoff/primitives.t
 | `mesabias/benches/loop.py` | bench `loop`: the loop broken at vg by Middlebrook's double injection, `phase_margin_deg` for codes 0 and 2047 |
 | `mesabias/benches/startup.py` | bench `startup`: a 1 ms supply ramp with the power-on code, `error_pct` against the DC value, which counts only within 10 % of the 27 °C current of the same run and with that current within 60 to 160 nA, and `startup_leak_pa`, the start-up branch's current into vg at the DC value |
 | `mesabias/benches/trim.py` | bench `trim`: the trim search, then `iref_na`, `tc_ppm` and the chosen `code` |
+| `mesabias/benches/codes.py` | bench `codes`: 192 codes loaded through the trim register in co-simulation, `monotonic` and `smallest_step_pct`, every reading against the DC current of its code, and the trim search's code loaded last (`confirm_error_pct`) |
 | `mesabias/benches/supply.py` | bench `supply`: the trim search, then `line_pct_per_v` from 2.5 to 3.6 V and `idd_na`, the current of the cell's vdd pin |
 | `mesabias/benches/die.py` | one die in one ngspice session: the trim pins on sources that follow vdd, operating points, temperature and supply sweeps, the code map |
 | `mesabias/benches/iref.py` | what the benches share: the cell's sources and load, the live state followed from 27 °C by a sweep of temperature, the loop broken at vg, the extracted fingers merged and the wiring capacitors dropped for the DC runs |
+| `mesabias/cosim.py` | builds `rtl/trim_register.v` into `build/cosim/trim_register.so` with ngspice's vlnggen script and reads the port order of the built model (`python -m mesabias.cosim`, run by `make`) |
 | `mesabias/trim.py` | the trim search on the eleven-bit word (R1 code by bisection, k code by golden-section bracketing and a window, R1 code again, confirming sweep) and the order check of the code map |
 | `mesabias/operating.py` | the operating-point table of the schematic at the five corners with equation 7 and the largest terminal voltages of each device at 3.6 V against the model card and the rating (`doc/iref_op.rst`, `doc/iref_op.json`, `make operating`) |
 | `mesabias/trim_report.py` | the coverage table of the sizing study repeated on the schematic, the full k scan against (S3/S4)opt, the code map at tt, the search benchmark and the spare range of the chosen codes (`doc/iref_trim.rst`, `doc/iref_trim.json`, `make trim_report`) |
 
-`signoff/iref.toml` signs off the top cell `iref` from `build/gds/iref.gds`, extracted with capacitance only, and runs every row on the extracted netlist. Its faults are the patches `tests/faults/compensation_cut.patch`, `startup_gate_vss.patch`, `startup_gate_vdd.patch`, `s3s4_times_four.patch` and `r1_half_width.patch`, each of which changes the schematic and, where the group generators do not follow it by reading the netlist, the generator too, and each rebuilds the layout with `make build/gds/iref.gds`. The layout, its extracted figures and the times of its runs are in `doc/iref.rst`.
+`signoff/iref.toml` signs off the top cell `iref` from `build/gds/iref.gds`, extracted with capacitance only, and runs every row on the extracted netlist. Its faults are the patches `tests/faults/compensation_cut.patch`, `startup_gate_vss.patch`, `startup_gate_vdd.patch`, `s3s4_times_four.patch`, `r1_half_width.patch` and `shorted_trim_bit.patch`, each of which changes the schematic and, where the group generators do not follow it by reading the netlist, the generator too, and each rebuilds the layout with `make build/gds/iref.gds`. The layout, its extracted figures and the times of its runs are in `doc/iref.rst`.
 
 ## Simulation and sizing
 

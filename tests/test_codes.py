@@ -142,24 +142,44 @@ def test_order_fails_on_a_missing_code():
 
 
 def test_a_code_loaded_twice_must_read_the_same():
-    assert codes.map_currents([0, 1, 0], [50 * NA, 51 * NA, 50 * NA * (1 + 0.99 * codes.SETTLED)])[0] == 50 * NA
-    with pytest.raises(iref.BenchError, match="two loads"):
-        codes.map_currents([0, 1, 0], [50 * NA, 51 * NA, 50 * NA * (1 + 1.01 * codes.SETTLED)])
+    currents, apart = codes.map_currents([0, 1, 0], [50 * NA, 51 * NA, 50 * NA * (1 + 0.99 * codes.SETTLED)])
+    assert currents[0] == 50 * NA and apart == []
+    for sign in (1, -1):
+        assert codes.map_currents([0, 1, 0], [50 * NA, 51 * NA, 50 * NA * (1 + sign * 1.01 * codes.SETTLED)])[1] == [0]
     with pytest.raises(ValueError):
         codes.map_currents([0, 1, 0], [50 * NA, 51 * NA])
 
 
-@pytest.mark.parametrize("errors", [{64: 1.01 * codes.SETTLED, 127: 0.5 * codes.SETTLED},
-                                    {64: 0.5 * codes.SETTLED, 127: -1.01 * codes.SETTLED}])
-def test_settled_just_past_the_limit_in_either_code_and_sign(errors):
-    with pytest.raises(iref.BenchError, match="before the reference has settled"):
-        codes.check_settled(errors)
+@pytest.mark.parametrize("errors, late", [({64: 1.01 * codes.SETTLED, 127: 0.5 * codes.SETTLED}, [64]),
+                                          ({64: 0.5 * codes.SETTLED, 127: -1.01 * codes.SETTLED}, [127]),
+                                          ({64: 1.5 * codes.SETTLED, 127: -2 * codes.SETTLED}, [127, 64]),
+                                          ({64: -2 * codes.SETTLED, 127: 1.5 * codes.SETTLED}, [64, 127])])
+def test_unsettled_just_past_the_limit_in_either_code_and_sign(errors, late):
+    assert codes.unsettled(errors) == late
+
+
+def test_monotonic_needs_the_order_and_settled_readings():
+    assert codes.monotonic([], [], []) == 1
+    assert codes.monotonic([("R1 codes at k 0", 4, 5)], [], []) == 0
+    assert codes.monotonic([], [64], []) == 0
+    assert codes.monotonic([], [], [0]) == 0
 
 
 def test_settled_within_the_limit_and_without_codes():
-    assert codes.check_settled({64: 0.99 * codes.SETTLED, 127: -0.99 * codes.SETTLED})
+    assert codes.unsettled({64: 0.99 * codes.SETTLED, 127: -0.99 * codes.SETTLED}) == []
     with pytest.raises(iref.BenchError, match="no code"):
-        codes.check_settled({})
+        codes.unsettled({})
+
+
+def test_log_of_a_register_not_loaded_or_a_fallback_operating_point_fails():
+    codes.check_log("Initial Transient Solution\n", "run")
+    failed = ("Instance: aregister   Message: d_cosim failed to load simulation binary /x/trim_register.so.\n")
+    with pytest.raises(iref.BenchError, match="did not load"):
+        codes.check_log(failed, "run")
+    with pytest.raises(iref.BenchError, match="did not load"):
+        codes.check_log("Cannot open shared library /x/trim_register.so: no such file\n", "run")
+    with pytest.raises(iref.BenchError, match="transient fallback"):
+        codes.check_log("Note: Transient op started\nNote: Transient op finished successfully\n", "run")
 
 
 # the register's build
@@ -208,6 +228,17 @@ def test_ports_refuse_a_garbled_or_missing_list(built, tmp_path):
     (folder / "inputs.h").write_text("/* Generated code: do not edit. */\n")
     with pytest.raises(cosim.CosimError, match="no ports"):
         cosim.ports(tmp_path)
+
+
+def test_a_register_that_d_cosim_cannot_load_fails_the_transient(tmp_path, built):
+    folder = tmp_path / "cosim"
+    shutil.copytree(built.parent / "trim_register_obj_dir", folder / "trim_register_obj_dir")
+    (folder / "trim_register.so").write_text("not a shared library\n")
+    run = make_run(tmp_path / "run", CORNERS["tt"], 3.3, 27)
+    merged, merged_dc = iref.merged_netlists(run)
+    runner = Runner(tmp_path / "runs", pdk.spiceinit(), jobs=1)
+    with pytest.raises(iref.BenchError, match="did not load"):
+        codes.transient(run, runner, merged, merged_dc, folder / "trim_register.so", [0])
 
 
 def test_bench_without_the_built_register_fails(tmp_path):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from mesabias import cosim, trim
-from mesabias.benches import die, iref, startup
+from mesabias.benches import die, iref
 from mesabias.benches import trim as trim_bench
 from mesabias.spice import values
 
@@ -16,20 +16,22 @@ EDGE = 10e-9
 # shift clock period; the data bit changes a quarter period before the rising edge, the strobe follows the eleventh
 CLOCK = 1e-6
 # Time from one strobe to the next. A load that turns on a k device shares the gate of that device, held at vss,
-# with vg. From code 128 to 64 the output fell to about 5 nA and was still 4.4 % off its final value 100 us later and
-# 0.11 % off after 200 us at ss, and within 0.005 % after 300 us at every corner (extracted netlist, one load by
-# sources). From 1024 to 960, which turns on four k devices, the bench read about 0.13 % high after 300 us and 2e-5
-# low after 400 us at ss. Loads that turn on no k device were within 0.01 % after 200 us, but for the step from the
-# power-on code to code 0, which the bench read 0.06 % apart from a second load of code 0 after 200 us at ss.
+# with vg. From code 128 to 64 the output fell to about 5 nA and was still 4.4 % off its final value 100 us later at
+# ss, and within 0.005 % after 300 us at every corner (extracted netlist, one load by sources). From 1536 to 1472 at ff
+# the faulted copy of the shorted trim bit saw vg fall from 0.45 to 0.09 V, the output stay below 25 nA for 450 us
+# and settle 500 us after the load. Loads that turn on no k device were within 0.01 % after 200 us, but for the step
+# from the power-on code to code 0, which the bench read 0.06 % apart from a second load of code 0 after 200 us at ss.
 SLOT = 200e-6
-LONG_SLOT = 400e-6
+LONG_SLOT = 1e-3
 MAX_STEP = 20e-6
 # Tolerances looser than the start-up bench's. Twelve loads of the k codes at R1 code 0 at ss on the extracted netlist
 # took 18.7 s with reltol 1e-4 and the default vntol, and read within 6.5e-5 of their DC currents; with reltol 1e-3
-# and vntol 10 uV they took 5.7 s and read within 1.9e-4, far below the least step of the map (0.68 %). Gear and a
-# small gmin as in the start-up bench.
-OPTIONS = f".option reltol=1e-3 vntol=1e-5 gmin={startup.RAMP_GMIN:g} method=gear"
-# every reading must lie within this share of the DC current of its code, a fourteenth of the least step of the map
+# and vntol 10 uV they took 5.7 s and read within 1.9e-4, far below the least step of the map (0.68 %). gmin stays at
+# its default, as in the DC runs that the readings are held to: with the start-up bench's 1e-15 the transient at ff
+# stopped on a time step too small at a strobe, where the default gmin, reltol 1e-4 or edges of 20 ns each ran on.
+OPTIONS = ".option reltol=1e-3 vntol=1e-5 method=gear"
+# a reading counts as settled within this share of the DC current of its code, a fourteenth of the least step of the
+# map; monotonic is 1 only when every reading has settled
 SETTLED = 5e-4
 FIRST_K, LAST_K = 0, 2 ** trim.K_BITS - 1
 FIRST_R1, LAST_R1 = 0, 2 ** trim.R1_BITS - 1
@@ -138,6 +140,17 @@ def deck(run, netlist, register, stimulus_file, inputs, schedule, state):
     return "\n".join(lines) + "\n"
 
 
+def check_log(log, where):
+    """ngspice goes on when d_cosim cannot load the register, whose outputs then stay at 0, and after its transient
+    fallback for the operating point they stayed at 0 through every load too (faulted copy at tt, with the five
+    nodesets of the other benches); both fail the run."""
+    text = log.lower()
+    if "failed to load simulation binary" in text or "cannot open shared library" in text:
+        raise iref.BenchError(f"{where}: d_cosim did not load the trim register")
+    if "transient op started" in text:
+        raise iref.BenchError(f"{where}: the operating point was reached only by the transient fallback")
+
+
 def read(log, schedule, where):
     names = [f"read{index}" for index in range(len(schedule.reads))]
     found = values(log, [*names, "start_gate_end"], where)
@@ -163,14 +176,15 @@ def order(currents):
 
 
 def map_currents(codes, readings):
-    """The current of each code of the map from the readings of one load each; a code loaded twice must read
-    the same within SETTLED."""
+    """The current of each code of the map from its first load, and the codes loaded twice whose readings lie
+    more than SETTLED apart."""
     currents = {}
+    apart = []
     for code, current in zip(codes, readings, strict=True):
-        if code in currents and abs(current / currents[code] - 1) > SETTLED:
-            raise iref.BenchError(f"code {code} read {currents[code]:g} and {current:g} A in two loads")
+        if code in currents and not abs(current / currents[code] - 1) <= SETTLED:
+            apart.append(code)
         currents.setdefault(code, current)
-    return currents
+    return currents, apart
 
 
 def settled(run, netlist, readings):
@@ -179,19 +193,15 @@ def settled(run, netlist, readings):
     dc_run = replace(run, netlist=Path(netlist))
     with die.session(dc_run, name="dc", limit=len(readings)) as opened:
         chip = die.Die(opened, run.vdd)
-        errors = {code: current / chip.current(code, run.temp) - 1 for code, current in readings.items()}
-    return check_settled(errors)
+        return {code: current / chip.current(code, run.temp) - 1 for code, current in readings.items()}
 
 
-def check_settled(errors):
-    """The errors of settled(), which must all lie within SETTLED."""
+def unsettled(errors):
+    """The codes of settled() that lie more than SETTLED from their DC currents, the farthest first."""
     if not errors:
         raise iref.BenchError("no code was compared with its DC current")
-    worst = max(errors, key=lambda code: abs(errors[code]))
-    if not abs(errors[worst]) <= SETTLED:
-        raise iref.BenchError(f"code {worst} read {errors[worst]:+.4%} off its DC current, so the bench reads before "
-                              f"the reference has settled")
-    return errors
+    return sorted((code for code, error in errors.items() if not abs(error) <= SETTLED),
+                  key=lambda code: -abs(errors[code]))
 
 
 def register_ports(register):
@@ -219,10 +229,7 @@ def transient(run, runner, netlist, dc_netlist, register, codes, name="codes"):
     log = runner.run(name, deck(run, netlist, register, stimulus_file, inputs, schedule, state), seed=run.seed)
     seconds = time.perf_counter() - started
     where = runner.folder(name)
-    # After ngspice's transient fallback for the operating point the register's outputs stayed at 0 through
-    # every load (faulted copy at tt, with the five nodesets of the other benches).
-    if "transient op started" in log.lower():
-        raise iref.BenchError(f"{where}: the operating point was reached only by the transient fallback")
+    check_log(log, where)
     readings, start_gate = read(log, schedule, where)
     low, high = iref.LIVE
     for code, current in zip([iref.POWER_ON, *codes], readings, strict=True):
@@ -241,10 +248,15 @@ def measure(run, register=None):
     runner = run.runner()
     readings, seconds = transient(run, runner, netlist, dc_netlist, register, [*mapped, searched.code])
 
-    currents = map_currents(mapped, readings[1:-1])
+    currents, apart = map_currents(mapped, readings[1:-1])
     checked = {iref.POWER_ON: readings[0], **currents}
     return {"searched": searched, "confirmed": readings[-1], "settle": settled(run, dc_netlist, checked),
-            "seconds": seconds, "loads": len(mapped) + 1, "currents": currents}
+            "apart": apart, "seconds": seconds, "loads": len(mapped) + 1, "currents": currents}
+
+
+def monotonic(broken, late, apart):
+    """1 when no pair is out of order, every reading has settled and every code loaded twice read the same."""
+    return 0 if broken or late or apart else 1
 
 
 def main():
@@ -252,18 +264,24 @@ def main():
         run = iref.Run.from_environment()
         found = measure(run)
         (step, low, high), broken = order(found["currents"])
+        late = unsettled(found["settle"])
     except (trim.TrimError, cosim.CosimError, *iref.spice_errors()) as error:
         iref.fail(error)
     for name, first, second in broken:
         print(f"out of order on the {name}: code {second} does not exceed code {first}")
+    # a reading that has not settled cannot show the order, so it counts against the figure
+    for code in late:
+        print(f"code {code} read {found['settle'][code]:+.4%} off its DC current, so it had not settled")
+    for code in found["apart"]:
+        print(f"code {code} read more than {SETTLED:.2%} apart in its two loads")
     print(f"transient of {found['loads']} loads and a reset: {found['seconds']:.1f} s wall")
     worst = max(found["settle"], key=lambda code: abs(found["settle"][code]))
     print(f"{len(found['settle'])} codes against their DC currents, the worst code {worst} at "
           f"{found['settle'][worst]:+.4%}")
-    iref.report("monotonic", 0 if broken else 1)
+    iref.report("monotonic", monotonic(broken, late, found["apart"]))
     iref.report("smallest_step_pct", step * 100)
     print(f"smallest step from code {low} to code {high}")
-    iref.report("settle_error_pct", max(abs(error) for error in found["settle"].values()) * 100)
+    iref.report("settle_error_pct", abs(found["settle"][worst]) * 100)
     searched = found["searched"]
     print(trim_bench.describe(searched))
     if run.temp == die.ROOM:

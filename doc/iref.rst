@@ -300,6 +300,147 @@ The design keeps both limits. The least R1 spare is 3 codes, at the die at plus 
 
 A search takes 17 to 23 simulations, 28 to 34 ngspice analyses and 377 to 399 DC points, and 2.4 to 3.8 s of wall time on the schematic (``python -m mesabias.trim_report`` at commit d10ac88, pinned to two cores while other runs used the rest of the machine), of which about 0.3 s is the loading of the deck. The plan allows 15 s on one core on the extracted netlist, so the extraction may slow each analysis by a factor of about five.
 
+Trim through the register
+-------------------------
+
+The ``codes`` bench (``mesabias/benches/codes.py``) loads trim codes into the extracted reference through the trim register (``doc/trim_register.rst``). ``make`` builds the register with Verilator through ngspice's vlnggen script into ``build/cosim/trim_register.so``, and the bench places it in the deck as a d_cosim instance. An XSPICE d_source plays the register's reset, shift clock, data and strobe. Each of the eleven outputs passes through a dac_bridge, which gives 0 or vdd with edges of 10 ns, and a unity buffer, and drives its trim pin through a series resistor of 10 kΩ that stands for the register's output driver. The bridges, buffers and resistors belong to the bench.
+
+After the reset the register holds the power-on code. The bench then loads 192 codes: every R1 code at k code 0 upwards, every k code at R1 code 63 upwards, every R1 code at k code 31 downwards and every k code at R1 code 0 downwards, so that each load after the first moves the code by one step. Last it loads the code that the trim search finds for the corner. Each code is shifted in at 1 MHz while the previous one is still applied, and the current in iout is read a quarter clock period before the next strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``monotonic``
+     - 1 when the current rises in strict order over the 64 R1 codes at k codes 0 and 31 and over the 32 k codes at R1 codes 0 and 63, else 0
+   * - ``smallest_step_pct``
+     - the smallest step between neighbouring codes on those four lines, negative where the order is broken
+   * - ``settle_error_pct``
+     - the largest difference between a reading and the DC current of its code, which must stay within 0.05 % for ``monotonic`` to be 1
+   * - ``search_code``, ``confirm_error_pct``
+     - the search's code, and the current read through the register against the search's figure at 27 °C
+
+A load that turns on a k device connects the gate of that device, which was held at vss, to vg. The charge shared pulls vg down by about 0.1 V, and the output current falls to a few nA or below before the loop restores it. The table gives the error of one such load, applied by sources through the 10 kΩ resistors on the extracted netlist of commit 5c061fa, against the current 2 ms after the load (probe outside CI, reltol 1e-4; the script is not part of the project). Code 128 to 64 turns on the k device of bit 0, and 1024 to 960 turns on four devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 128 to 64, after 100 us
+     - 128 to 64, after 200 us
+     - 128 to 64, after 300 us
+     - 1024 to 960, after 200 us
+     - 1024 to 960, after 300 us
+   * - tt
+     - -1.50 %
+     - -0.0024 %
+     - +0.0010 %
+     - +0.019 %
+     - +0.0022 %
+   * - ss
+     - +4.40 %
+     - -0.108 %
+     - +0.0041 %
+     - -0.818 %
+     - -0.0093 %
+   * - ff
+     - +0.230 %
+     - +0.0020 %
+     - +0.0011 %
+     - -2.28 %
+     - -0.0007 %
+   * - sf
+     - -1.43 %
+     - -0.0051 %
+     - -0.0001 %
+     - -0.287 %
+     - +0.0025 %
+   * - fs
+     - -1.07 %
+     - +0.0151 %
+     - +0.0013 %
+     - -0.179 %
+     - +0.0017 %
+
+Loads that turn on no k device, including a step of all six R1 bits (31 to 32) and of R1 from 0 to 63, were within 0.01 % after 200 us in the same probe. The fall can be deeper than the table shows. In the codes bench on the faulted copy of the shorted trim bit at ff, the load from 1536 to 1472, which turns on three k devices at R1 code 0 where the bits of the fault agree, took vg from 0.45 to 0.09 V, and the output stayed below 25 nA for 450 us and settled 500 us after the load. The start-up device stays off through such a fall. With edges of 10 us on the trim pins, a load from code 0 to 1062 left the schematic at tt below 40 nA for 1.9 ms (probe outside CI), so a slow driver of the pins lengthens the fall. ``signoff/pending`` lists the fall as a miss of the design.
+
+The bench holds a code for 1 ms after a load that turns on a k device or moves the k code by more than one, and for 200 us after any other load, which makes 78 ms of transient for the 194 codes. A tester should wait at least 1 ms after a load that changes the k code before it reads the current.
+
+Every reading is compared with the DC current of its code at the run's temperature, by an operating point of each code in one ngspice session of the netlist without its wiring capacitors. A reading more than 0.05 % from it, a fourteenth of the least step of the map, has not settled, and a code that is loaded twice (0, 63, 1984 and 2047) must read the same within that share too. ``monotonic`` is 1 only when every reading has settled, so a bench that reads too early can never pass the row. The transient runs with Gear integration, reltol 1e-3 and vntol 10 uV, which took 5.7 s for twelve loads at ss where reltol 1e-4 and the default vntol took 18.7 s, and read within 1.9e-4 of the DC currents against 6.5e-5. An operating point at time zero that ngspice reaches only by its transient fallback fails the bench, because the register's outputs then stayed at 0 through every load, and so does a register that d_cosim cannot load, after which ngspice runs on with the outputs at 0.
+
+``tests/test_codes.py`` replays the bench's stimulus through a model of the register and requires the codes strobed to be the codes planned, loads five codes through the register on the schematic at tt and compares each reading with a DC operating point of its code, and checks the judgement of the order, the slots and the settling with made-up currents. A register that is not built, a build without Verilator and a build of garbled Verilog fail with a message.
+
+``signoff run signoff/iref.toml`` at commit 9407c44 gave the figures below on the extracted netlist at 27 °C and each corner's supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - monotonic
+     - smallest step
+     - largest settling error
+     - transient (s)
+   * - tt
+     - 1
+     - 0.759 % (1920 to 1984)
+     - 0.027 % (code 40)
+     - 228.2
+   * - ss
+     - 1
+     - 0.855 % (1920 to 1984)
+     - 0.041 % (code 2024)
+     - 172.1
+   * - ff
+     - 1
+     - 0.675 % (1920 to 1984)
+     - 0.029 % (code 1994)
+     - 265.0
+   * - sf
+     - 1
+     - 0.715 % (1920 to 1984)
+     - 0.026 % (code 40)
+     - 228.5
+   * - fs
+     - 1
+     - 0.807 % (1920 to 1984)
+     - 0.028 % (code 2025)
+     - 218.1
+
+The smallest step lies at the carry of k code 30 to 31 at R1 code 0 at every corner, as on the schematic's code map. The transients ran on one core each, six benches at once on six cores, so one load took 0.89 to 1.37 s. With the search, the operating point at time zero and the 189 DC points, a corner took 199 to 292 s.
+
+The code that the search finds is loaded last through the register, and its current is compared with the search's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code (k, R1)
+     - search (nA)
+     - through the register, against the search
+   * - tt
+     - 1062 (16, 38)
+     - 100.728
+     - +0.0015 %
+   * - ss
+     - 1335 (20, 55)
+     - 99.083
+     - +0.0014 %
+   * - ff
+     - 713 (11, 9)
+     - 99.776
+     - -0.0054 %
+   * - sf
+     - 867 (13, 35)
+     - 100.028
+     - 0.0000 %
+   * - fs
+     - 1193 (18, 41)
+     - 100.676
+     - +0.0059 %
+
+Every difference lies within 0.006 %, well inside the 0.1 % asked of it, so the co-simulation confirms the search's result at every corner.
+
 Run times
 ---------
 
@@ -351,7 +492,7 @@ The fault entries run their rows again on their own extracted layouts: the S3/S4
 Faults
 ------
 
-Each fault is a patch of the schematic and its committed netlist, and where a group generator does not follow the netlist by reading it, of the generator too. Signoff applies the patch to a copy of the project, rebuilds ``build/gds/iref.gds`` there with ``make build/gds/iref.gds``, extracts the faulted layout and runs the row that the fault must break. Each was run by ``signoff run signoff/iref.toml`` at commit 92e90e8 on the extracted netlist.
+Each fault is a patch of the schematic and its committed netlist, and where a group generator does not follow the netlist by reading it, of the generator too. Signoff applies the patch to a copy of the project, rebuilds ``build/gds/iref.gds`` there with ``make build/gds/iref.gds``, extracts the faulted layout and runs the row that the fault must break. Each was run by ``signoff run signoff/iref.toml`` on the extracted netlist, the first six at commit 92e90e8 and the shorted trim bit at commit 9407c44.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +518,11 @@ Each fault is a patch of the schematic and its committed netlist, and where a gr
    * - ``r1_half_width``
      - R1 and its segments at half their width, which the resistor group follows (``tests/faults/r1_half_width.patch``)
      - iref_typical, 73.9 nA
+   * - ``shorted_trim_bit``
+     - the complements trimb[2] and trimb[3] joined, in the schematic, which the switch group follows (``tests/faults/shorted_trim_bit.patch``)
+     - monotonic, 0 at all five corners, with 16 pairs of R1 codes out of order and a least step of -6.5 to -6.6 % (commit 9407c44)
+
+The two ports trim[2] and trim[3] cannot be joined instead, because LVS then reports the ports as shorted and the row never runs. With the short on the complements the faulted copy passes LVS and DRC (``signoff run signoff/iref.toml --only lvs,drc`` on a faulted copy of commit 5c061fa), and where the two bits differ the joined net sits at 0.97 V at tt, so both R1 switches conduct and the codes 4 and 8 give the same current (DC operating points of the faulted schematic). The pairs out of order are 7 to 8, 11 to 12 and the same pairs in each block of 16 R1 codes, at k codes 0 and 31. ``tests/test_codes.py`` checks the order of the R1 codes at k code 0 on the faulted schematic by DC.
 
 R1 at half width keeps its temperature coefficient, so that fault has no entry on the tc row (at commit fb3b88d the search found k code 17 at 105.7 ppm/K with it). With the start-up gate on vdd, leakage alone starts the reference in 7 of the 20 cases, and the row fails on the other 13.
 

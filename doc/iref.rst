@@ -305,7 +305,7 @@ Trim through the register
 
 The ``codes`` bench (``mesabias/benches/codes.py``) loads trim codes into the extracted reference through the trim register (``doc/trim_register.rst``). ``make`` builds the register with Verilator through ngspice's vlnggen script into ``build/cosim/trim_register.so``, and the bench places it in the deck as a d_cosim instance. An XSPICE d_source plays the register's reset, shift clock, data and strobe. Each of the eleven outputs passes through a dac_bridge, which gives 0 or vdd with edges of 10 ns, and a unity buffer, and drives its trim pin through a series resistor of 10 kΩ that stands for the register's output driver. The bridges, buffers and resistors belong to the bench.
 
-After the reset the register holds the power-on code. The bench then loads 192 codes: every R1 code at k code 0 upwards, every k code at R1 code 63 upwards, every R1 code at k code 31 downwards and every k code at R1 code 0 downwards, so that each load after the first moves the code by one step. Last it loads the code that the trim search finds for the corner. Each code is shifted in at 1 MHz while the previous one is still applied, and the current in iout is read a quarter clock period before the next strobe.
+After the reset the register holds the power-on code. The bench then loads 192 codes: every R1 code at k code 0 upwards, every k code at R1 code 63 upwards, every R1 code at k code 31 downwards and every k code at R1 code 0 downwards, so that each of these loads after the first moves the code by one step. Last it loads the code that the trim search finds for the corner. Each code is shifted in at 1 MHz while the previous one is still applied, and the current in iout is read a quarter clock period before the next strobe.
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +365,7 @@ A load that turns on a k device connects the gate of that device, which was held
 
 Loads that turn on no k device, including a step of all six R1 bits (31 to 32) and of R1 from 0 to 63, were within 0.01 % after 200 us in the same probe. The fall can be deeper than the table shows. In the codes bench on the faulted copy of the shorted trim bit at ff, the load from 1536 to 1472, which turns on three k devices at R1 code 0 where the bits of the fault agree, took vg from 0.45 to 0.09 V, and the output stayed below 25 nA for 450 us and settled 500 us after the load. The start-up device stays off through such a fall. With edges of 10 us on the trim pins, a load from code 0 to 1062 left the schematic at tt below 40 nA for 1.9 ms (probe outside CI), so a slow driver of the pins lengthens the fall. ``signoff/pending`` lists the fall as a miss of the design.
 
-The bench holds a code for 1 ms after a load that turns on a k device or moves the k code by more than one, and for 200 us after any other load, which makes 78 ms of transient for the 194 codes. A tester should wait at least 1 ms after a load that changes the k code before it reads the current.
+The bench holds a code for 1 ms after a load that turns on a k device or moves the k code by more than one, and for 200 us after any other load, which makes 78 ms of transient for the 194 codes. With 400 us the design itself read 0.36 nA at code 960 at sf and had an unsettled reading at ff (``signoff sim`` on commit 28a6923 with the hold set to 400 us), while with 1 ms every reading of the design settled at all five corners. A fall as deep as that of the faulted copy can outlast even 1 ms, and its reading then counts as not settled, so it sets ``monotonic`` to 0 rather than pass unseen. Forty loads at tt took 56 s with a hold of 1 ms and 34 s with 400 us (probe outside CI). A tester should wait at least 1 ms after a load that changes the k code before it reads the current.
 
 Every reading is compared with the DC current of its code at the run's temperature, by an operating point of each code in one ngspice session of the netlist without its wiring capacitors. A reading more than 0.05 % from it, a fourteenth of the least step of the map, has not settled, and a code that is loaded twice (0, 63, 1984 and 2047) must read the same within that share too. ``monotonic`` is 1 only when every reading has settled, so a bench that reads too early can never pass the row. The transient runs with Gear integration, reltol 1e-3 and vntol 10 uV, which took 5.7 s for twelve loads at ss where reltol 1e-4 and the default vntol took 18.7 s, and read within 1.9e-4 of the DC currents against 6.5e-5. An operating point at time zero that ngspice reaches only by its transient fallback fails the bench, because the register's outputs then stayed at 0 through every load, and so does a register that d_cosim cannot load, after which ngspice runs on with the outputs at 0.
 
@@ -487,7 +487,7 @@ The times below are those of ``signoff sim signoff/iref.toml BENCH -j 1``, once 
 
 The supply, start-up and loop benches stay within twice their time on the schematic, and the trim bench does not (2.04 and 2.00 in the two pairs of runs, against 1.66 at commit fb3b88d), which ``signoff/pending`` lists. One trim search at tt took 5.2 and 6.2 s in two runs on the extracted netlist, 2.3 and 2.5 s on the schematic, and 4.9 s on the extracted netlist of the first layout (runs on one core at commit dc091e6). The first layout's search took 3.0 s at commit fb3b88d, so this machine ran about 1.6 times slower than the one of those figures. With the nulling resistor and its capacitor taken out of the extracted netlist the search took 4.9 s, and what else the extracted search spends its time on was not traced. The trim bench keeps the fingers apart for mismatch, so its extracted netlist holds every finger as a device of its own. Three changes of the benches brought the others within the factor (Layout, operating point of the extracted netlist). At commit ad6187a, whose DC runs kept the wiring capacitors and whose start-up ramp ran with the sparse solver, the start-up bench took 110.2 s and the supply bench 296.9 s on the extracted netlist, 4.5 and 3.6 times their times on the schematic, and 35 trim runs took 10.5 minutes before the run was stopped.
 
-The fault entries run their rows again on their own extracted layouts: the S3/S4 and R1 faults seven trim runs, the capacitor cut 20 loop runs and the two start-up faults 20 start-up runs each. In ``.ci/run`` on two cores (``taskset -c 0,1``) at commit ae4e527 the checks of ``signoff run signoff/iref.toml`` took 448 s, of which 298 s for the rows and 134 s for the six fault entries, against 216 s and 103 s at commit fb3b88d.
+The fault entries run their rows again on their own extracted layouts: the S3/S4 and R1 faults seven trim runs, the capacitor cut 20 loop runs and the two start-up faults 20 start-up runs each. In ``.ci/run`` on two cores (``taskset -c 0,1``) at commit ae4e527 the checks of ``signoff run signoff/iref.toml`` took 448 s, of which 298 s for the rows and 134 s for the six fault entries, against 216 s and 103 s at commit fb3b88d. With the codes bench and the shorted trim bit at commit 28a6923 the rows took 1034 s and the seven fault entries 1293 s, and the whole of ``.ci/run`` 50.9 minutes.
 
 Faults
 ------

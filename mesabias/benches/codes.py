@@ -17,10 +17,12 @@ EDGE = 10e-9
 CLOCK = 1e-6
 # Time from one strobe to the next. A load that turns on a k device shares the gate of that device, held at vss,
 # with vg. From code 128 to 64 the output fell to about 5 nA and was still 4.4 % off its final value 100 us later at
-# ss, and within 0.005 % after 300 us at every corner (extracted netlist, one load by sources). From 1536 to 1472 at ff
-# the faulted copy of the shorted trim bit saw vg fall from 0.45 to 0.09 V, the output stay below 25 nA for 450 us
-# and settle 500 us after the load. Loads that turn on no k device were within 0.01 % after 200 us, but for the step
-# from the power-on code to code 0, which the bench read 0.06 % apart from a second load of code 0 after 200 us at ss.
+# ss, and within 0.005 % after 300 us at every corner (extracted netlist, one load by sources). Loads that turn on no k
+# device were within 0.01 % after 200 us, but for the step from the power-on code to code 0, which the bench read
+# 0.06 % apart from a second load of code 0 after 200 us at ss. The fall can be far deeper: from 1536 to 1472 at ff
+# the faulted copy of the shorted trim bit saw vg fall from 0.45 to 0.09 V and the output stay below 25 nA for 450 us,
+# and with a long slot of 400 us the design itself read 0.36 nA at code 960 at sf. With 1 ms every reading of the
+# design settled at all five corners.
 SLOT = 200e-6
 LONG_SLOT = 1e-3
 MAX_STEP = 20e-6
@@ -217,7 +219,7 @@ def register_ports(register):
 
 def transient(run, runner, netlist, dc_netlist, register, codes, name="codes"):
     """The codes loaded in turn through the register after its reset: the currents read (the power-on code
-    first), each a live current, and the transient's wall time. The operating point at time zero, where the
+    first) and the transient's wall time. The operating point at time zero, where the
     register's outputs are all 0, starts from the live state of code 0 on dc_netlist."""
     register = Path(register).resolve()
     inputs = register_ports(register)
@@ -230,11 +232,8 @@ def transient(run, runner, netlist, dc_netlist, register, codes, name="codes"):
     seconds = time.perf_counter() - started
     where = runner.folder(name)
     check_log(log, where)
+    # a reading that is not live has not settled, which the comparison with DC shows; the end must be live
     readings, start_gate = read(log, schedule, where)
-    low, high = iref.LIVE
-    for code, current in zip([iref.POWER_ON, *codes], readings, strict=True):
-        if not low < current < high:
-            raise iref.BenchError(f"{where}: code {code} read {current:g} A, no live current")
     iref.check_live(readings[-1], start_gate, run.vdd, f"{where}, end")
     return readings, seconds
 

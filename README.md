@@ -84,4 +84,4 @@ The reference is laid out in groups, each a sample cell of `signoff/primitives.t
 
 `.ci/run` checks the tools and the kit, requires a clone without `.venv`, runs `make` and `make test`, and prints `signoff/pending` at the end. It fails when a tool or the kit is missing, when a test fails and when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
-On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 16.8 minutes (1008 s) at commit ae4e527 on 2026-12-25, with `make` setting up `.venv` from PyPI, 579 tests with three expected failures (394 s), `make check` with the kit's antenna deck on `iref`, `signoff run signoff/primitives.toml` with the fifteen cells ending in SIGNOFF PASS (272 s in its checks), and `signoff run signoff/iref.toml` on the extracted top cell with its six fault entries ending in SIGNOFF OPEN, with the monotonic row alone open (448 s in its checks, 298 s of them for the rows and 134 s for the faults).
+On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a clean clone took 50.9 minutes (3055 s) at commit 28a6923 on 2026-12-25, with `make` setting up `.venv` from PyPI and building the trim register, 615 tests with four expected failures (503 s), `make check` with the kit's antenna deck on `iref`, `signoff run signoff/primitives.toml` with the fifteen cells ending in SIGNOFF PASS, and `signoff run signoff/iref.toml` on the extracted top cell with its seven fault entries ending in SIGNOFF PASS (1034 s for the rows and 1293 s for the faults). The codes bench and its fault take most of the two iref figures, ten runs of four to five minutes of one core each. The commit after it changed only the handling of a reading that is not live, the comments and the manual.

@@ -20,13 +20,13 @@ Ports
      - ground and substrate
    * - iout
      - output
-     - sinks the reference current
+     - sinks the reference current. The line row holds with iout loaded by a diode-connected sg13_hv_pmos to vdd, as in every bench, and fails at 125 °C with iout held at a fixed voltage.
    * - trim[5:0]
      - input
-     - R1 code, 0 or vdd; a 1 shorts its segment and raises the current
+     - R1 code, 0 or vdd, switching within 10 ns as the codes bench drives it; a 1 shorts its segment and raises the current
    * - trim[10:6]
      - input
-     - k code, 0 or vdd; a 1 adds its device to M3 and raises the current
+     - k code, 0 or vdd, switching within 10 ns as the codes bench drives it; a 1 adds its device to M3 and raises the current
 
 Code 0 gives the largest R1, the smallest k and the lowest current. The benches apply the power-on code 1062 (k code 16, R1 code 38), the code that the trim search chooses for the typical die on the schematic (Coverage, code map and search time).
 
@@ -235,7 +235,7 @@ The supply bench trims at 27 °C and the run's supply, then sweeps the supply fr
 Trimmed figures
 ---------------
 
-``signoff sim signoff/iref.toml trim --schematic`` and ``signoff sim signoff/iref.toml supply --schematic`` at commit 92e90e8 gave the figures below. The line sensitivity is the largest of -40, 27 and 125 °C at the corner's supply, and the supply current the range over the same temperatures at 3.3 V.
+``signoff sim signoff/iref.toml trim --schematic`` and ``signoff sim signoff/iref.toml supply --schematic`` at commit 92e90e8 gave the figures below. The line sensitivity is the largest of -40, 27 and 125 °C at the corner's supply, and the supply current the range over the same temperatures at 3.3 V. It holds with iout loaded by a diode-connected sg13_hv_pmos to vdd, as in every bench, so that the drain of MO follows vdd as the drain of M4 does. With iout held at a fixed voltage the output conductance of MO adds to the line sensitivity, and the line row fails at 125 °C (probes outside CI on the extracted netlist).
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +363,7 @@ A load that turns on a k device connects the gate of that device, which was held
      - -0.179 %
      - +0.0017 %
 
-Loads that turn on no k device, including a step of all six R1 bits (31 to 32) and of R1 from 0 to 63, were within 0.01 % after 200 us in the same probe. The fall can be deeper than the table shows. In the codes bench on the faulted copy of the shorted trim bit at ff, the load from 1536 to 1472, which turns on three k devices at R1 code 0 where the bits of the fault agree, took vg from 0.45 to 0.09 V, and the output stayed below 25 nA for 450 us and settled 500 us after the load. The start-up device stays off through such a fall. With edges of 10 us on the trim pins, a load from code 0 to 1062 left the schematic at tt below 40 nA for 1.9 ms (probe outside CI), so a slow driver of the pins lengthens the fall. ``signoff/pending`` lists the fall as a miss of the design.
+Loads that turn on no k device, including a step of all six R1 bits (31 to 32) and of R1 from 0 to 63, were within 0.01 % after 200 us in the same probe. The fall can be deeper than the table shows. In the codes bench on the faulted copy of the shorted trim bit at ff, the load from 1536 to 1472, which turns on three k devices at R1 code 0 where the bits of the fault agree, took vg from 0.45 to 0.09 V, and the output stayed below 25 nA for 450 us and settled 500 us after the load. The start-up device stays off through such a fall. With slower edges on the trim pins, a k switch and its pull-down conduct together while the edge passes and discharge vg further, and the core then recovers only from the small currents that remain with the start-up device still off. Such loads were seen to leave the reference off when cold (probes outside CI on the extracted netlist), so the pins must switch within the 10 ns of the bench. ``signoff/pending`` lists the fall with edges of 10 ns as a miss of the design.
 
 The bench holds a code for 1 ms after a load that turns on a k device or moves the k code by more than one, and for 200 us after any other load, which makes 78 ms of transient for the 194 codes. With 400 us the design itself read 0.36 nA at code 960 at sf and had an unsettled reading at ff (``signoff sim`` on commit 28a6923 with the hold set to 400 us), while with 1 ms every reading of the design settled at all five corners. A fall as deep as that of the faulted copy can outlast even 1 ms, and its reading then counts as not settled, so it sets ``monotonic`` to 0 rather than pass unseen. Forty loads at tt took 56 s with a hold of 1 ms and 34 s with 400 us (probe outside CI). A tester should wait at least 1 ms after a load that changes the k code before it reads the current.
 

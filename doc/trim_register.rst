@@ -28,7 +28,7 @@ Ports
      - strobe; its rising edge copies the shift register to ``trim``
    * - trim[10:0]
      - output
-     - trim code, bits 10 to 6 the k code and bits 5 to 0 the R1 code
+     - trim code, bits 10 to 6 the k code and bits 5 to 0 the R1 code; each output must switch between 0 and vdd within 10 ns at the reference's pins, as the codes bench drives them (Current reference, Trim through the register)
 
 Timing
 ------

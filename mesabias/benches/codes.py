@@ -12,6 +12,8 @@ INPUTS = {"rst_n", "sclk", "load", "sdata"}
 OUTPUTS = [f"trim[{bit}]" for bit in reversed(range(iref.BITS))]
 # the register's output driver
 DRIVER = "10k"
+# Keep the edges this fast. With slower ones a k switch and its pull-down conduct together while the edge
+# passes, and a cold reference can stay off after the load.
 EDGE = 10e-9
 # shift clock period; the data bit changes a quarter period before the rising edge, the strobe follows the eleventh
 CLOCK = 1e-6
